@@ -1,0 +1,375 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from yarrow_deck import lef
+from yarrow_deck.errors import InputError
+from yarrow_deck.lef import Port
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0), "prBoundary": (189, 4),
+}
+HEIGHT = 6.72
+WIDTH = 1.92
+SITE = "yarrow_hv_site"
+RAILS = [Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND")]
+INVERTER = [Port("A", "INPUT", "SIGNAL"), Port("Y", "OUTPUT", "SIGNAL"), *RAILS]
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+class Drawing:
+    def __init__(self, width=WIDTH, boundary=True):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("yd_test")
+        if boundary:
+            self.box("prBoundary", 0, 0, width, HEIGHT)
+
+    def box(self, layer, left, bottom, right, top):
+        shapes = self.cell.shapes(self.layout.layer(*LAYERS[layer]))
+        shapes.insert(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
+
+    def polygon(self, layer, points):
+        shapes = self.cell.shapes(self.layout.layer(*LAYERS[layer]))
+        shapes.insert(db.Polygon([db.Point(nm(x), nm(y)) for x, y in points]))
+
+    def label(self, metal, text, x, y):
+        self.box(f"{metal}.pin", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+        shapes = self.cell.shapes(self.layout.layer(*LAYERS[f"{metal}.text"]))
+        shapes.insert(db.Text(text, db.Trans(db.Vector(nm(x), nm(y)))))
+
+    def macro(self, ports):
+        return lef.macro(self.layout, "yd_test", LAYERS, ports, SITE)
+
+
+def rails(width=WIDTH):
+    drawing = Drawing(width)
+    drawing.box("Metal1", 0, -0.22, width, 0.22)
+    drawing.label("Metal1", "VSS", 0.10, 0)
+    drawing.box("Metal1", 0, HEIGHT - 0.22, width, HEIGHT + 0.22)
+    drawing.label("Metal1", "VDD", 0.10, HEIGHT)
+    return drawing
+
+
+def inverter():
+    drawing = rails()
+
+    # devices
+    drawing.box("Activ", 0.20, 0.90, 1.50, 1.64)
+    drawing.box("Activ", 0.20, 4.00, 1.50, 5.50)
+    drawing.box("GatPoly", 0.60, 0.50, 1.00, 5.90)
+    drawing.box("GatPoly", 0.20, 3.00, 0.60, 3.40)
+    drawing.box("Cont", 0.30, 3.12, 0.46, 3.28)
+    for bottom in (1.19, 4.67):
+        drawing.box("Cont", 0.32, bottom, 0.48, bottom + 0.16)
+        drawing.box("Cont", 1.17, bottom, 1.33, bottom + 0.16)
+
+    # a gate on no port
+    drawing.box("Activ", 1.55, 2.30, 1.85, 2.70)
+    drawing.box("GatPoly", 1.65, 2.20, 1.75, 2.80)
+
+    # wiring
+    drawing.box("Metal1", 0.20, 2.90, 0.56, 3.50)
+    drawing.label("Metal1", "A", 0.38, 3.20)
+    drawing.box("Metal1", 1.10, 1.00, 1.40, 5.40)
+    drawing.label("Metal1", "Y", 1.25, 3.20)
+    drawing.box("Metal1", 0.25, 0.22, 0.55, 1.45)
+    drawing.box("Metal1", 0.25, 4.55, 0.55, HEIGHT - 0.22)
+    return drawing
+
+
+def pins(text):
+    return {match[0]: match[1] for match in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S)}
+
+
+def obstruction(text):
+    match = re.search(r"^  OBS\n(.*?)^  END$", text, re.M | re.S)
+    return match[1] if match else ""
+
+
+def rectangles(block):
+    found = {}
+    layer = None
+    for line in block.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+            found.setdefault(layer, set())
+        elif words[:1] == ["RECT"]:
+            found[layer].add(tuple(float(word) for word in words[1:5]))
+    return found
+
+
+# macro frame
+
+def test_macro_frame():
+    text = inverter().macro(INVERTER)
+    assert text.splitlines()[:7] == [
+        "MACRO yd_test",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        "  FOREIGN yd_test 0 0 ;",
+        "  SIZE 1.920 BY 6.720 ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {SITE} ;",
+    ]
+    assert text.endswith("\nEND yd_test")
+
+
+# rails
+
+def test_rails_are_abutment_pins_with_their_stubs():
+    found = pins(inverter().macro(INVERTER))
+    vss = found["VSS"]
+    assert "DIRECTION INOUT ;" in vss and "USE GROUND ;" in vss and "SHAPE ABUTMENT ;" in vss
+    assert rectangles(vss) == {"Metal1": {(0.0, -0.22, 1.92, 0.22), (0.25, 0.22, 0.55, 1.45)}}
+    vdd = found["VDD"]
+    assert "USE POWER ;" in vdd and "SHAPE ABUTMENT ;" in vdd
+    assert rectangles(vdd) == {"Metal1": {(0.0, 6.5, 1.92, 6.94), (0.25, 4.55, 0.55, 6.5)}}
+    assert "ANTENNA" not in vss + vdd
+    assert "SHAPE" not in found["A"] + found["Y"]
+
+
+def test_stub_one_nm_off_the_rail_is_not_the_rail():
+    drawing = rails()
+    drawing.box("Metal1", 0.25, 0.221, 0.55, 1.45)
+    text = drawing.macro(RAILS)
+    assert rectangles(pins(text)["VSS"]) == {"Metal1": {(0.0, -0.22, 1.92, 0.22)}}
+    assert rectangles(obstruction(text)) == {"Metal1": {(0.25, 0.221, 0.55, 1.45)}}
+
+
+def test_stub_touching_the_rail_at_a_corner_joins_it():
+    drawing = rails()
+    drawing.box("Metal1", 1.92, 0.22, 2.20, 1.00)
+    assert (1.92, 0.22, 2.2, 1.0) in rectangles(pins(drawing.macro(RAILS))["VSS"])["Metal1"]
+
+
+def test_polygon_is_written_as_rectangles_covering_it():
+    outline = [(0.25, 0.22), (0.90, 0.22), (0.90, 0.50), (0.55, 0.50), (0.55, 1.45), (0.25, 1.45)]
+    drawing = rails()
+    drawing.polygon("Metal1", outline)
+    written = rectangles(pins(drawing.macro(RAILS))["VSS"])["Metal1"] - {(0.0, -0.22, 1.92, 0.22)}
+    assert len(written) == 2
+    covered = db.Region()
+    for left, bottom, right, top in written:
+        covered.insert(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
+    drawn = db.Region(db.Polygon([db.Point(nm(x), nm(y)) for x, y in outline]))
+    assert (covered ^ drawn).is_empty()
+
+
+# metal2
+
+def metal2_pin():
+    drawing = rails()
+    drawing.box("Metal1", 0.70, 2.00, 0.98, 3.00)
+    drawing.box("Via1", 0.745, 2.405, 0.935, 2.595)
+    drawing.box("Metal2", 0.60, 2.30, 1.20, 2.70)
+    drawing.label("Metal2", "B", 1.10, 2.50)
+    return drawing
+
+
+def test_metal2_pin_carries_its_metal1():
+    text = metal2_pin().macro([Port("B", "INPUT", "SIGNAL"), *RAILS])
+    assert rectangles(pins(text)["B"]) == {
+        "Metal1": {(0.7, 2.0, 0.98, 3.0)},
+        "Metal2": {(0.6, 2.3, 1.2, 2.7)},
+    }
+    assert "OBS" not in text
+
+
+def test_metal2_over_metal1_without_via1_is_apart():
+    drawing = rails()
+    drawing.box("Metal1", 0.70, 2.00, 0.98, 3.00)
+    drawing.box("Metal2", 0.60, 2.30, 1.20, 2.70)
+    drawing.label("Metal2", "B", 1.10, 2.50)
+    text = drawing.macro([Port("B", "INPUT", "SIGNAL"), *RAILS])
+    assert rectangles(pins(text)["B"]) == {"Metal2": {(0.6, 2.3, 1.2, 2.7)}}
+    assert rectangles(obstruction(text)) == {"Metal1": {(0.7, 2.0, 0.98, 3.0)}}
+
+
+# obstruction
+
+def test_only_unlabelled_metal_is_obstruction():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 4.00, 1.85, 4.60)
+    drawing.box("Via1", 1.62, 4.205, 1.81, 4.395)
+    drawing.box("Metal2", 1.00, 4.20, 1.85, 4.40)
+    text = drawing.macro(INVERTER)
+    blocked = rectangles(obstruction(text))
+    assert blocked == {"Metal1": {(1.55, 4.0, 1.85, 4.6)}, "Metal2": {(1.0, 4.2, 1.85, 4.4)}}
+    for block in pins(text).values():
+        for layer, written in rectangles(block).items():
+            assert not written & blocked.get(layer, set())
+    assert "Metal2" not in pins(text)["Y"]
+
+
+def test_no_obstruction_when_every_shape_is_labelled():
+    assert "OBS" not in inverter().macro(INVERTER)
+
+
+# antenna
+
+def test_inverter_antenna_areas():
+    text = inverter().macro(INVERTER)
+    found = pins(text)
+
+    # gate 0.40 x 0.74 + 0.40 x 1.50, the loose gate at 1.65 not counted
+    assert found["A"] == (
+        "    DIRECTION INPUT ;\n"
+        "    USE SIGNAL ;\n"
+        "    ANTENNAMODEL OXIDE1 ;\n"
+        "      ANTENNAGATEAREA 0.896 LAYER Metal1 ;\n"
+        "    PORT\n"
+        "      LAYER Metal1 ;\n"
+        "        RECT 0.200 2.900 0.560 3.500 ;\n"
+        "    END\n"
+    )
+
+    # drains 0.50 x 0.74 + 0.50 x 1.50, sources not counted
+    assert "    ANTENNADIFFAREA 1.12 LAYER Metal1 ;\n" in found["Y"]
+    assert "GATEAREA" not in found["Y"] and "DIFFAREA" not in found["A"]
+
+
+def test_inout_writes_only_nonzero_areas():
+    ports = [Port("A", "INOUT", "SIGNAL"), Port("Y", "INOUT", "SIGNAL"), *RAILS]
+    found = pins(inverter().macro(ports))
+    assert "ANTENNAGATEAREA 0.896 LAYER Metal1 ;" in found["A"] and "DIFFAREA" not in found["A"]
+    assert "ANTENNADIFFAREA 1.12 LAYER Metal1 ;" in found["Y"] and "GATEAREA" not in found["Y"]
+
+
+def test_gate_reached_through_metal2():
+    drawing = inverter()
+    drawing.box("GatPoly", 1.60, 2.80, 1.80, 3.20)
+    drawing.box("Cont", 1.62, 2.95, 1.78, 3.11)
+    drawing.box("Metal1", 1.50, 2.90, 1.85, 3.40)
+    drawing.box("Via1", 1.58, 3.105, 1.77, 3.295)
+    drawing.box("Metal2", 0.20, 3.05, 1.80, 3.35)
+    drawing.box("Via1", 0.285, 3.105, 0.475, 3.295)
+    text = drawing.macro(INVERTER)
+
+    # the loose gate joins, 0.896 + 0.10 x 0.40
+    assert "ANTENNAGATEAREA 0.936 LAYER Metal1 ;" in pins(text)["A"]
+    assert rectangles(pins(text)["A"]) == {
+        "Metal1": {(0.2, 2.9, 0.56, 3.5), (1.5, 2.9, 1.85, 3.4)},
+        "Metal2": {(0.2, 3.05, 1.8, 3.35)},
+    }
+
+
+# pin order
+
+@pytest.mark.parametrize("order", [["A", "Y", "VDD", "VSS"], ["VSS", "Y", "VDD", "A"]])
+def test_pin_order_follows_ports(order):
+    table = {port.name: port for port in INVERTER}
+    text = inverter().macro([table[name] for name in order])
+    assert re.findall(r"^  PIN (\S+)$", text, re.M) == order
+
+
+# failing inputs
+
+def test_port_without_label():
+    with pytest.raises(InputError, match=r"\bB\b"):
+        inverter().macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
+
+
+def test_label_on_no_metal():
+    drawing = inverter()
+    drawing.label("Metal1", "B", 1.70, 3.80)
+    with pytest.raises(InputError, match=r"\bB\b"):
+        drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
+
+
+def test_label_on_the_metal_edge_counts():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.label("Metal1", "B", 1.85, 3.80)
+    assert "PIN B" in drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
+
+
+def test_label_one_nm_off_the_metal_edge():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.label("Metal1", "B", 1.851, 3.80)
+    with pytest.raises(InputError, match=r"\bB\b"):
+        drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
+
+
+def test_metal2_label_on_metal1_only():
+    drawing = inverter()
+    drawing.label("Metal2", "B", 1.25, 2.00)
+    with pytest.raises(InputError, match=r"\bB\b.*Metal2"):
+        drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
+
+
+def test_label_not_in_ports():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.label("Metal1", "B", 1.70, 3.80)
+    with pytest.raises(InputError, match=r"\bB\b"):
+        drawing.macro(INVERTER)
+
+
+def test_two_port_labels_on_one_net():
+    drawing = inverter()
+    drawing.label("Metal1", "B", 1.25, 2.00)
+    with pytest.raises(InputError, match=r"\bY\b.*\bB\b|\bB\b.*\bY\b"):
+        drawing.macro([*INVERTER, Port("B", "OUTPUT", "SIGNAL")])
+
+
+def test_one_port_labelled_on_two_nets():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.label("Metal1", "A", 1.70, 3.80)
+    with pytest.raises(InputError, match=r"\bA\b"):
+        drawing.macro(INVERTER)
+
+
+def test_no_boundary():
+    drawing = Drawing(boundary=False)
+    drawing.box("Metal1", 0, -0.22, WIDTH, 0.22)
+    drawing.label("Metal1", "VSS", 0.10, 0)
+    with pytest.raises(InputError, match="prBoundary"):
+        drawing.macro([Port("VSS", "INOUT", "GROUND")])
+
+
+def test_two_boundaries():
+    drawing = inverter()
+    drawing.box("prBoundary", 0, 0, 0.48, HEIGHT)
+    with pytest.raises(InputError, match="prBoundary"):
+        drawing.macro(INVERTER)
+
+
+def test_unknown_direction():
+    with pytest.raises(InputError, match=r"\bA\b"):
+        inverter().macro([Port("A", "IN", "SIGNAL"), *INVERTER[1:]])
+
+
+def test_unknown_cell():
+    with pytest.raises(InputError, match="yd_missing"):
+        lef.macro(inverter().layout, "yd_missing", LAYERS, INVERTER, SITE)
+
+
+# library file
+
+def test_site_block():
+    assert lef.site(SITE, 0.48, 6.72) == (
+        f"SITE {SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.480 BY 6.720 ;\nEND {SITE}"
+    )
+
+
+def test_library_file(tmp_path):
+    header = "# generated by yarrow-deck cells from rules/sg13g2_hv.toml; do not edit"
+    path = tmp_path / "yarrow.lef"
+    lef.write(path, header, [lef.site(SITE, 0.48, 6.72), inverter().macro(INVERTER)])
+    text = path.read_text()
+    lines = text.splitlines()
+    assert lines[:4] == [header, "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
+    assert "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n" in text
+    assert text.index(f"SITE {SITE}") < text.index("MACRO yd_test") < text.index("END yd_test")
+    assert text.endswith("END yd_test\n\nEND LIBRARY\n")

@@ -1,0 +1,279 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from yarrow_deck import rules
+from yarrow_deck.errors import InputError
+
+TABLE = Path(__file__).resolve().parent.parent / "rules/sg13g2_hv.toml"
+TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+DEFAULT_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+LAYERS_DEF = "libs.tech/klayout/tech/drc/rule_decks/layers_def.drc"
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+KIT_FILES = (TECH_JSON, DEFAULT_JSON, LAYERS_DEF, LAYER_PROPERTIES, TECH_LEF)
+
+
+def edited(old, new):
+    text = TABLE.read_text()
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def block_edited(header, pattern, new):
+    text = TABLE.read_text()
+    start = text.index(f"[{header}]\n")
+    end = text.find("\n\n", start)
+    end = len(text) if end < 0 else end + 1
+    block, count = re.subn(pattern, new, text[start:end], count=1, flags=re.M)
+    assert count == 1
+    return text[:start] + block + text[end:]
+
+
+def without_block(header):
+    return block_edited(header, r"(?s).*", "")
+
+
+def write(tmp_path, text):
+    path = tmp_path / "rules.toml"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text)
+    return path
+
+
+def fails(path, *words, pdk_root=None):
+    with pytest.raises(InputError) as caught:
+        rules.load(path, pdk_root)
+    message = str(caught.value)
+    for word in words:
+        assert word in message, message
+    return message
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    root = tmp_path / "pdk"
+    for name in KIT_FILES:
+        target = root / "ihp-sg13g2" / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source / name, target)
+    return root
+
+
+def set_rule(root, name, key, value):
+    path = root / "ihp-sg13g2" / name
+    data = json.loads(path.read_text())
+    if value is None:
+        data["drc_rules"].pop(key, None)
+    else:
+        data["drc_rules"][key] = value
+    path.write_text(json.dumps(data))
+
+
+# real table
+
+def test_table_loads():
+    loaded = rules.load(TABLE)
+    assert loaded.kit_rule_names["poly_endcap"] == "Gat.c"
+    assert loaded.kit_rules.keys() == rules.KIT_RULE_KEYS | rules.KIT_LEF_KEYS
+    assert all(value > 0 for value in loaded.kit_rules.values())
+    assert loaded.layers["Activ"] == (1, 0)
+    assert loaded.layers["prBoundary"] == (189, 4)
+
+
+def test_kit_copy_loads_as_kit(kit_copy):
+    assert rules.load(TABLE, kit_copy).kit_rules == rules.load(TABLE).kit_rules
+
+
+# missing and unknown keys
+
+@pytest.mark.parametrize("text, words", [
+    (lambda: edited('poly_endcap = "Gat.c"\n', ""), ["missing key", "kit_rules.poly_endcap"]),
+    (lambda: edited('metal2_pitch = "Metal2.PITCH"\n', ""), ["missing key", "kit_lef.metal2_pitch"]),
+    (lambda: edited('pSD = "psd_drw"\n', ""), ["missing key", "layers.pSD"]),
+    (lambda: without_block("template.tap_sites"), ["missing key", "template.tap_sites"]),
+    (lambda: without_block("hardening.ring_required"), ["missing key", "hardening.ring_required"]),
+    (lambda: without_block("kit_lef"), ["missing key", "kit_lef"]),
+    (lambda: without_block("layers"), ["missing key", "layers"]),
+    (lambda: edited('kit = "ihp-sg13g2"\n', ""), ["missing key kit"]),
+], ids=["kit_rule", "kit_lef", "layer", "template", "hardening", "table_kit_lef", "table_layers", "kit"])
+def test_missing_key(tmp_path, text, words):
+    fails(write(tmp_path, text()), *words)
+
+
+@pytest.mark.parametrize("text, words", [
+    (lambda: edited("[kit_rules]\n", '[kit_rules]\npoly_overhang = "Gat.c"\n'), ["unknown key", "kit_rules.poly_overhang"]),
+    (lambda: edited("[kit_lef]\n", '[kit_lef]\nmetal3_pitch = "Metal3.PITCH"\n'), ["unknown key", "kit_lef.metal3_pitch"]),
+    (lambda: edited("[kit_rules]\n", 'corner = "ff"\n\n[kit_rules]\n'), ["unknown key corner"]),
+    (lambda: block_edited("template.height", r"^unit = .*$", 'unit = "tracks"\nnote = "x"'), ["unknown key", "template.height.note"]),
+    (lambda: edited('"Gat.c"', '"Gat.zz"'), ["kit_rules.poly_endcap", "Gat.zz"]),
+    (lambda: edited('"Gat.c"', '["Gat.c"]'), ["kit_rules.poly_endcap"]),
+    (lambda: edited('"Metal1.PITCH"', '"Metal1.PITCHES"'), ["kit_lef.metal1_pitch", "Metal1.PITCHES"]),
+    (lambda: edited('"Metal1.PITCH"', "0.42"), ["kit_lef.metal1_pitch"]),
+    (lambda: edited('"lyp:prBoundary.boundary"', '"lyp:prBoundary.nothing"'), ["layers.prBoundary", "prBoundary.nothing"]),
+    (lambda: edited('"psd_drw"', '"psd_nothing"'), ["layers.pSD", "psd_nothing"]),
+], ids=["kit_rule", "kit_lef", "top", "entry", "rule_name", "rule_list", "lef_name", "lef_number", "lyp_layer", "drc_layer"])
+def test_unknown_key(tmp_path, text, words):
+    fails(write(tmp_path, text()), *words)
+
+
+# unreadable table
+
+def test_garbled_table(tmp_path):
+    fails(write(tmp_path, edited("[kit_lef]\n", "[kit_lef\n")), "not valid TOML", "rules.toml")
+
+
+def test_binary_table(tmp_path):
+    fails(write(tmp_path, b"\xff\xfe" + TABLE.read_bytes()), "rules.toml")
+
+
+def test_missing_table(tmp_path):
+    fails(tmp_path / "absent.toml", "cannot read rule table", "absent.toml")
+
+
+# unreadable kit
+
+@pytest.mark.parametrize("name", KIT_FILES)
+def test_missing_kit_file(kit_copy, name):
+    path = kit_copy / "ihp-sg13g2" / name
+    path.unlink()
+    fails(TABLE, "cannot read kit file", str(path), pdk_root=kit_copy)
+
+
+@pytest.mark.parametrize("name", [TECH_JSON, DEFAULT_JSON, LAYER_PROPERTIES])
+def test_garbled_kit_file(kit_copy, name):
+    path = kit_copy / "ihp-sg13g2" / name
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    fails(TABLE, str(path), pdk_root=kit_copy)
+
+
+@pytest.mark.parametrize("name", [TECH_JSON, DEFAULT_JSON])
+def test_binary_kit_file(kit_copy, name):
+    path = kit_copy / "ihp-sg13g2" / name
+    path.write_bytes(b"\xff\xfe" + path.read_bytes())
+    fails(TABLE, str(path), pdk_root=kit_copy)
+
+
+def test_kit_file_without_rules(kit_copy):
+    path = kit_copy / "ihp-sg13g2" / DEFAULT_JSON
+    path.write_text('{"rules": {}}')
+    fails(TABLE, "drc_rules", str(path), pdk_root=kit_copy)
+
+
+# kit selection
+
+def test_other_kit(tmp_path):
+    fails(write(tmp_path, edited('kit = "ihp-sg13g2"', 'kit = "nokit"')), "nokit")
+
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    fails(TABLE, "PDK_ROOT")
+
+
+def test_kit_absent_from_pdk_root(tmp_path):
+    fails(TABLE, "ihp-sg13g2", "not found", pdk_root=tmp_path)
+
+
+# template and hardening values
+
+@pytest.mark.parametrize("header, pattern, new, words", [
+    ("template.rail_width", r"^unit = .*\n", "", ["template.rail_width", "unit-less"]),
+    ("hardening.tap_distance_um", r"^unit = .*\n", "", ["hardening.tap_distance_um", "unit-less"]),
+    ("template.rail_width", r"^value = .*$", "value = 0", ["template.rail_width", "positive"]),
+    ("template.rail_width", r"^value = .*$", "value = -0.005", ["template.rail_width", "positive"]),
+    ("template.gate_tracks", r"^value = .*$", "value = [6, 0]", ["template.gate_tracks", "positive"]),
+    ("template.gate_tracks", r"^value = .*$", "value = []", ["template.gate_tracks", "positive"]),
+    ("template.rail_width", r"^value = .*$", "value = nan", ["template.rail_width", "finite"]),
+    ("template.rail_width", r"^value = .*$", "value = inf", ["template.rail_width", "finite"]),
+    ("template.rail_width", r"^reason = .*\n", "", ["template.rail_width.reason"]),
+    ("hardening.ring_required", r"^reason = .*\n", "", ["hardening.ring_required.reason"]),
+    ("template.rail_width", r"^reason = .*$", 'reason = "  "', ["template.rail_width", "reason"]),
+    ("template.rail_width", r"^value = .*\n", "", ["template.rail_width.value"]),
+    ("template.rail_width", r"^unit = .*$", 'unit = "mil"', ["template.rail_width", "mil"]),
+    ("hardening.ring_required", r"^reason", 'unit = "um"\nreason', ["hardening.ring_required", "unit"]),
+], ids=["unitless", "unitless_hardening", "zero", "negative", "zero_in_list", "empty_list", "nan", "inf",
+        "no_reason", "no_reason_hardening", "blank_reason", "no_value", "unknown_unit", "unit_without_number"])
+def test_bad_value(tmp_path, header, pattern, new, words):
+    fails(write(tmp_path, block_edited(header, pattern, new)), *words)
+
+
+def test_small_value_loads(tmp_path):
+    loaded = rules.load(write(tmp_path, block_edited("template.rail_width", r"^value = .*$", "value = 0.005")))
+    assert loaded.template["rail_width"].value == 0.005
+    assert loaded.template["rail_width"].unit == "um"
+
+
+# merge order
+
+@pytest.mark.parametrize("tech, default, expected", [
+    (0.25, 0.19, 0.19),
+    (0.19, 0.25, 0.25),
+    (0.21, None, 0.21),
+    (None, 0.21, 0.21),
+], ids=["tech_larger", "default_larger", "tech_only", "default_only"])
+def test_default_file_wins(kit_copy, tech, default, expected):
+    set_rule(kit_copy, TECH_JSON, "Gat_c", tech)
+    set_rule(kit_copy, DEFAULT_JSON, "Gat_c", default)
+    assert rules.load(TABLE, kit_copy).kit_rules["poly_endcap"] == expected
+
+
+def test_rule_in_neither_file(kit_copy):
+    set_rule(kit_copy, TECH_JSON, "Gat_c", None)
+    set_rule(kit_copy, DEFAULT_JSON, "Gat_c", None)
+    fails(TABLE, "kit_rules.poly_endcap", "Gat.c", pdk_root=kit_copy)
+
+
+def test_rule_without_number(kit_copy):
+    set_rule(kit_copy, DEFAULT_JSON, "Gat_c", "No value")
+    fails(TABLE, "Gat.c", "No value", pdk_root=kit_copy)
+
+
+# agreement with the kit deck
+
+def test_value_matches_kit_deck(tmp_path):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    loaded = rules.load(TABLE)
+    assert loaded.kit_rule_names["psd_enclose_pactiv_pwell"] == "pSD.c1"
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    top.shapes(layout.layer(*loaded.layers["Activ"])).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "T.gds"))
+
+    # the deck runs every FEOL table unless no_feol is set, so all switches are off and tables picks psd
+    report = tmp_path / "R.lyrdb"
+    switches = {
+        "input": tmp_path / "T.gds", "topcell": "TOP", "report": report, "log": tmp_path / "L.log",
+        "tables": "psd", "run_mode": "flat", "threads": 1,
+        "no_feol": "true", "no_beol": "true", "no_offgrid": "true", "no_angle": "true",
+        "no_pin": "true", "no_forbidden": "true",
+    }
+    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+    command = [klayout, "-b", "-r", str(deck)]
+    for name, value in switches.items():
+        command += ["-rd", f"{name}={value}"]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+
+    descriptions = {
+        category.findtext("name"): category.findtext("description")
+        for category in ElementTree.parse(report).iter("category")
+    }
+    assert "pSD.c1" in descriptions, sorted(descriptions)
+    match = re.search(r"\bpSD\.c1\b.* is (\S+) um$", descriptions["pSD.c1"])
+    assert match, descriptions["pSD.c1"]
+    assert float(match.group(1)) == loaded.kit_rules["psd_enclose_pactiv_pwell"]

@@ -1,0 +1,3 @@
+from yarrow_deck.cli import main
+
+raise SystemExit(main())

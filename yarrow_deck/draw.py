@@ -1,0 +1,396 @@
+import math
+from dataclasses import dataclass, field
+
+import gdstk
+
+from yarrow_deck.errors import InputError
+from yarrow_deck.template import Template
+
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass
+class Drawing:
+    name: str
+    width: int
+    template: Template
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        if x1 <= x0 or y1 <= y0:
+            raise InputError(f"{self.name}: empty {layer} rectangle at ({x0}, {y0})")
+        self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
+
+    def pin(self, layer, net, x0, y0, x1, y1):
+        self.rect(f"{layer}.pin", x0, y0, x1, y1, net)
+        self.labels.append((f"{layer}.text", net, (x0 + x1) // 2, (y0 + y1) // 2))
+
+    def cell(self, layers) -> gdstk.Cell:
+        cell = gdstk.Cell(self.name)
+        for layer, x0, y0, x1, y1, _ in self.rects:
+            number, datatype = layers[layer]
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                     layer=number, datatype=datatype))
+        for layer, text, x, y in self.labels:
+            number, datatype = layers[layer]
+            cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+        return cell
+
+
+def frame(drawing: Drawing, psd_hole=None) -> None:
+    """Rails, wells, implant and boundary shared by every row cell."""
+    t = drawing.template
+    width, height = drawing.width, t.height
+    drawing.rect("prBoundary", 0, 0, width, height)
+
+    # rails on the cell edges
+    half = t.rail // 2
+    drawing.rect("Metal1", 0, -half, width, half, "VSS")
+    drawing.pin("Metal1", "VSS", 0, -half, width, half)
+    drawing.rect("Metal1", 0, height - half, width, height + half, "VDD")
+    drawing.pin("Metal1", "VDD", 0, height - half, width, height + half)
+
+    # wells and implants run past the sides, so a row end keeps its enclosures
+    drawing.rect("NWell", -t.nwell_overhang, t.nwell_y, width + t.nwell_overhang, height)
+    drawing.rect("ThickGateOx", -t.tgo_overhang, 0, width + t.tgo_overhang, height)
+    left, right = -t.psd_overhang, width + t.psd_overhang
+    if psd_hole is None:
+        drawing.rect("pSD", left, t.nwell_y, right, height)
+    else:
+        drawing.rect("pSD", left, t.nwell_y, right, psd_hole[0])
+        drawing.rect("pSD", left, psd_hole[1], right, height)
+
+
+def contact_row(drawing, layer_net, xs, y):
+    half = drawing.template.nm("cont_size") // 2
+    for x in xs:
+        drawing.rect("Cont", x - half, y - half, x + half, y + half, layer_net)
+
+
+def contact_span(template: Template, y0: int, y1: int):
+    """Centres of the contacts that fit in a diffusion from y0 to y1."""
+    size, space = template.nm("cont_size"), template.nm("cont_space")
+    room = y1 - y0 - 2 * template.nm("activ_enclose_cont")
+    count = (room + space) // (size + space)
+    if count < 1:
+        raise InputError(f"no contact fits in a diffusion {y1 - y0} nm wide")
+    span = count * size + (count - 1) * space
+    first = y0 + (y1 - y0 - span) // 2 + size // 2
+    first -= first % template.grid
+    return [first + i * (size + space) for i in range(count)]
+
+
+def tap(template: Template, name: str = "tap_hv") -> Drawing:
+    t = template
+    nm = t.nm
+    width = t.tap_width
+    drawing = Drawing(name, width, t)
+    size, space, enclose = nm("cont_size"), nm("cont_space"), nm("activ_enclose_cont")
+    count = t.tie_contacts
+    run = count * size + (count - 1) * space + 2 * enclose
+    center = width // 2
+
+    # ntap: NW.e1 below the NWell top, in a full-width hole of the pSD band
+    ntap_top = t.height - nm("nwell_enclose_ntap")
+    ntap_bottom = ntap_top - size - 2 * enclose
+    hole = (ntap_bottom - nm("psd_space_nactiv_nwell"), ntap_top + nm("psd_space_nactiv_nwell"))
+    if hole[1] - hole[0] < nm("psd_space") or t.height - hole[1] < nm("psd_width"):
+        raise InputError(f"{name}: the pSD hole around the ntap breaks pSD.a or pSD.b")
+    frame(drawing, psd_hole=hole)
+    if center - run // 2 < t.activ_margin:
+        raise InputError(f"{name}: {count} ntap contacts do not fit in {width} nm")
+    drawing.rect("Activ", center - run // 2, ntap_bottom, center + run // 2, ntap_top, "VDD")
+    xs = [center - run // 2 + enclose + size // 2 + i * (size + space) for i in range(count)]
+    y = (ntap_bottom + ntap_top) // 2
+    contact_row(drawing, "VDD", xs, y)
+    drawing.rect("Metal1", xs[0] - size // 2, y - size // 2 - nm("metal1_endcap"),
+                 xs[-1] + size // 2, t.height, "VDD")
+
+    # ptap: its pSD keeps half of pSD.b inside each side, so two taps abut
+    psd_inset = max(t.up(nm("psd_space") / 2), nm("psd_space_nactiv_pwell") - t.activ_margin)
+    activ_inset = psd_inset + nm("psd_enclose_pactiv_pwell")
+    if width - 2 * activ_inset < size + 2 * enclose:
+        raise InputError(f"{name}: no ptap contact fits in {width} nm")
+    ptap_bottom = nm("tgo_extension")
+    ptap_top = ptap_bottom + run
+    if t.nwell_y - ptap_top < nm("nwell_space_ptap"):
+        raise InputError(f"{name}: the ptap lies closer than NW.f1 to the NWell")
+    drawing.rect("Activ", activ_inset, ptap_bottom, width - activ_inset, ptap_top, "VSS")
+    psd_pad = nm("psd_enclose_pactiv_pwell")
+    drawing.rect("pSD", psd_inset, ptap_bottom - psd_pad, width - psd_inset, ptap_top + psd_pad)
+    ys = [ptap_bottom + enclose + size // 2 + i * (size + space) for i in range(count)]
+    for y in ys:
+        contact_row(drawing, "VSS", [center], y)
+    drawing.rect("Metal1", center - size // 2, -t.rail // 2, center + size // 2,
+                 ys[-1] + size // 2 + nm("metal1_endcap"), "VSS")
+    return drawing
+
+
+def fill(template: Template, sites: int, name: str) -> Drawing:
+    width = sites * template.site
+    template.check_width(name, width)
+    drawing = Drawing(name, width, template)
+    frame(drawing)
+    return drawing
+
+
+@dataclass
+class Node:
+    """One diffusion piece of a row: its net, its slot and the side it takes there."""
+
+    row: str
+    slot: int
+    side: str
+    net: str
+    contact: bool = False
+
+
+def _row_slots(placement, row):
+    columns = placement.columns
+    breaks = placement.n_breaks if row == "n" else placement.p_breaks
+    slots = []
+    for i in range(len(columns) + 1):
+        left = getattr(columns[i - 1], row) if i > 0 else None
+        right = getattr(columns[i], row) if i < len(columns) else None
+        if left and right and i not in breaks:
+            if left.right != right.left:
+                raise InputError(f"row {row}: nets {left.right} and {right.left} meet at slot {i} without a break")
+            slots.append(("shared", left.right, None))
+        elif left or right:
+            slots.append(("split", left.right if left else None, right.left if right else None))
+        else:
+            slots.append(("empty", None, None))
+    return slots
+
+
+def _nodes(placement, slots, ports, gate_nets):
+    nodes = []
+    for row in ("n", "p"):
+        for i, (kind, first, second) in enumerate(slots[row]):
+            if kind == "shared":
+                nodes.append(Node(row, i, "both", first))
+            elif kind == "split":
+                if first:
+                    nodes.append(Node(row, i, "left", first))
+                if second:
+                    nodes.append(Node(row, i, "right", second))
+    count = {}
+    for node in nodes:
+        count[node.net] = count.get(node.net, 0) + 1
+    for node in nodes:
+        node.contact = (node.net in SUPPLIES or node.net in ports or node.net in gate_nets
+                        or count[node.net] > 1)
+    return nodes
+
+
+def logic(template: Template, name: str, schematic, placement) -> Drawing:
+    t = template
+    nm = t.nm
+    devices = {device.name: device for device in schematic.devices}
+    size, gate_space = nm("cont_size"), nm("cont_gate_space")
+    enclose, extension = nm("activ_enclose_cont"), nm("sd_extension")
+    endcap = nm("poly_endcap")
+    contacted_end = gate_space + size + enclose
+    floor = round(t.rules.hardening["width_floor_um"].value * 1000)
+
+    def size_of(step, row):
+        device = devices[step.device]
+        width, length = round(device.width * 1000), round(device.length * 1000)
+        least = nm("nmos_length") if row == "n" else nm("pmos_length")
+        most = t.nmos_top - t.nmos_bottom if row == "n" else t.pmos_top - t.pmos_bottom
+        if length < least:
+            raise InputError(f"{name}: {step.device} is {length} nm long, under the kit's {least} nm")
+        if width < floor:
+            raise InputError(f"{name}: {step.device} is {width} nm wide, under the width floor")
+        if width > most:
+            raise InputError(f"{name}: {step.device} is {width} nm wide; the template holds {most} nm")
+        if width % t.grid or length % (2 * t.grid):
+            raise InputError(f"{name}: {step.device} has a size off the drawing grid")
+        return width, length
+
+    ports = set(schematic.ports) - set(SUPPLIES)
+    columns = placement.columns
+    gate_nets = {devices[getattr(c, row).device].gate for c in columns for row in "np" if getattr(c, row)}
+    slots = {row: _row_slots(placement, row) for row in "np"}
+    nodes = _nodes(placement, slots, ports, gate_nets)
+    contact_at = {(node.row, node.slot, node.side): node.contact for node in nodes}
+
+    def end_room(row, slot, side):
+        return contacted_end if contact_at[(row, slot, side)] else extension
+
+    # gaps between gate edges, the wider of the two rows
+    gaps = []
+    for i in range(len(columns) + 1):
+        need = [nm("hv_gate_space")] if 0 < i < len(columns) else [0]
+        for row in "np":
+            kind, first, second = slots[row][i]
+            if kind == "shared":
+                need.append(2 * gate_space + size if contact_at[(row, i, "both")] else nm("hv_gate_space"))
+            elif kind == "split":
+                room = 0
+                if first:
+                    room += end_room(row, i, "left")
+                if second:
+                    room += end_room(row, i, "right")
+                if first and second:
+                    room += nm("activ_space")
+                elif 0 < i < len(columns):
+                    room += nm("poly_activ_space")
+                if i in (0, len(columns)):
+                    room += t.activ_margin
+                need.append(room)
+        gaps.append(max(need))
+
+    lengths = []
+    for column in columns:
+        lengths.append(max(size_of(getattr(column, row), row)[1] for row in "np" if getattr(column, row)))
+    content = sum(gaps) + sum(lengths)
+    width = -(-content // t.site) * t.site
+    t.check_width(name, width)
+    offset = (width - content) // 2
+    offset -= offset % t.grid
+
+    lefts = []
+    x = offset + gaps[0]
+    for i, length in enumerate(lengths):
+        lefts.append(x)
+        x += length + gaps[i + 1]
+    centers = [left + length // 2 for left, length in zip(lefts, lengths)]
+
+    drawing = Drawing(name, width, t)
+    frame(drawing)
+
+    def row_span(row, width_nm):
+        if row == "n":
+            return t.nmos_top - width_nm, t.nmos_top
+        return t.pmos_bottom, t.pmos_bottom + width_nm
+
+    # diffusion, contacts and gates
+    contact_columns = []
+    for i, column in enumerate(columns):
+        for row in "np":
+            step = getattr(column, row)
+            if not step:
+                continue
+            width_nm, length = size_of(step, row)
+            y0, y1 = row_span(row, width_nm)
+            half = length // 2
+            left_kind = slots[row][i][0]
+            right_kind = slots[row][i + 1][0]
+            if left_kind == "shared":
+                x0 = (lefts[i - 1] + lengths[i - 1] + lefts[i]) // 2
+            else:
+                x0 = lefts[i] - end_room(row, i, "right")
+            if right_kind == "shared":
+                x1 = (lefts[i] + lengths[i] + lefts[i + 1]) // 2
+            else:
+                x1 = lefts[i] + lengths[i] + end_room(row, i + 1, "left")
+            drawing.rect("Activ", x0, y0, x1, y1)
+            drawing.rect("GatPoly", centers[i] - half, y0 - endcap, centers[i] + half, y1 + endcap,
+                         devices[step.device].gate)
+
+    for node in nodes:
+        if not node.contact:
+            continue
+        i = node.slot
+        if node.side == "both":
+            x = (lefts[i - 1] + lengths[i - 1] + lefts[i]) // 2
+            spans = [row_span(node.row, size_of(getattr(columns[k], node.row), node.row)[0]) for k in (i - 1, i)]
+            y0, y1 = max(span[0] for span in spans), min(span[1] for span in spans)
+        elif node.side == "left":
+            x = lefts[i - 1] + lengths[i - 1] + gate_space + size // 2
+            y0, y1 = row_span(node.row, size_of(getattr(columns[i - 1], node.row), node.row)[0])
+        else:
+            x = lefts[i] - gate_space - size // 2
+            y0, y1 = row_span(node.row, size_of(getattr(columns[i], node.row), node.row)[0])
+        ys = contact_span(t, y0, y1)
+        for y in ys:
+            contact_row(drawing, node.net, [x], y)
+        contact_columns.append((node, x, ys))
+
+    # gate contacts in the gap
+    poly_pad = size + 2 * nm("poly_enclose_cont")
+    pad = max(poly_pad, t.up(math.sqrt(t.rules.um("metal1_area")) * 1000))
+    last_pad = None
+    gate_pads = []
+    for i, column in enumerate(columns):
+        steps = {row: getattr(column, row) for row in "np" if getattr(column, row)}
+        gates = {devices[step.device].gate for step in steps.values()}
+        if len(gates) != 1:
+            raise InputError(f"{name}: column {i} joins gates {sorted(gates)}")
+        gate = gates.pop()
+        x = centers[i]
+        track = t.gate_tracks[0]
+        if last_pad is not None and x - pad // 2 - last_pad < nm("metal1_space"):
+            track = t.gate_tracks[1]
+        y = track * t.track_y
+        half = max(min(size_of(step, row)[1] for row, step in steps.items()), poly_pad) // 2
+        bottom = y - poly_pad // 2 if "n" not in steps else t.nmos_top
+        top = y + poly_pad // 2 if "p" not in steps else t.pmos_bottom
+        drawing.rect("GatPoly", x - half, bottom, x + half, top, gate)
+        drawing.rect("GatPoly", x - poly_pad // 2, y - poly_pad // 2, x + poly_pad // 2, y + poly_pad // 2, gate)
+        contact_row(drawing, gate, [x], y)
+        drawing.rect("Metal1", x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2, gate)
+        gate_pads.append((gate, x, y))
+        last_pad = x + pad // 2
+
+    # metal: rails, straps and pins
+    metal_endcap = nm("metal1_endcap")
+    by_net = {}
+    for node, x, ys in contact_columns:
+        by_net.setdefault(node.net, []).append((node, x, ys))
+    for net, places in by_net.items():
+        if net == "VSS" or net == "VDD":
+            for node, x, ys in places:
+                if node.row != ("n" if net == "VSS" else "p"):
+                    raise InputError(f"{name}: {net} reaches the wrong diffusion row")
+                if net == "VSS":
+                    drawing.rect("Metal1", x - size // 2, 0, x + size // 2, ys[-1] + size // 2 + metal_endcap, net)
+                else:
+                    drawing.rect("Metal1", x - size // 2, ys[0] - size // 2 - metal_endcap, x + size // 2,
+                                 t.height, net)
+            continue
+        xs = {x for _, x, _ in places}
+        if len(xs) != 1 or net in gate_nets:
+            raise InputError(f"{name}: net {net} needs a route that the generator does not draw yet")
+        x = xs.pop()
+        bottom = min(ys[0] for _, _, ys in places) - size // 2 - metal_endcap
+        top = max(ys[-1] for _, _, ys in places) + size // 2 + metal_endcap
+        drawing.rect("Metal1", x - size // 2, bottom, x + size // 2, top, net)
+
+    for port in sorted(ports):
+        _pin(drawing, port, name)
+    return drawing
+
+
+def _pin(drawing: Drawing, net: str, name: str) -> None:
+    """Make one Metal1 shape of the net hold a Via1 landing on a track crossing, and mark it as the pin."""
+    t = drawing.template
+    nm = t.nm
+    half_x = nm("via1_size") // 2 + nm("metal1_enclose_via1")
+    half_y = nm("via1_size") // 2 + nm("metal1_endcap_via1")
+    shapes = [r for r in drawing.rects if r[0] == "Metal1" and r[5] == net]
+    if not shapes:
+        raise InputError(f"{name}: port {net} has no metal")
+    best = None
+    for index, (_, x0, y0, x1, y1, _) in enumerate(shapes):
+        ys = [y for y in t.track_ys() if y0 + half_y <= y <= y1 - half_y]
+        if not ys:
+            continue
+        center = (x0 + x1) // 2
+        tx = min(t.track_xs(drawing.width), key=lambda track: (abs(track - center), track))
+        grow = max(0, x0 - (tx - half_x)) + max(0, (tx + half_x) - x1)
+        ty = min(ys, key=lambda y: (abs(y - (y0 + y1) // 2), y))
+        key = (grow, index)
+        if best is None or key < best[0]:
+            best = (key, shapes[index], tx, ty)
+    if best is None:
+        raise InputError(f"{name}: port {net} crosses no Metal1 track")
+    _, shape, tx, ty = best
+    layer, x0, y0, x1, y1, _ = shape
+    x0, x1 = min(x0, tx - half_x), max(x1, tx + half_x)
+    drawing.rects.remove(shape)
+    drawing.rect("Metal1", x0, y0, x1, y1, net)
+    drawing.rect("Metal1.pin", x0, y0, x1, y1, net)
+    drawing.labels.append(("Metal1.text", net, tx, ty))

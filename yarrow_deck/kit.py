@@ -1,0 +1,141 @@
+import json
+import os
+import re
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from pathlib import Path
+
+from yarrow_deck.errors import InputError
+
+KIT_NAME = "ihp-sg13g2"
+
+
+@dataclass(frozen=True)
+class Kit:
+    root: Path
+
+    @property
+    def drc_dir(self) -> Path:
+        return self.root / "libs.tech/klayout/tech/drc"
+
+    @property
+    def tech_json(self) -> Path:
+        return self.root / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+
+    @property
+    def default_json(self) -> Path:
+        return self.drc_dir / "rule_decks/sg13g2_tech_default.json"
+
+    @property
+    def layers_def(self) -> Path:
+        return self.drc_dir / "rule_decks/layers_def.drc"
+
+    @property
+    def layer_properties(self) -> Path:
+        return self.root / "libs.tech/klayout/tech/sg13g2.lyp"
+
+    @property
+    def tech_lef(self) -> Path:
+        return self.root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+    @property
+    def drc_deck(self) -> Path:
+        return self.drc_dir / "ihp-sg13g2.drc"
+
+    @property
+    def ngspice_dir(self) -> Path:
+        return self.root / "libs.tech/ngspice"
+
+
+def open_kit(name: str, pdk_root: str | os.PathLike | None = None) -> Kit:
+    if name != KIT_NAME:
+        raise InputError(f"kit {name!r} is not supported: the library is drawn for {KIT_NAME} only")
+    if pdk_root is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise InputError("PDK_ROOT is not set, so the kit cannot be found")
+    root = Path(pdk_root) / name
+    if not root.is_dir():
+        raise InputError(f"kit {name} not found under {pdk_root}")
+    return Kit(root)
+
+
+def _read_text(path: Path) -> str:
+    try:
+        return path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise InputError(f"cannot read kit file {path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"kit file {path} is not UTF-8 text: bad byte at offset {error.start}") from None
+
+
+def _drc_rules(path: Path) -> dict:
+    try:
+        data = json.loads(_read_text(path))
+    except json.JSONDecodeError as error:
+        raise InputError(f"kit file {path} is not JSON: line {error.lineno}: {error.msg}") from None
+    rules = data.get("drc_rules") if isinstance(data, dict) else None
+    if not isinstance(rules, dict):
+        raise InputError(f"kit file {path} has no drc_rules table")
+    return rules
+
+
+def drc_values(kit: Kit) -> dict:
+    """Rule values keyed as the deck names them (Gat.a3), merged as ihp-sg13g2.drc merges them."""
+    # the deck does tech_rules.merge(default_rules), so the default file wins
+    merged = dict(_drc_rules(kit.tech_json))
+    merged.update(_drc_rules(kit.default_json))
+    return {key.replace("_", ".", 1): value for key, value in merged.items()}
+
+
+_POLYGONS = re.compile(r"^\s*(\w+)\s*=\s*(get_polygons|labels)\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.M)
+
+
+def drc_layers(kit: Kit) -> dict:
+    """Layer and datatype of each layer name that layers_def.drc defines (activ_drw, metal1_text)."""
+    found = {}
+    for name, _, layer, datatype in _POLYGONS.findall(_read_text(kit.layers_def)):
+        found[name] = (int(layer), int(datatype))
+    if not found:
+        raise InputError(f"kit file {kit.layers_def} defines no layers")
+    return found
+
+
+def property_layers(kit: Kit) -> dict:
+    """Layer and datatype of each NAME.purpose in the kit's KLayout layer properties."""
+    try:
+        tree = ElementTree.fromstring(_read_text(kit.layer_properties))
+    except ElementTree.ParseError as error:
+        raise InputError(f"kit file {kit.layer_properties} is not XML: {error}") from None
+    found = {}
+    for entry in tree.iter("properties"):
+        name = entry.findtext("name")
+        source = entry.findtext("source") or ""
+        match = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source)
+        if name and match:
+            found[name.strip()] = (int(match.group(1)), int(match.group(2)))
+    if not found:
+        raise InputError(f"kit file {kit.layer_properties} defines no layers")
+    return found
+
+
+def lef_values(kit: Kit) -> dict:
+    """LAYER.STATEMENT values of the kit's technology LEF (Metal1.PITCH)."""
+    found = {}
+    layer = None
+    for line in _read_text(kit.tech_lef).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "LAYER" and len(words) == 2 and layer is None:
+            layer = words[1]
+        elif words[0] == "END" and len(words) >= 2 and words[1] == layer:
+            layer = None
+        elif layer and len(words) >= 3 and words[-1] == ";" and words[0].isupper():
+            try:
+                found.setdefault(f"{layer}.{words[0]}", float(words[1]))
+            except ValueError:
+                pass
+    if not found:
+        raise InputError(f"kit file {kit.tech_lef} defines no layer values")
+    return found
