@@ -203,8 +203,11 @@ def test_kit_absent_from_pdk_root(tmp_path):
     ("template.rail_width", r"^value = .*\n", "", ["template.rail_width.value"]),
     ("template.rail_width", r"^unit = .*$", 'unit = "mil"', ["template.rail_width", "mil"]),
     ("hardening.ring_required", r"^reason", 'unit = "um"\nreason', ["hardening.ring_required", "unit"]),
+    ("hardening.ring_required", r"^value = .*$", 'value = [1, "ring"]', ["hardening.ring_required", "names"]),
+    ("hardening.pair_spacing_um", r"^cite = .*$", "cite = 4", ["hardening.pair_spacing_um", "cite"]),
 ], ids=["unitless", "unitless_hardening", "zero", "negative", "zero_in_list", "empty_list", "nan", "inf",
-        "no_reason", "no_reason_hardening", "blank_reason", "no_value", "unknown_unit", "unit_without_number"])
+        "no_reason", "no_reason_hardening", "blank_reason", "no_value", "unknown_unit", "unit_without_number",
+        "mixed_list", "garbled_cite"])
 def test_bad_value(tmp_path, header, pattern, new, words):
     fails(write(tmp_path, block_edited(header, pattern, new)), *words)
 

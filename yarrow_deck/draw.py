@@ -359,9 +359,36 @@ def logic(template: Template, name: str, schematic, placement) -> Drawing:
         top = max(ys[-1] for _, _, ys in places) + size // 2 + metal_endcap
         drawing.rect("Metal1", x - size // 2, bottom, x + size // 2, top, net)
 
+    # input pads reach both gate tracks where nothing else is near
+    low, high = (track * t.track_y for track in t.gate_tracks)
+    for gate, x, y in gate_pads:
+        if gate not in ports:
+            continue
+        shape = next(r for r in drawing.rects if r[0] == "Metal1" and r[5] == gate and r[1] < x < r[3]
+                     and r[2] < y < r[4])
+        grown = (shape[1], min(shape[2], low - pad // 2), shape[3], max(shape[4], high + pad // 2))
+        if _clear(drawing, grown, gate):
+            drawing.rects.remove(shape)
+            drawing.rect("Metal1", *grown, gate)
+
     for port in sorted(ports):
         _pin(drawing, port, name)
     return drawing
+
+
+def _clear(drawing: Drawing, box, net) -> bool:
+    """True when a Metal1 box keeps the spacing of M1.b, or M1.e beside wide metal, to other nets."""
+    nm = drawing.template.nm
+    x0, y0, x1, y1 = box
+    for layer, a0, b0, a1, b1, other in drawing.rects:
+        if layer != "Metal1" or other == net:
+            continue
+        wide = max(min(a1 - a0, b1 - b0), min(x1 - x0, y1 - y0)) >= nm("metal1_wide_width")
+        run = max(min(b1, y1) - max(b0, y0), min(a1, x1) - max(a0, x0))
+        space = nm("metal1_wide_space") if wide and run > nm("metal1_wide_run") else nm("metal1_space")
+        if a0 < x1 + space and x0 < a1 + space and b0 < y1 + space and y0 < b1 + space:
+            return False
+    return True
 
 
 def _pin(drawing: Drawing, net: str, name: str) -> None:

@@ -17,7 +17,7 @@ KIT_RULE_KEYS = {
     "nwell_enclose_pactiv", "nwell_space_nactiv", "nwell_enclose_ntap", "nwell_space_ptap",
     "tgo_extension", "psd_width", "psd_space", "psd_enclose_pactiv_nwell",
     "psd_enclose_pactiv_pwell", "psd_space_nactiv_pwell", "psd_space_nactiv_nwell",
-    "psd_enclose_pgate", "psd_space_ngate", "metal1_width", "metal1_space", "metal1_wide_width", "metal1_wide_space", "metal1_endcap",
+    "psd_enclose_pgate", "psd_space_ngate", "metal1_width", "metal1_space", "metal1_wide_width", "metal1_wide_space", "metal1_wide_run", "metal1_endcap",
     "metal1_area", "via1_size", "via1_space", "metal1_enclose_via1", "metal1_endcap_via1",
     "metal2_width", "metal2_space", "metal2_enclose_via1",
     "latchup_ntap", "latchup_ptap", "grid",
@@ -102,6 +102,10 @@ def _entry(name: str, raw: object, where: str, path: Path) -> Entry:
             raise InputError(f"{path}: {where}.{name} must be finite")
     elif unit is not None:
         raise InputError(f"{path}: {where}.{name} has a unit but no number")
+    elif not numbers or not all(isinstance(item, str) and item.strip() for item in numbers):
+        raise InputError(f"{path}: {where}.{name} must be numbers with a unit, or names")
+    if "cite" in raw and (not isinstance(raw["cite"], str) or not raw["cite"].strip()):
+        raise InputError(f"{path}: {where}.{name} has an empty or garbled cite")
     return Entry(value, unit, raw["reason"].strip(), raw.get("cite"))
 
 

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan of the library was reviewed once before the first layout (findings DR1 to DR10), and a
+second reading of the plan and the specification brought four more cases (R2.1 to R2.4), found by
+reasoning and not by simulation. Each row gives the case that fails, its severity, the fix and the
+test or run that covers it. Where that test or run does not exist yet, the row names the part or
+issue that will bring it, and the part stands in signoff/pending until then.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - A tapless cell alone in the kit's KLayout LVS has floating bulk nets, because NWell connects
+       only to ntap and the substrate only to ptap, so a correct inv_hv_1 fails the compare.
+     - high
+     - ``yarrow-deck lvs`` runs the kit's deck on check rows (the cell between two tap_hv) against a
+       generated CDL wrapper.
+     - build/rows.gds holds the check rows now (tests/test_cells.py). The command and its cases
+       (exit 0 on inv_hv_1, dfrbp_hv_1 and dicesync_hv_plain rows, exit 1 with a pmos bulk on a
+       signal) come with the LVS command (pending ``yarrow-deck:command:lvs``).
+   * - DR2
+     - run_lvs.py merges parallel devices by default, so two 0.49 um fingers read as one 0.98 um
+       device and pass a 0.50 um width floor.
+     - high
+     - Widths come from a second extraction with ``--no_simplify``.
+     - Cases of two 0.49 um and two 0.50 um fingers in tests/cases, with the LVS command (pending).
+       The generator already refuses to draw a device under the floor.
+   * - DR3
+     - PINs made only from signal Metal1.pin shapes left VDD and VSS as OBS and dropped Metal2 parts
+       of pins.
+     - high
+     - Every labelled port is a PIN with all of its Metal1 and Metal2 shapes, rails with USE POWER or
+       GROUND and SHAPE ABUTMENT, and only unlabelled metal is OBS.
+     - tests/test_lef.py (rail PIN with SHAPE ABUTMENT, Metal2 shape as a Metal2 PORT, OBS only for
+       unlabelled metal) and signoff's lef check, which passes on all five cells in CI.
+   * - DR4
+     - qa started a signoff run, which empties the report of the whole run.
+     - medium
+     - qa reads the whole run's report.json by path and never starts signoff. A missing report or
+       section exits 2.
+     - With the QA command (pending ``yarrow-deck:command:qa``).
+   * - DR5
+     - The taps check took the nearest point of a shared Activ strip, so a strip from 9.9 um to
+       14.0 um from the tap passed a 10 um limit.
+     - medium
+     - Activ outside the same-well taps grown by the limit is flagged, so the farthest point counts.
+     - Cases with far ends at 9.999 um and 10.001 um, with the hardening deck (pending
+       ``yarrow-deck:deck:hardening``).
+   * - DR6
+     - The "tap removed" fault deleted a tap from tap_hv, but build/cells.gds holds no rows and
+       tap_hv no transistors, so the deck passed.
+     - medium
+     - ``yarrow-deck cells`` writes build/rows.gds, on which the taps check runs.
+     - build/rows.gds is written now. The fault entry comes with the hardening deck (pending
+       ``yarrow-deck:fault:tap_removed``).
+   * - DR7
+     - Tapless sequential cells were too wide for every Activ to lie within the tap distance, and
+       tapcell's gaps are narrower than these cells.
+     - high
+     - A tapless cell is at most two tap distances less the tap width (39 sites, 18.72 um), and
+       wider cells are composed with tap_hv between flip-flops.
+     - tests/test_cells.py (a cell at the cap is drawn, one site past it is refused); signoff drc
+       places every cell between taps (LU.a, LU.b) and passes in CI. The routed block comes with the
+       characteriser issue.
+   * - DR8
+     - The budget summed over its own cap and ignored that a parallel step is four times slower on
+       2 cores.
+     - high
+     - The budget is set for 2 cores, .ci/run prints each step's wall time, and .ci/run is timed
+       pinned to two cores.
+     - doc/budget.rst, from ``taskset -c 0,1 bash .ci/run``.
+   * - DR9
+     - 7 by 7 constraint tables bisected to 1 ps from a 2 ns bracket need about 34,000 runs.
+     - high
+     - Constraint tables on a 3 by 3 grid, seeded from the neighbour with a 20 ps bracket, one
+       ngspice process per delay table, stated maximum time step, bounded and printed run counts.
+     - The characteriser's printed run counts (characteriser and flip-flop issues).
+   * - DR10
+     - Monte Carlo with tau in every sample took 23 to 47 minutes on 8 cores.
+     - high
+     - CI runs 40 clock-to-Q samples, the finite-difference estimate and nominal tau per
+       synchroniser; the 200-run Monte Carlo is a benchmark outside CI.
+     - The MC step's printed counts and time on 2 cores (pending ``yarrow-deck:command:mc``).
+
+Cases of the second review
+--------------------------
+
+Each of these holds for the plan as written. None could be simulated yet, because the parts they
+concern are not built. Each rule below is carried in the part's pending row until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - rule for the part
+     - test or run
+   * - R2.1
+     - A composed cell (rstsync_hv, sync2_hv, sync3_hv) is wider than the gap that tapcell leaves
+       between two taps, and raising tapcell's distance until it fits leaves tapless cells beyond the
+       tap distance. A user's block meets the same problem.
+     - high
+     - Composed cells are placed and fixed first with a tap_hv against each end, and tapcell then
+       taps the remaining row segments. The order is written in doc/template.rst for users.
+     - The routed block, once it holds rstsync_hv (reset synchroniser issue; pending
+       ``yarrow-deck:block:composed_cells``).
+   * - R2.2
+     - A Monte Carlo sample whose balance point moves by more than the 1 ps bracket bisects to one
+       end, and its fit gives a tau near zero that looks like an excellent synchroniser.
+     - high
+     - Each sample proves that the bracket's ends capture opposite values, widening it a fixed
+       number of times and failing the sample otherwise, and offsets are taken from the sample's own
+       balance point.
+     - A case whose balance point lies 5 ps off, with the MC command (pending).
+   * - R2.3
+     - The pairs check traces nets through Activ, Cont, Metal1, Via1 and Metal2 but not GatPoly, so
+       a drain joined to its node only through poly is measured as another net and a 1 um pair can
+       pass a 5 um limit.
+     - high
+     - GatPoly joins the traced layers in the deck and in spacing.py, with source and drain
+       diffusion cut at the gates.
+     - A case in tests/cases whose closest drain is joined only through poly, with the hardening deck
+       (pending).
+   * - R2.4
+     - ``yarrow-deck lvs`` judged build/rows.gds whatever GDS it was given, and qa repeated the LEF
+       verdict of the last signoff report after the LEF had changed, so both could pass files they
+       never read.
+     - high
+     - lvs builds its check rows from the GDS given. qa exits 2 when a given view is newer than the
+       report or is not the file that the report judged.
+     - Cases of an edited GDS and a moved LEF pin, with the LVS and QA commands (pending).

@@ -1,0 +1,123 @@
+Row template
+============
+
+Every row cell of yarrow-deck is drawn on one template of the thick-oxide devices sg13_hv_nmos and
+sg13_hv_pmos. The template is derived by ``yarrow_deck/template.py`` from the rule table
+``rules/sg13g2_hv.toml``. Kit values are named there by rule and read from the kit's DRC run scripts
+and technology LEF, so the figures below follow the kit and are quoted here for reading only. The
+project's own choices carry their reason in the rule table as well.
+
+Coordinates are in um from the cell's lower left corner. A flipped row (MX) shares its VDD or VSS
+rail with its neighbour, and every edge below is the same in every cell, so any two cells abut in
+any flip.
+
+Cross-section
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - reason
+   * - height
+     - 6.72 (16 Metal1 tracks)
+     - The inverter's nmos (1.0) and pmos (2.5), the NW.d1 plus NW.c1 gap (1.24), the TGO.a
+       margin at the bottom and the NW.c1 margin under the NWell top need 5.63, or 14 tracks. Two
+       more tracks keep a free Metal1 route beside the gate-contact tracks for the sequential
+       cells, which are drawn in later issues. A change of height redraws every cell.
+   * - site ``yarrow_hv_site``
+     - 0.48 wide, CLASS CORE, SYMMETRY Y
+     - One Metal2 pitch of the technology LEF, so a Metal2 track crosses every site at its centre
+       in every flip.
+   * - VSS and VDD rails
+     - Metal1, 0.44 wide, full width, centred on y = 0 and y = 6.72
+     - Abutted and flipped rows share one rail. The Metal1 track next to a rail is lost to M1.e at
+       any rail width of 0.3 or more, so the rail is made wide.
+   * - Metal1 pin tracks
+     - y = 0.42 k for k = 2 to 14
+     - Tracks 1 and 15 lie within M1.e of a rail.
+   * - Metal2 pin tracks
+     - x = 0.24 + 0.48 i
+     - Site centres. Cell widths are whole sites, so the tracks stay on the grid in every flip.
+   * - nmos diffusion
+     - top edge at 2.30, bottom edge at 0.27 or above
+     - Cnt.e below a gate contact on track 6, and TGO.a above the cell bottom.
+   * - gate contacts
+     - on Metal1 tracks 6 and 7 (2.52 and 2.94)
+     - Inside the well gap. Two tracks let neighbouring gates stagger their contacts.
+   * - NWell
+     - from 2.92 to the cell top, 0.515 past each side
+     - NW.d1 above the nmos diffusion. The side overhang keeps NW.c1 at a row end.
+   * - pmos diffusion
+     - bottom edge at 3.54, top edge at 6.10 or below
+     - NW.c1 inside the NWell edge and below the NWell top.
+   * - pSD
+     - from 2.92 to the cell top, 0.075 past each side
+     - pSD.j1 and pSD.i1 both hold with the edge on the NWell edge. The overhang keeps pSD.c at a
+       row end and beside the hole of tap_hv.
+   * - ThickGateOx
+     - the whole cell, 0.165 past each side
+     - Every device is thick-oxide. The overhang keeps TGO.a at a row end.
+   * - Activ
+     - at least 0.105 from each side
+     - Half of Act.b, so two cells' diffusions keep Act.b apart.
+   * - prBoundary
+     - 189/4, equal to the LEF SIZE
+     - The layer and purpose that the kit's own cells use.
+
+A signal pin is a Metal1 shape that holds a Via1 landing (0.21 by 0.29 of Metal1 around the 0.19
+via, from V1.a, V1.c and V1.c1) centred on a crossing of a Metal1 and a Metal2 track, so the router
+reaches it from either layer. Metal2 is used in a pin only where Metal1 cannot reach.
+
+Taps
+----
+
+No row cell holds a well or substrate tie except tap_hv. tap_hv is two sites (0.96) wide. Its ptap
+sits at the cell bottom in its own pSD, which stays half of pSD.b inside each side so that two taps
+abut. Its ntap sits NW.e1 below the NWell top, in a hole of the pSD band that runs across the whole
+cell. The DICE ring variants will carry their own rings.
+
+The tapless width cap (review finding DR7) keeps every Activ of a cell placed between two taps within
+the tap distance of the hardening table (10 um): a tapless cell is at most two tap distances less the
+width of tap_hv, rounded down to whole sites, which is 39 sites (18.72). ``yarrow-deck cells``
+refuses a wider cell. Wider cells (rstsync_hv, sync2_hv, sync3_hv) are composed of flip-flops with
+tap_hv instances between them.
+
+A composed cell is wider than any gap that tapcell leaves between its taps (second review of the
+plan, case 1). In a block, composed cells must therefore be placed and fixed first, each with a tap_hv
+against both ends, before tapcell taps the remaining row segments within the tap distance. The
+routed block of the characteriser issue is the first place where this order is run.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - area (um2)
+     - contents
+   * - inv_hv_1
+     - 1.44 (3 sites)
+     - 9.677
+     - nmos 1.0 / 0.45, pmos 2.5 / 0.40
+   * - tap_hv
+     - 0.96 (2 sites)
+     - 6.451
+     - ntap and ptap, two contacts each
+   * - fill_hv_1, fill_hv_2, fill_hv_4
+     - 0.48, 0.96, 1.92
+     - 3.226, 6.451, 12.902
+     - wells, implant and rails
+
+The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/yarrow_hv.toml`` (the run in
+``.ci/run`` recorded in doc/budget.rst). inv_hv_1 is 1.78 times the kit's sg13g2_inv_1 (5.44 um2 from
+the kit's typical Liberty). Both are 1.44 wide, so the ratio is that of the heights (6.72 against
+3.78), which the thick-oxide well gap and the wider devices set.
+
+The pmos width of inv_hv_1 comes from ``make sizing``, a schematic fanout-of-four sweep at the
+typical corner (tt, 3.3 V, 25 C) with a 100 ps input ramp and no wiring. At 2.5 um the falling and
+rising delays are 112 ps and 117 ps, against 101 ps and 125 ps at 2.0 um and 124 ps and 112 ps at
+3.0 um.

@@ -1,0 +1,5 @@
+.SUBCKT inv_hv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u
+MP0 Y A VDD VDD sg13_hv_pmos w=2.56u l=0.40u
+.ENDS

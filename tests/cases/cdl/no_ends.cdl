@@ -1,0 +1,3 @@
+.SUBCKT inv_hv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u

@@ -1,0 +1,65 @@
+# yarrow-deck
+
+yarrow-deck is a 3.3 V standard-cell library for IHP SG13G2, drawn on the kit's thick-oxide devices
+sg13_hv_nmos and sg13_hv_pmos, together with the extra DRC, LVS and QA decks that a radiation-hardened
+library needs. Every cell is generated from one rule table (`rules/sg13g2_hv.toml`), whose kit values
+are read from the kit's own DRC run scripts, and is checked by the kit's decks through `signoff`.
+
+The row template is described in [doc/template.rst](doc/template.rst), the review findings and
+their coverage in [doc/design_review.rst](doc/design_review.rst), and the CI time budget in
+[doc/budget.rst](doc/budget.rst).
+
+## Set-up
+
+Two commands do all the set-up on a machine with the tools below:
+
+    make          # installs the Python packages, then builds the cells, build/cells.gds, build/rows.gds and the views
+    make test     # the project's tests, then signoff run signoff/yarrow_hv.toml
+
+`make test` fails when signoff says FAIL or ERROR. `.ci/run` installs the apt and Python packages
+and calls `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the later model checks. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands in signoff/pending. |
+| IHP SG13G2 kit | in `$PDK_ROOT/ihp-sg13g2`: DRC rule files, layer definitions, technology LEF, ngspice models |
+| KLayout, Magic, Netgen, ngspice | run by signoff and by the project's tests |
+| Python 3.11 with gdstk, networkx, klayout, pytest | the generator and its tests (installed by `make`) |
+
+## Commands
+
+| command | status |
+|---|---|
+| `yarrow-deck cells --rules rules/sg13g2_hv.toml --out build` | generates every cell's GDS (build/gds), the library GDS (build/cells.gds), the check rows (build/rows.gds), the transistor order (build/order) and the LEF and Verilog views (build/lef, build/verilog) |
+| `yarrow-deck drc`, `lvs`, `qa`, `mc` | not built yet: exit 2 |
+
+Every command exits 0 when all that it judged passed, 1 when something failed and 2 when it could not
+run. The committed views in lef/ and verilog/ are copies of build/lef and build/verilog made by
+`make views`, and signoff's rebuilt check holds them equal to a fresh build.
+
+## Cells
+
+| cell | function | width (um) |
+|---|---|---|
+| inv_hv_1 | Y = !A | 1.44 |
+| tap_hv | ntap to VDD, ptap to VSS | 0.96 |
+| fill_hv_1, fill_hv_2, fill_hv_4 | wells and rails | 0.48, 0.96, 1.92 |
+
+All cells are 6.72 um high on the site `yarrow_hv_site` (0.48 um). The rest of the library, and each
+check, bench and fault not built yet, stands in signoff/pending with its reason.
+
+## Repository
+
+| path | contents |
+|---|---|
+| yarrow_deck/ | the Python package: kit files, rule table, template, Euler ordering, drawing, LEF and Verilog writers |
+| rules/ | the rule table |
+| cells/ | the cell list and per-cell generator hints |
+| cdl/ | schematics, written apart from the layout |
+| lef/, verilog/ | generated views, committed |
+| benches/ | SPICE benches |
+| signoff/ | yarrow_hv.toml, the locked limits file and the pending list |
+| tests/ | pytest; tests/cases for inputs the project writes, tests/fixtures for files from elsewhere, tests/faults for planted faults |
+| doc/ | template, design review and budget |
