@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the library was reviewed once before the first layout (findings DR1 to DR10), and a
-second reading of the plan and the specification brought four more cases (R2.1 to R2.4), found by
-reasoning and not by simulation. Each row gives the case that fails, its severity, the fix and the
-test or run that covers it. Where that test or run does not exist yet, the row names the part or
-issue that will bring it, and the part stands in signoff/pending until then.
+The Design review of the architecture lists ten findings against the plan (DR1 to DR10). A second
+reading of the plan and the specification brought four more cases (R2.1 to R2.4), found by reasoning
+and not by simulation. Each row gives the case that fails, its severity, the fix and the test or run
+that covers it. Where that test or run does not exist yet, the row names the part or issue that will
+bring it, and the part stands in signoff/pending until then.
 
 Findings of the first review
 ----------------------------
