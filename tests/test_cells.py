@@ -98,3 +98,19 @@ def test_garbled_schematic_exits_2_with_file_and_line(tmp_path):
     result = run("cells", "--cdl", str(cdl), "--out", str(tmp_path / "build"))
     assert result.returncode == 2
     assert "inv_hv_1.cdl" in result.stderr and "line 3" in result.stderr
+
+
+def test_metal1_clearance_at_and_past_the_spacing(plan):
+    drawing = draw.Drawing("probe", 4800, plan)
+    drawing.rect("Metal1", 0, 0, 160, 500, "X")
+    assert draw._clear(drawing, (340, 0, 500, 500), "Y")
+    assert not draw._clear(drawing, (335, 0, 495, 500), "Y")
+    assert draw._clear(drawing, (335, 0, 495, 500), "X")
+
+
+def test_wide_metal_needs_the_wide_spacing_only_over_a_long_run(plan):
+    drawing = draw.Drawing("probe", 4800, plan)
+    drawing.rect("Metal1", 0, 0, 300, 1500, "X")
+    assert not draw._clear(drawing, (480, 0, 640, 1500), "Y")
+    assert draw._clear(drawing, (520, 0, 680, 1500), "Y")
+    assert draw._clear(drawing, (480, 0, 640, 900), "Y")

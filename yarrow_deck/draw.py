@@ -309,33 +309,7 @@ def logic(template: Template, name: str, schematic, placement) -> Drawing:
             contact_row(drawing, node.net, [x], y)
         contact_columns.append((node, x, ys))
 
-    # gate contacts in the gap
-    poly_pad = size + 2 * nm("poly_enclose_cont")
-    pad = max(poly_pad, t.up(math.sqrt(t.rules.um("metal1_area")) * 1000))
-    last_pad = None
-    gate_pads = []
-    for i, column in enumerate(columns):
-        steps = {row: getattr(column, row) for row in "np" if getattr(column, row)}
-        gates = {devices[step.device].gate for step in steps.values()}
-        if len(gates) != 1:
-            raise InputError(f"{name}: column {i} joins gates {sorted(gates)}")
-        gate = gates.pop()
-        x = centers[i]
-        track = t.gate_tracks[0]
-        if last_pad is not None and x - pad // 2 - last_pad < nm("metal1_space"):
-            track = t.gate_tracks[1]
-        y = track * t.track_y
-        half = max(min(size_of(step, row)[1] for row, step in steps.items()), poly_pad) // 2
-        bottom = y - poly_pad // 2 if "n" not in steps else t.nmos_top
-        top = y + poly_pad // 2 if "p" not in steps else t.pmos_bottom
-        drawing.rect("GatPoly", x - half, bottom, x + half, top, gate)
-        drawing.rect("GatPoly", x - poly_pad // 2, y - poly_pad // 2, x + poly_pad // 2, y + poly_pad // 2, gate)
-        contact_row(drawing, gate, [x], y)
-        drawing.rect("Metal1", x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2, gate)
-        gate_pads.append((gate, x, y))
-        last_pad = x + pad // 2
-
-    # metal: rails, straps and pins
+    # diffusion straps to the rails and across the gap
     metal_endcap = nm("metal1_endcap")
     by_net = {}
     for node, x, ys in contact_columns:
@@ -358,6 +332,32 @@ def logic(template: Template, name: str, schematic, placement) -> Drawing:
         bottom = min(ys[0] for _, _, ys in places) - size // 2 - metal_endcap
         top = max(ys[-1] for _, _, ys in places) + size // 2 + metal_endcap
         drawing.rect("Metal1", x - size // 2, bottom, x + size // 2, top, net)
+
+    # gate contacts in the gap
+    poly_pad = size + 2 * nm("poly_enclose_cont")
+    pad = max(poly_pad, t.up(math.sqrt(t.rules.um("metal1_area")) * 1000))
+    gate_pads = []
+    for i, column in enumerate(columns):
+        steps = {row: getattr(column, row) for row in "np" if getattr(column, row)}
+        gates = {devices[step.device].gate for step in steps.values()}
+        if len(gates) != 1:
+            raise InputError(f"{name}: column {i} joins gates {sorted(gates)}")
+        gate = gates.pop()
+        x = centers[i]
+        clear = [track * t.track_y for track in t.gate_tracks
+                 if _clear(drawing, (x - pad // 2, track * t.track_y - pad // 2,
+                                     x + pad // 2, track * t.track_y + pad // 2), gate)]
+        if not clear:
+            raise InputError(f"{name}: no gate track is clear for the contact of column {i}")
+        y = clear[0]
+        half = max(min(size_of(step, row)[1] for row, step in steps.items()), poly_pad) // 2
+        bottom = y - poly_pad // 2 if "n" not in steps else t.nmos_top
+        top = y + poly_pad // 2 if "p" not in steps else t.pmos_bottom
+        drawing.rect("GatPoly", x - half, bottom, x + half, top, gate)
+        drawing.rect("GatPoly", x - poly_pad // 2, y - poly_pad // 2, x + poly_pad // 2, y + poly_pad // 2, gate)
+        contact_row(drawing, gate, [x], y)
+        drawing.rect("Metal1", x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2, gate)
+        gate_pads.append((gate, x, y))
 
     # input pads reach both gate tracks where nothing else is near
     low, high = (track * t.track_y for track in t.gate_tracks)
