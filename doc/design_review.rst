@@ -39,10 +39,10 @@ Findings of the first review
      - PINs made only from signal Metal1.pin shapes left VDD and VSS as OBS and dropped Metal2 parts
        of pins.
      - high
-     - Every labelled port is a PIN with all of its Metal1 and Metal2 shapes, rails with USE POWER or
-       GROUND and SHAPE ABUTMENT, and only unlabelled metal is OBS.
-     - tests/test_lef.py (rail PIN with SHAPE ABUTMENT, Metal2 shape as a Metal2 PORT, OBS only for
-       unlabelled metal) and signoff's lef check, which passes on all five cells in CI.
+     - Every labelled port is a PIN with all of its Metal1, Via1 and Metal2 shapes, rails with USE
+       POWER or GROUND and SHAPE ABUTMENT, and only unlabelled metal and Via1 are OBS.
+     - tests/test_lef.py (rail PIN with SHAPE ABUTMENT, Metal2 and Via1 shapes in the PORT, OBS only
+       for unlabelled metal and Via1) and signoff's lef check, which passes on all five cells in CI.
    * - DR4
      - qa started a signoff run, which empties the report of the whole run.
      - medium

@@ -70,6 +70,11 @@ A signal pin is a Metal1 shape that holds a Via1 landing (0.21 by 0.29 of Metal1
 via, from V1.a, V1.c and V1.c1) centred on a crossing of a Metal1 and a Metal2 track, so the router
 reaches it from either layer. Metal2 is used in a pin only where Metal1 cannot reach.
 
+The LEF view is written from the drawn polygons. Each port's PIN holds every Metal1, Via1 and Metal2
+shape of its net, and the shapes of unlabelled nets are OBS. ``yarrow-deck cells`` exits 1, naming
+the cell and the pin, where an INPUT or INOUT pin reaches no gate, an OUTPUT pin reaches no
+diffusion, or a label lies outside every shape of its pin layer (Metal1.pin or Metal2.pin).
+
 Taps
 ----
 

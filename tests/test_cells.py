@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from yarrow_deck import cells, draw, rules, template
+from yarrow_deck import cells, cli, draw, rules, template
 from yarrow_deck.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,6 +98,21 @@ def test_garbled_schematic_exits_2_with_file_and_line(tmp_path):
     result = run("cells", "--cdl", str(cdl), "--out", str(tmp_path / "build"))
     assert result.returncode == 2
     assert "inv_hv_1.cdl" in result.stderr and "line 3" in result.stderr
+
+
+def test_input_drawn_without_its_gate_contact_exits_1(tmp_path, monkeypatch, capsys):
+    drawn = draw.logic
+
+    def without_gate_contact(*args, **kwargs):
+        drawing = drawn(*args, **kwargs)
+        drawing.rects = [rect for rect in drawing.rects if not (rect[0] == "Cont" and rect[5] == "A")]
+        return drawing
+
+    monkeypatch.setattr(draw, "logic", without_gate_contact)
+    status = cli.main(["cells", "--rules", str(ROOT / "rules/sg13g2_hv.toml"), "--out", str(tmp_path / "build"),
+                       "--library", str(ROOT / "cells/library.toml"), "--cdl", str(ROOT / "cdl")])
+    assert status == 1
+    assert "inv_hv_1: INPUT pin A reaches no gate" in capsys.readouterr().err
 
 
 def test_metal1_clearance_at_and_past_the_spacing(plan):

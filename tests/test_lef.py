@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from yarrow_deck import lef
-from yarrow_deck.errors import InputError
+from yarrow_deck.errors import CheckFailed, InputError
 from yarrow_deck.lef import Port
 
 LAYERS = {
@@ -40,8 +40,9 @@ class Drawing:
         shapes = self.cell.shapes(self.layout.layer(*LAYERS[layer]))
         shapes.insert(db.Polygon([db.Point(nm(x), nm(y)) for x, y in points]))
 
-    def label(self, metal, text, x, y):
-        self.box(f"{metal}.pin", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+    def label(self, metal, text, x, y, pin=True):
+        if pin:
+            self.box(f"{metal}.pin", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
         shapes = self.cell.shapes(self.layout.layer(*LAYERS[f"{metal}.text"]))
         shapes.insert(db.Text(text, db.Trans(db.Vector(nm(x), nm(y)))))
 
@@ -166,32 +167,46 @@ def test_polygon_is_written_as_rectangles_covering_it():
 
 # metal2
 
+def gate_under_metal1(drawing):
+    # gate 0.10 x 0.30 contacted under the Metal1 at 0.70 to 0.98
+    drawing.box("Metal1", 0.70, 2.00, 0.98, 3.00)
+    drawing.box("GatPoly", 0.60, 2.05, 1.10, 2.35)
+    drawing.box("Cont", 0.76, 2.12, 0.92, 2.28)
+    drawing.box("Activ", 1.00, 1.90, 1.50, 2.50)
+
+
 def metal2_pin():
     drawing = rails()
-    drawing.box("Metal1", 0.70, 2.00, 0.98, 3.00)
+    gate_under_metal1(drawing)
     drawing.box("Via1", 0.745, 2.405, 0.935, 2.595)
     drawing.box("Metal2", 0.60, 2.30, 1.20, 2.70)
     drawing.label("Metal2", "B", 1.10, 2.50)
     return drawing
 
 
-def test_metal2_pin_carries_its_metal1():
+def test_metal2_pin_carries_its_metal1_and_via1():
     text = metal2_pin().macro([Port("B", "INPUT", "SIGNAL"), *RAILS])
+    assert "ANTENNAGATEAREA 0.03 LAYER Metal1 ;" in pins(text)["B"]
     assert rectangles(pins(text)["B"]) == {
         "Metal1": {(0.7, 2.0, 0.98, 3.0)},
+        "Via1": {(0.745, 2.405, 0.935, 2.595)},
         "Metal2": {(0.6, 2.3, 1.2, 2.7)},
     }
     assert "OBS" not in text
 
 
+def test_layers_in_order_metal1_via1_metal2():
+    block = pins(metal2_pin().macro([Port("B", "INPUT", "SIGNAL"), *RAILS]))["B"]
+    assert re.findall(r"^ +LAYER (\S+) ;", block, re.M) == ["Metal1", "Via1", "Metal2"]
+
+
 def test_metal2_over_metal1_without_via1_is_apart():
     drawing = rails()
-    drawing.box("Metal1", 0.70, 2.00, 0.98, 3.00)
+    gate_under_metal1(drawing)
     drawing.box("Metal2", 0.60, 2.30, 1.20, 2.70)
     drawing.label("Metal2", "B", 1.10, 2.50)
-    text = drawing.macro([Port("B", "INPUT", "SIGNAL"), *RAILS])
-    assert rectangles(pins(text)["B"]) == {"Metal2": {(0.6, 2.3, 1.2, 2.7)}}
-    assert rectangles(obstruction(text)) == {"Metal1": {(0.7, 2.0, 0.98, 3.0)}}
+    with pytest.raises(CheckFailed, match=r"yd_test: INPUT pin B reaches no gate"):
+        drawing.macro([Port("B", "INPUT", "SIGNAL"), *RAILS])
 
 
 # obstruction
@@ -203,7 +218,11 @@ def test_only_unlabelled_metal_is_obstruction():
     drawing.box("Metal2", 1.00, 4.20, 1.85, 4.40)
     text = drawing.macro(INVERTER)
     blocked = rectangles(obstruction(text))
-    assert blocked == {"Metal1": {(1.55, 4.0, 1.85, 4.6)}, "Metal2": {(1.0, 4.2, 1.85, 4.4)}}
+    assert blocked == {
+        "Metal1": {(1.55, 4.0, 1.85, 4.6)},
+        "Via1": {(1.62, 4.205, 1.81, 4.395)},
+        "Metal2": {(1.0, 4.2, 1.85, 4.4)},
+    }
     for block in pins(text).values():
         for layer, written in rectangles(block).items():
             assert not written & blocked.get(layer, set())
@@ -212,6 +231,22 @@ def test_only_unlabelled_metal_is_obstruction():
 
 def test_no_obstruction_when_every_shape_is_labelled():
     assert "OBS" not in inverter().macro(INVERTER)
+
+
+def test_via1_on_a_pin_and_on_an_internal_net():
+    drawing = inverter()
+    drawing.box("Via1", 1.155, 4.805, 1.345, 4.995)
+    drawing.box("Metal2", 1.10, 4.75, 1.40, 5.05)
+    drawing.box("Metal1", 1.55, 4.00, 1.85, 4.60)
+    drawing.box("Via1", 1.605, 4.205, 1.795, 4.395)
+    text = drawing.macro(INVERTER)
+    assert rectangles(pins(text)["Y"])["Via1"] == {(1.155, 4.805, 1.345, 4.995)}
+    assert rectangles(obstruction(text))["Via1"] == {(1.605, 4.205, 1.795, 4.395)}
+    assert "Via1" not in pins(text)["A"] + pins(text)["VDD"] + pins(text)["VSS"]
+
+
+def test_drawing_without_via1_writes_no_via1():
+    assert "Via1" not in inverter().macro(INVERTER)
 
 
 # antenna
@@ -237,11 +272,39 @@ def test_inverter_antenna_areas():
     assert "GATEAREA" not in found["Y"] and "DIFFAREA" not in found["A"]
 
 
-def test_inout_writes_only_nonzero_areas():
-    ports = [Port("A", "INOUT", "SIGNAL"), Port("Y", "INOUT", "SIGNAL"), *RAILS]
+def test_inout_on_a_gate_writes_no_diffusion_area():
+    ports = [Port("A", "INOUT", "SIGNAL"), Port("Y", "OUTPUT", "SIGNAL"), *RAILS]
     found = pins(inverter().macro(ports))
     assert "ANTENNAGATEAREA 0.896 LAYER Metal1 ;" in found["A"] and "DIFFAREA" not in found["A"]
-    assert "ANTENNADIFFAREA 1.12 LAYER Metal1 ;" in found["Y"] and "GATEAREA" not in found["Y"]
+
+
+def test_inout_on_a_gate_and_a_drain_writes_both_areas():
+    drawing = inverter()
+    drawing.box("GatPoly", 1.15, 2.80, 1.75, 3.00)
+    drawing.box("Cont", 1.20, 2.82, 1.36, 2.98)
+    ports = [Port("A", "INPUT", "SIGNAL"), Port("Y", "INOUT", "SIGNAL"), *RAILS]
+    found = pins(drawing.macro(ports))
+
+    # the loose gate 0.10 x 0.40 now hangs on Y
+    assert "ANTENNADIFFAREA 1.12 LAYER Metal1 ;" in found["Y"]
+    assert "ANTENNAGATEAREA 0.04 LAYER Metal1 ;" in found["Y"]
+
+
+@pytest.mark.parametrize("direction", ["INPUT", "INOUT"])
+def test_pin_reaching_no_gate_fails(direction):
+    ports = [Port("A", "INPUT", "SIGNAL"), Port("Y", direction, "SIGNAL"), *RAILS]
+    with pytest.raises(CheckFailed, match=rf"yd_test: {direction} pin Y reaches no gate"):
+        inverter().macro(ports)
+
+
+def test_output_reaching_no_diffusion_fails():
+    ports = [Port("A", "OUTPUT", "SIGNAL"), Port("Y", "OUTPUT", "SIGNAL"), *RAILS]
+    with pytest.raises(CheckFailed, match=r"yd_test: OUTPUT pin A reaches no diffusion"):
+        inverter().macro(ports)
+
+
+def test_supply_pins_need_no_gate_or_diffusion():
+    assert "PIN VSS" in rails().macro(RAILS)
 
 
 def test_gate_reached_through_metal2():
@@ -258,6 +321,7 @@ def test_gate_reached_through_metal2():
     assert "ANTENNAGATEAREA 0.936 LAYER Metal1 ;" in pins(text)["A"]
     assert rectangles(pins(text)["A"]) == {
         "Metal1": {(0.2, 2.9, 0.56, 3.5), (1.5, 2.9, 1.85, 3.4)},
+        "Via1": {(0.285, 3.105, 0.475, 3.295), (1.58, 3.105, 1.77, 3.295)},
         "Metal2": {(0.2, 3.05, 1.8, 3.35)},
     }
 
@@ -288,6 +352,9 @@ def test_label_on_no_metal():
 def test_label_on_the_metal_edge_counts():
     drawing = inverter()
     drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.box("GatPoly", 1.60, 3.65, 1.80, 3.95)
+    drawing.box("Cont", 1.62, 3.72, 1.78, 3.88)
+    drawing.box("Activ", 1.70, 3.40, 1.90, 4.20)
     drawing.label("Metal1", "B", 1.85, 3.80)
     assert "PIN B" in drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
 
@@ -298,6 +365,41 @@ def test_label_one_nm_off_the_metal_edge():
     drawing.label("Metal1", "B", 1.851, 3.80)
     with pytest.raises(InputError, match=r"\bB\b"):
         drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
+
+
+def test_label_on_the_pin_edge_counts():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.box("Metal1.pin", 1.60, 3.70, 1.80, 3.90)
+    drawing.box("GatPoly", 1.60, 3.65, 1.80, 3.95)
+    drawing.box("Cont", 1.62, 3.72, 1.78, 3.88)
+    drawing.box("Activ", 1.70, 3.40, 1.90, 4.20)
+    drawing.label("Metal1", "B", 1.80, 3.80, pin=False)
+    assert "PIN B" in drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
+
+
+def test_label_one_grid_step_off_the_pin_edge():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.box("Metal1.pin", 1.60, 3.70, 1.80, 3.90)
+    drawing.label("Metal1", "B", 1.805, 3.80, pin=False)
+    with pytest.raises(CheckFailed, match=r"yd_test: label of pin B at 1.805 3.800 lies outside every Metal1.pin"):
+        drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
+
+
+def test_label_with_no_pin_shape():
+    drawing = metal2_pin()
+    drawing.cell.clear(drawing.layout.layer(*LAYERS["Metal2.pin"]))
+    with pytest.raises(CheckFailed, match=r"yd_test: label of pin B .* Metal2.pin"):
+        drawing.macro([Port("B", "INPUT", "SIGNAL"), *RAILS])
+
+
+def test_label_in_a_pin_of_the_other_metal():
+    drawing = metal2_pin()
+    drawing.cell.clear(drawing.layout.layer(*LAYERS["Metal2.pin"]))
+    drawing.box("Metal1.pin", 1.00, 2.40, 1.20, 2.60)
+    with pytest.raises(CheckFailed, match=r"\bB\b.*Metal2.pin"):
+        drawing.macro([Port("B", "INPUT", "SIGNAL"), *RAILS])
 
 
 def test_metal2_label_on_metal1_only():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from yarrow_deck.errors import InputError
+from yarrow_deck.errors import CheckFailed, InputError
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
@@ -93,7 +93,7 @@ def macro(layout: db.Layout, cell_name: str, layers: dict, ports: list[Port], si
             lines.append("    SHAPE ABUTMENT ;")
         if port.use == "SIGNAL":
             metal1 = db.Region([polygon for name, polygon in shapes if name == "Metal1"])
-            lines += _antenna(port, metal1, activ, poly, cont)
+            lines += _antenna(cell_name, port, metal1, activ, poly, cont)
         lines.append("    PORT")
         lines += _layers(cell_name, shapes, "      ")
         lines += ["    END", f"  END {port.name}"]
@@ -181,6 +181,7 @@ def _label_nets(layout, cell, cell_name, layers, ports, items, nets):
     net_ports = {}
 
     for metal in METALS:
+        pin_shapes = list(_region(layout, cell, layers, f"{metal}.pin").each())
         for text in _texts(layout, cell, layers, f"{metal}.text"):
             label = text.string
             point = text.position()
@@ -190,6 +191,9 @@ def _label_nets(layout, cell, cell_name, layers, ports, items, nets):
                 raise InputError(f"{cell_name}: label {label} at {_um(point.x)} {_um(point.y)} lies on no {metal}")
             if label not in names:
                 raise InputError(f"{cell_name}: label {label} is not a port of the cell")
+            if not any(shape.inside(point) for shape in pin_shapes):
+                raise CheckFailed(f"{cell_name}: label of pin {label} at {_um(point.x)} {_um(point.y)} "
+                                  f"lies outside every {metal}.pin shape")
             net = under[0]
             if port_nets.get(label, net) != net:
                 raise InputError(f"{cell_name}: port {label} is labelled on two separate nets")
@@ -204,42 +208,46 @@ def _label_nets(layout, cell, cell_name, layers, ports, items, nets):
     return port_nets
 
 
-def _antenna(port, metal1, activ, poly, cont):
+def _antenna(cell_name, port, metal1, activ, poly, cont):
     # a poly contact takes the whole poly piece, and every gate on it
     contacts = cont.interacting(metal1)
     gate = (poly.overlapping(contacts) & activ).area()
     diffusion = (activ - poly).overlapping(contacts).area()
+    if port.direction in ("INPUT", "INOUT") and not gate:
+        raise CheckFailed(f"{cell_name}: {port.direction} pin {port.name} reaches no gate")
+    if port.direction == "OUTPUT" and not diffusion:
+        raise CheckFailed(f"{cell_name}: OUTPUT pin {port.name} reaches no diffusion")
 
     lines = []
     if port.direction == "OUTPUT" or (port.direction == "INOUT" and diffusion):
         lines.append(f"    ANTENNADIFFAREA {_area(diffusion)} LAYER Metal1 ;")
-    if port.direction == "INPUT" or (port.direction == "INOUT" and gate):
+    if port.direction in ("INPUT", "INOUT"):
         lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_area(gate)} LAYER Metal1 ;"]
     return lines
 
 
 def _layers(cell_name, shapes, indent):
     lines = []
-    for metal in METALS:
+    for layer in CONDUCTORS:
         rectangles = set()
         for name, polygon in shapes:
-            if name == metal:
-                rectangles.update(_rectangles(cell_name, metal, polygon))
+            if name == layer:
+                rectangles.update(_rectangles(cell_name, layer, polygon))
         if rectangles:
-            lines.append(f"{indent}LAYER {metal} ;")
+            lines.append(f"{indent}LAYER {layer} ;")
             for left, bottom, right, top in sorted(rectangles):
                 lines.append(f"{indent}  RECT {_um(left)} {_um(bottom)} {_um(right)} {_um(top)} ;")
     return lines
 
 
-def _rectangles(cell_name, metal, polygon):
+def _rectangles(cell_name, layer, polygon):
     if polygon.is_box():
         pieces = [polygon]
     elif polygon.is_rectilinear():
         pieces = polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
     else:
         box = polygon.bbox()
-        raise InputError(f"{cell_name}: {metal} shape in {_um(box.left)} {_um(box.bottom)} "
+        raise InputError(f"{cell_name}: {layer} shape in {_um(box.left)} {_um(box.bottom)} "
                          f"{_um(box.right)} {_um(box.top)} has an edge off the axes")
     boxes = [piece.bbox() for piece in pieces]
     return [(box.left, box.bottom, box.right, box.top) for box in boxes if box.area() > 0]
