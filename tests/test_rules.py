@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from yarrow_deck import kit as kitfiles
 from yarrow_deck import rules
 from yarrow_deck.errors import InputError
 
@@ -19,6 +20,9 @@ LAYERS_DEF = "libs.tech/klayout/tech/drc/rule_decks/layers_def.drc"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 KIT_FILES = (TECH_JSON, DEFAULT_JSON, LAYERS_DEF, LAYER_PROPERTIES, TECH_LEF)
+DECK = "libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+DECK_RULES = "libs.tech/klayout/tech/drc/rule_decks"
+NWELL_RULES = "libs.tech/klayout/tech/drc/rule_decks/feol/5_1_nwell.drc"
 
 
 def edited(old, new):
@@ -67,7 +71,15 @@ def kit_copy(tmp_path):
         target = root / "ihp-sg13g2" / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(source / name, target)
+
+    # the deck and every rule file it may include
+    shutil.copyfile(source / DECK, root / "ihp-sg13g2" / DECK)
+    shutil.copytree(source / DECK_RULES, root / "ihp-sg13g2" / DECK_RULES, dirs_exist_ok=True)
     return root
+
+
+def kit_json(name):
+    return json.loads((Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / name).read_text())["drc_rules"]
 
 
 def set_rule(root, name, key, value):
@@ -143,7 +155,7 @@ def test_missing_table(tmp_path):
 
 # unreadable kit
 
-@pytest.mark.parametrize("name", KIT_FILES)
+@pytest.mark.parametrize("name", KIT_FILES + (DECK, NWELL_RULES))
 def test_missing_kit_file(kit_copy, name):
     path = kit_copy / "ihp-sg13g2" / name
     path.unlink()
@@ -165,10 +177,28 @@ def test_binary_kit_file(kit_copy, name):
     fails(TABLE, str(path), pdk_root=kit_copy)
 
 
-def test_kit_file_without_rules(kit_copy):
-    path = kit_copy / "ihp-sg13g2" / DEFAULT_JSON
-    path.write_text('{"rules": {}}')
-    fails(TABLE, "drc_rules", str(path), pdk_root=kit_copy)
+# the deck stops with an error on these, so the loader refuses them too
+@pytest.mark.parametrize("name", [TECH_JSON, DEFAULT_JSON])
+@pytest.mark.parametrize("text", ["[]", '{"drc_rules": []}', '{"drc_rules": "Gat_c"}', '{"drc_rules": 0.18}'],
+                         ids=["array", "rules_list", "rules_string", "rules_number"])
+def test_kit_file_refused_by_deck(kit_copy, name, text):
+    path = kit_copy / "ihp-sg13g2" / name
+    path.write_text(text)
+    fails(TABLE, str(path), pdk_root=kit_copy)
+
+
+def test_deck_without_rule_names(kit_copy):
+    path = kit_copy / "ihp-sg13g2" / DECK
+    path.write_text('# %include rule_decks/layers_def.drc\n'
+                    'metal.output("M#{met_no}.a", "M#{met_no}.a: min. width is #{value} um")\n')
+    fails(TABLE, "no rule names", str(path), pdk_root=kit_copy)
+
+
+def test_deck_names_that_collide(kit_copy):
+    path = kit_copy / "ihp-sg13g2" / NWELL_RULES
+    with path.open("a") as rules_file:
+        rules_file.write("nw_f1_digibnd_l.output('nw.f1.DIGIBND', \"NWell space to tie\")\n")
+    fails(TABLE, "NW.f1.digibnd", "nw.f1.DIGIBND", str(path), pdk_root=kit_copy)
 
 
 # kit selection
@@ -232,6 +262,23 @@ def test_default_file_wins(kit_copy, tech, default, expected):
     assert rules.load(TABLE, kit_copy).kit_rules["poly_endcap"] == expected
 
 
+@pytest.mark.parametrize("text", ['{"rules": {}}', '{"drc_rules": null}', '{"drc_rules": false}'],
+                         ids=["missing", "null", "false"])
+def test_default_file_without_rules(kit_copy, text):
+    set_rule(kit_copy, TECH_JSON, "Gat_c", 0.21)
+    (kit_copy / "ihp-sg13g2" / DEFAULT_JSON).write_text(text)
+    assert rules.load(TABLE, kit_copy).kit_rules["poly_endcap"] == 0.21
+    values = kitfiles.drc_values(kitfiles.open_kit("ihp-sg13g2", kit_copy))
+    assert len(values) == len(kit_json(TECH_JSON))
+    assert "NW.f1.digibnd" not in values
+
+
+def test_no_rules_in_either_file(kit_copy):
+    for name in (TECH_JSON, DEFAULT_JSON):
+        (kit_copy / "ihp-sg13g2" / name).write_text('{"rules": {}}')
+    fails(TABLE, "kit_rules.grid", "'grid'", pdk_root=kit_copy)
+
+
 def test_rule_in_neither_file(kit_copy):
     set_rule(kit_copy, TECH_JSON, "Gat_c", None)
     set_rule(kit_copy, DEFAULT_JSON, "Gat_c", None)
@@ -243,40 +290,82 @@ def test_rule_without_number(kit_copy):
     fails(TABLE, "Gat.c", "No value", pdk_root=kit_copy)
 
 
+# rule names as the deck reports them
+
+@pytest.mark.parametrize("key, name", [
+    ("NW_f1_digibnd", "NW.f1.digibnd"),
+    ("Cnt_c_sram", "Cnt.c.SRAM"),
+    ("Mim_c", "MIM.c"),
+    ("M1_e_cr", "M1.e_cr"),
+    ("Mn_a", "Mn.a"),
+    ("Gat_c", "Gat.c"),
+])
+def test_rule_name(key, name):
+    merged = {**kit_json(TECH_JSON), **kit_json(DEFAULT_JSON)}
+    values = kitfiles.drc_values(kitfiles.open_kit("ihp-sg13g2"))
+    assert values[name] == merged[key]
+    old_name = key.replace("_", ".", 1)
+    if old_name != name:
+        assert old_name not in values
+
+
+@pytest.mark.parametrize("first, second", [("Mim_c", "MIM_c"), ("MIM_c", "Mim_c")])
+def test_two_keys_naming_one_rule(kit_copy, first, second):
+    set_rule(kit_copy, DEFAULT_JSON, first, 0.6)
+    set_rule(kit_copy, TECH_JSON, second, 0.7)
+    fails(TABLE, "Mim_c", "MIM_c", "MIM.c", pdk_root=kit_copy)
+
+
 # agreement with the kit deck
 
-def test_value_matches_kit_deck(tmp_path):
+@pytest.fixture(scope="module")
+def deck_report(tmp_path_factory):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
+    folder = tmp_path_factory.mktemp("deck")
     loaded = rules.load(TABLE)
-    assert loaded.kit_rule_names["psd_enclose_pactiv_pwell"] == "pSD.c1"
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("TOP")
     top.shapes(layout.layer(*loaded.layers["Activ"])).insert(db.Box(0, 0, 1000, 1000))
-    layout.write(str(tmp_path / "T.gds"))
+    layout.write(str(folder / "T.gds"))
 
-    # the deck runs every FEOL table unless no_feol is set, so all switches are off and tables picks psd
-    report = tmp_path / "R.lyrdb"
+    # the deck runs every FEOL table unless no_feol is set, so all switches are off and tables picks psd and nwell
+    report = folder / "R.lyrdb"
     switches = {
-        "input": tmp_path / "T.gds", "topcell": "TOP", "report": report, "log": tmp_path / "L.log",
-        "tables": "psd", "run_mode": "flat", "threads": 1,
+        "input": folder / "T.gds", "topcell": "TOP", "report": report, "log": folder / "L.log",
+        "tables": "psd nwell", "run_mode": "flat", "threads": 1,
         "no_feol": "true", "no_beol": "true", "no_offgrid": "true", "no_angle": "true",
         "no_pin": "true", "no_forbidden": "true",
     }
-    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / DECK
     command = [klayout, "-b", "-r", str(deck)]
     for name, value in switches.items():
         command += ["-rd", f"{name}={value}"]
     run = subprocess.run(command, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
 
-    descriptions = {
+    return {
         category.findtext("name"): category.findtext("description")
         for category in ElementTree.parse(report).iter("category")
     }
-    assert "pSD.c1" in descriptions, sorted(descriptions)
-    match = re.search(r"\bpSD\.c1\b.* is (\S+) um$", descriptions["pSD.c1"])
-    assert match, descriptions["pSD.c1"]
-    assert float(match.group(1)) == loaded.kit_rules["psd_enclose_pactiv_pwell"]
+
+
+def deck_value(deck_report, name):
+    assert name in deck_report, sorted(deck_report)
+    match = re.search(rf"\b{re.escape(name)}\b.* (is|=) (\S+) um$", deck_report[name])
+    assert match, deck_report[name]
+    return float(match.group(2))
+
+
+def test_value_matches_kit_deck(deck_report):
+    loaded = rules.load(TABLE)
+    assert loaded.kit_rule_names["psd_enclose_pactiv_pwell"] == "pSD.c1"
+    assert deck_value(deck_report, "pSD.c1") == loaded.kit_rules["psd_enclose_pactiv_pwell"]
+
+
+def test_rule_name_matches_kit_deck(deck_report):
+    values = kitfiles.drc_values(kitfiles.open_kit("ihp-sg13g2"))
+    assert "NW.f1.digibnd" in values
+    assert deck_value(deck_report, "NW.f1.digibnd") == values["NW.f1.digibnd"]

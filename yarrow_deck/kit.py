@@ -74,18 +74,70 @@ def _drc_rules(path: Path) -> dict:
         data = json.loads(_read_text(path))
     except json.JSONDecodeError as error:
         raise InputError(f"kit file {path} is not JSON: line {error.lineno}: {error.msg}") from None
-    rules = data.get("drc_rules") if isinstance(data, dict) else None
+
+    # The deck reads a missing, null or false drc_rules as empty and stops with an error when the file or
+    # its drc_rules is not an object. A bare JSON string is refused too, although the deck's lookup on a
+    # string is a substring search that finds nothing.
+    if not isinstance(data, dict):
+        raise InputError(f"kit file {path} is not a JSON object")
+    rules = data.get("drc_rules")
+    if rules is None or rules is False:
+        return {}
     if not isinstance(rules, dict):
-        raise InputError(f"kit file {path} has no drc_rules table")
+        raise InputError(f"kit file {path}: drc_rules is not a JSON object")
     return rules
 
 
+_INCLUDE = re.compile(r"^[ \t]*#[ \t]*%include[ \t]+(\S+)[ \t]*$", re.M)
+_OUTPUT = re.compile(r"\.output\(\s*(['\"])(.*?)\1")
+
+
+def deck_rule_names(kit: Kit) -> dict:
+    """Rule names that ihp-sg13g2.drc and its included files report (NW.f1.digibnd), keyed in lower case
+    as the JSON rule files spell them (nw_f1_digibnd)."""
+    found = {}
+    pending = [kit.drc_deck]
+    read = set()
+    while pending:
+        path = pending.pop(0)
+        if path in read:
+            continue
+        read.add(path)
+        text = _read_text(path)
+        pending += [path.parent / name for name in _INCLUDE.findall(text)]
+
+        for quote, name in _OUTPUT.findall(text):
+            # skip run-time names (M#{met_no}.a)
+            if quote == '"' and "#{" in name:
+                continue
+            key = name.replace(".", "_").lower()
+            other, other_path = found.setdefault(key, (name, path))
+            if other != name:
+                raise InputError(f"kit deck rule names {other} ({other_path}) and {name} ({path}) "
+                                 f"differ only in case or dots, so a JSON key cannot pick one")
+    if not found:
+        raise InputError(f"kit file {kit.drc_deck} and its included files report no rule names")
+    return {key: name for key, (name, _) in found.items()}
+
+
 def drc_values(kit: Kit) -> dict:
-    """Rule values keyed as the deck names them (Gat.a3), merged as ihp-sg13g2.drc merges them."""
+    """Rule values keyed as the deck names them (Gat.a3, NW.f1.digibnd), merged as ihp-sg13g2.drc merges them."""
     # the deck does tech_rules.merge(default_rules), so the default file wins
     merged = dict(_drc_rules(kit.tech_json))
     merged.update(_drc_rules(kit.default_json))
-    return {key.replace("_", ".", 1): value for key, value in merged.items()}
+    names = deck_rule_names(kit)
+
+    # Values that the deck reads inside a rule (M1_e_cr) or only under a run-time name (Mn_a) are not
+    # reported by name, so they keep the first underscore as the dot (M1.e_cr, Mn.a).
+    values = {}
+    keys = {}
+    for key, value in merged.items():
+        name = names.get(key.lower(), key.replace("_", ".", 1))
+        if name in keys:
+            raise InputError(f"kit rule keys {keys[name]} and {key} both name rule {name}")
+        keys[name] = key
+        values[name] = value
+    return values
 
 
 _POLYGONS = re.compile(r"^\s*(\w+)\s*=\s*(get_polygons|labels)\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.M)
