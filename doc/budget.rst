@@ -9,8 +9,8 @@ time of pytest and of the signoff run inside it.
 Measured
 --------
 
-Both runs were made on a fresh clone of main with an empty HOME, on a machine with 8 cores, once pinned
-to two of them:
+Both runs were made on a fresh clone of main after the repairs of the LEF writer and the kit rule
+names, with an empty HOME, on a machine with 8 cores, once pinned to two of them:
 
 .. code-block:: sh
 
@@ -26,12 +26,12 @@ to two of them:
      - measured, 8 cores
    * - install (apt, pip)
      - 2 min
-     - 7 s
-     - 7 s
+     - 10 s
+     - 8 s
    * - cells, LEF, rows, library GDS (``make``)
      - 1 min
      - 1 s
-     - 0 s
+     - 1 s
    * - signoff extract, all cells
      - 2 min
      - not run yet
@@ -46,22 +46,23 @@ to two of them:
      - not built yet
    * - own tests (pytest)
      - 6 min
-     - 7 s
-     - 8 s
+     - 12 s
+     - 10 s
    * - Monte Carlo in CI
      - 4 min
      - not built yet
      - not built yet
    * - signoff run, whole
      - 24 min
-     - 20 s
-     - 9 s
+     - 26 s
+     - 13 s
    * - total (``real`` of the run)
      - 56 min
-     - 36 s
-     - 24 s
+     - 49 s
+     - 32 s
 
 The apt packages (make, patch) were already present on the measuring machine, so their install took
 0 s. On a machine without them ``apt-get update`` and the install add their download time. The signoff
 run is dominated by the kit's DRC on every cell and by the abutment array, which use all the cores
-given. Each later issue adds its steps to this table with the same two commands.
+given. pytest grew by one KLayout run of the kit's deck on the psd and nwell tables (about 6 s), which
+checks two rule names and values against the deck's own report. Each later issue adds its steps to this table with the same two commands.
