@@ -64,5 +64,4 @@ names, with an empty HOME, on a machine with 8 cores, once pinned to two of them
 The apt packages (make, patch) were already present on the measuring machine, so their install took
 0 s. On a machine without them ``apt-get update`` and the install add their download time. The signoff
 run is dominated by the kit's DRC on every cell and by the abutment array, which use all the cores
-given. pytest grew by one KLayout run of the kit's deck on the psd and nwell tables (about 6 s), which
-checks two rule names and values against the deck's own report. Each later issue adds its steps to this table with the same two commands.
+given. Each later issue adds its steps to this table with the same two commands.
