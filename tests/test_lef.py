@@ -349,12 +349,17 @@ def test_label_on_no_metal():
         drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
 
 
-def test_label_on_the_metal_edge_counts():
-    drawing = inverter()
+def gated_pad(drawing):
+    # Metal1 pad on a contacted gate 0.10 x 0.30
     drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
     drawing.box("GatPoly", 1.60, 3.65, 1.80, 3.95)
     drawing.box("Cont", 1.62, 3.72, 1.78, 3.88)
     drawing.box("Activ", 1.70, 3.40, 1.90, 4.20)
+
+
+def test_label_on_the_metal_edge_counts():
+    drawing = inverter()
+    gated_pad(drawing)
     drawing.label("Metal1", "B", 1.85, 3.80)
     assert "PIN B" in drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
 
@@ -369,18 +374,15 @@ def test_label_one_nm_off_the_metal_edge():
 
 def test_label_on_the_pin_edge_counts():
     drawing = inverter()
-    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    gated_pad(drawing)
     drawing.box("Metal1.pin", 1.60, 3.70, 1.80, 3.90)
-    drawing.box("GatPoly", 1.60, 3.65, 1.80, 3.95)
-    drawing.box("Cont", 1.62, 3.72, 1.78, 3.88)
-    drawing.box("Activ", 1.70, 3.40, 1.90, 4.20)
     drawing.label("Metal1", "B", 1.80, 3.80, pin=False)
     assert "PIN B" in drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
 
 
 def test_label_one_grid_step_off_the_pin_edge():
     drawing = inverter()
-    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    gated_pad(drawing)
     drawing.box("Metal1.pin", 1.60, 3.70, 1.80, 3.90)
     drawing.label("Metal1", "B", 1.805, 3.80, pin=False)
     with pytest.raises(CheckFailed, match=r"yd_test: label of pin B at 1.805 3.800 lies outside every Metal1.pin"):
