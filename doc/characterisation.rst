@@ -87,8 +87,8 @@ their time are printed for every cell and corner, and their totals are in doc/bu
 Flip-flops
 ----------
 
-A flip-flop (kind ``flop`` in cells/library.toml, with its clock, next state and active-low clear)
-is driven by piecewise-linear sources whose ramp times and levels are ``.param`` values, set for
+A flip-flop (kind ``flop`` in cells/library.toml, whose one ``ff`` table gives its state, clock,
+next state and active-low clear) is driven by piecewise-linear sources whose ramp times and levels are ``.param`` values, set for
 each transient with ``alterparam``. Its outputs are loaded alike, and every transient starts in
 reset.
 
@@ -124,6 +124,55 @@ bisected to 1 ps in one ngspice process in pipe mode. The first point of a table
 row's first point on the point above), moved and doubled at most eight times while it holds no
 transition. A point may take 30 transients; one that needs more, a bracket that still holds no
 transition, or a criterion that passes below and fails above fails the table and the cell.
+
+Cells of more than one ff
+-------------------------
+
+A cell whose ``ff`` list holds several tables, such as rstsync_hv (IQ1 takes 1 and IQ2 takes IQ1 at
+each rising CLK edge, both cleared by RESET_B low, and RST_B is IQ2), is characterised by the same
+code as the flip-flop. Its ffs must share one clock and one active-low clear, and each output must be
+a state or its inverse. The characteriser runs the ff tables as a state machine from reset, where
+every state is 0, and takes from it the clock edges of each stimulus, at most two after the release
+of the clear. An output edge that no such sequence shows is not measured, and its tables are not
+written. A cell whose outputs need more than two edges to move is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - stimulus and measurement (rstsync_hv)
+   * - CLK to RST_B
+     - rising only: the reset is released, one edge sets IQ1, and the delay is measured at the second
+       edge. The arc has no cell_fall or fall_transition, and the specify path repeats the rise for
+       the fall, as a clear path does.
+   * - RESET_B to RST_B
+     - falling only: two edges set RST_B, then RESET_B falls with CLK low and again with CLK high;
+       each entry is the slower of the two
+   * - recovery and removal of RESET_B
+     - 3 x 3, the release timed against the first edge after it. Recovery succeeds when that edge
+       counts, so that RST_B rises on the second edge (within the flip-flop's 10% past its settled
+       delay) and ends high. Removal succeeds when it does not count, so that RST_B stays within 10%
+       of ground through the second edge and would rise only on the third.
+   * - CLK high pulse width
+     - both high phases before RST_B rises are the pulse, and RST_B must end high
+   * - CLK low pulse width
+     - the low phase between the first and the second edge is the pulse, and RST_B must end high
+   * - RESET_B low pulse width
+     - the pulse follows the two edges that set RST_B. RST_B must end low, and stay low through one
+       more edge, which shows that IQ1 was cleared too.
+   * - clock pin energy
+     - a clock pulse after two edges have set IQ1 and IQ2, so that it moves no state
+   * - internal energy
+     - the whole energy of the edge that raises RST_B, written on RST_B as rise_power. The first
+       edge after the release moves only IQ1, and its energy is not written.
+   * - max_capacitance
+     - the rise from CLK and the fall from RESET_B, each at max_transition; the lesser load is
+       written
+   * - leakage
+     - the operating point in each of the four input states
+
+Setup and hold are taken only for a data pin that the watched output's ff takes at the first edge,
+and rstsync_hv has no data pin.
 
 Checks of the figures
 ---------------------

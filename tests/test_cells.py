@@ -160,3 +160,61 @@ def test_order_file_of_the_flip_flop(built):
         assert int(nets) <= int(clear), line
     routes = dict(re.findall(r"^route (\w+): (.*)$", text, re.M))
     assert {"CK", "CKB", "MA", "MB", "SA", "SB", "RESET_B"} <= set(routes)
+
+
+# ff tables of the cell list
+def library_with(tmp_path, ff: str, kind: str = "composed") -> Path:
+    path = tmp_path / "library.toml"
+    path.write_text('[[cell]]\nname = "tap_hv"\nkind = "tap"\n\n[[cell]]\nname = "rstsync_hv"\n'
+                    f'kind = "{kind}"\nfunction = {{ RST_B = "IQ2" }}\nff = {ff}\n')
+    return path
+
+
+PAIR = ('[{ state = "IQ1", clocked_on = "CLK", next_state = "1", clear = "!RESET_B" }, '
+        '{ state = "IQ2", clocked_on = "CLK", next_state = "IQ1", clear = "!RESET_B" }]')
+
+
+def test_ff_tables_are_read_in_order(tmp_path):
+    spec = cells.library(library_with(tmp_path, PAIR))[1]
+    assert [ff["state"] for ff in spec.ff] == ["IQ1", "IQ2"]
+    assert spec.ff[1] == {"state": "IQ2", "clocked_on": "CLK", "next_state": "IQ1", "clear": "!RESET_B"}
+    flop = next(item for item in cells.library(ROOT / "cells/library.toml") if item.name == "dfrbp_hv_1")
+    assert flop.ff == ({"state": "IQ", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (', clear = "!RESET_B" }]', " }]", "ff 2 needs clear"),
+    ('next_state = "IQ1", ', "", "ff 2 needs next_state"),
+    ('next_state = "IQ1"', 'next_state = ""', "ff 2 needs next_state"),
+    ('clear = "!RESET_B" }]', 'clear = "!RESET_B", reset = "0" }]', "ff 2 has unknown key reset"),
+    ('next_state = "1"', 'next_state = "IQ2"', "ff 1 reads IQ2 before it is defined"),
+    ('next_state = "IQ1"', 'next_state = "IQ2 & IQ1"', "ff 2 reads IQ2 before it is defined"),
+    ('state = "IQ2"', 'state = "IQ1"', "ff 2 state 'IQ1' is not a new name"),
+    ('state = "IQ2"', 'state = "2Q"', "ff 2 state '2Q' is not a new name"),
+])
+def test_ff_table_refused(tmp_path, old, new, words):
+    assert old in PAIR
+    with pytest.raises(InputError, match=words):
+        cells.library(library_with(tmp_path, PAIR.replace(old, new)))
+
+
+@pytest.mark.parametrize("ff, kind, words", [
+    ("[]", "composed", "ff must be a list of tables"),
+    ('{ state = "IQ1" }', "composed", "ff must be a list of tables"),
+    ('["IQ1"]', "composed", "ff 1 is not a table"),
+    (PAIR, "logic", "only a flop or composed cell has ff"),
+])
+def test_ff_in_the_wrong_form_or_cell_refused(tmp_path, ff, kind, words):
+    with pytest.raises(InputError, match=words):
+        cells.library(library_with(tmp_path, ff, kind))
+
+
+def test_flop_without_ff_and_the_old_keys_refused(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text('[[cell]]\nname = "tap_hv"\nkind = "tap"\n\n[[cell]]\nname = "dfrbp_hv_1"\nkind = "flop"\n'
+                    'function = { Q = "IQ" }\n')
+    with pytest.raises(InputError, match="flop cell dfrbp_hv_1 needs ff"):
+        cells.library(path)
+    path.write_text(path.read_text() + 'clocked_on = "CLK"\nnext_state = "D"\nclear = "!RESET_B"\n')
+    with pytest.raises(InputError, match="unknown key clear"):
+        cells.library(path)

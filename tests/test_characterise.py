@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from yarrow_deck import characterise, liberty
+from yarrow_deck import characterise, liberty, sequential
 from yarrow_deck.errors import CheckFailed, InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -278,3 +278,58 @@ echo "slews $&fall_low $&fall_high $&rise_low $&rise_high"
     fall, rise = (fall_low - fall_high) * 1e9, (rise_high - rise_low) * 1e9
     assert max(fall, rise) == pytest.approx(slew, rel=0.02)
     assert max(fall, rise) <= slew * 1.005
+
+
+# liberty of a cell with two ffs
+def sync_figures(values):
+    slews, count = values["slews"], values["loads"]
+    loads = [0.005 * 2 ** k for k in range(count)]
+    rows = [[(0.5 + slew + load, 0.1 + load) for load in loads] for slew in slews]
+    grid = [[0.1 * (i + j) for j in range(3)] for i in range(3)]
+    figures = characterise.Figures("rstsync_hv", "composed", 199.987, ("CLK", "RESET_B", "RST_B", "VDD", "VSS"),
+                                   {"CLK": "INPUT", "RESET_B": "INPUT", "RST_B": "OUTPUT"}, {"RST_B": "IQ2"})
+    figures.capacitance = {"CLK": (0.009, 0.0092), "RESET_B": (0.016, 0.017)}
+    figures.leakage = [("CLK&RESET_B", 8.0), ("!CLK&RESET_B", 7.0), ("CLK&!RESET_B", 6.0), ("!CLK&!RESET_B", 5.0)]
+    figures.max_capacitance = {"RST_B": loads[-1]}
+    figures.loads = {"RST_B": loads}
+    figures.storage = {"clock": "CLK", "clear": "RESET_B", "data": [], "functions": {"RST_B": "IQ2"},
+                       "ff": ({"state": "IQ1", "clocked_on": "CLK", "next_state": "1", "clear": "!RESET_B"},
+                              {"state": "IQ2", "clocked_on": "CLK", "next_state": "IQ1", "clear": "!RESET_B"})}
+    figures.sequential = sequential.Figures(
+        delays={("clock", "RST_B", "rise"): rows, ("clear", "RST_B", "fall"): rows,
+                ("clock", "energy", "RST_B", "rise"): [[0.6] * count for _ in slews]},
+        constraints={"recovery": grid, "removal": grid},
+        pulses={"clock_high": 0.21, "clock_low": 0.2, "clear_low": 0.19},
+        clock_energy={"rise": [0.25] * len(slews), "fall": [0.3] * len(slews)})
+    return figures
+
+
+def test_liberty_of_two_ffs_writes_only_the_measured_edges(tmp_path):
+    values = characterise.settings(SETTINGS)
+    corner = characterise.corners(LIMITS)[0]
+    path = tmp_path / "sync.lib"
+    path.write_text(liberty.text(corner, values, [sync_figures(values)], "cells"))
+    cell = liberty.cells(liberty.read(path))["rstsync_hv"]
+    groups = cell.subgroups("ff")
+    assert [group.args for group in groups] == [("IQ1", "IQ1N"), ("IQ2", "IQ2N")]
+    assert [group.value("next_state") for group in groups] == ["1", "IQ1"]
+    assert {group.value("clear") for group in groups} == {"!RESET_B"}
+    pins = liberty.pins(cell)
+    assert pins["RST_B"].value("function") == "IQ2"
+    clock, clear = liberty.timings(pins["RST_B"])
+    assert (clock.type, clear.type, clear.sense) == ("rising_edge", "clear", "positive_unate")
+    assert [group.kind for group in clock.group.groups] == ["cell_rise", "rise_transition"]
+    assert [group.kind for group in clear.group.groups] == ["cell_fall", "fall_transition"]
+    power, = pins["RST_B"].subgroups("internal_power")
+    assert [group.kind for group in power.groups] == ["rise_power"]
+    assert [timing.type for timing in liberty.timings(pins["RESET_B"])] == ["recovery_rising", "removal_rising"]
+    assert "setup_rising" not in path.read_text()
+
+
+def test_liberty_of_two_ffs_refuses_a_pin_it_does_not_know(tmp_path):
+    values = characterise.settings(SETTINGS)
+    figures = sync_figures(values)
+    figures.ports = figures.ports[:2] + ("EN",) + figures.ports[2:]
+    figures.directions["EN"] = "INPUT"
+    with pytest.raises(InputError, match="pin EN is not the clock, clear, data or an output"):
+        liberty.text(characterise.corners(LIMITS)[0], values, [figures], "cells")

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -89,8 +90,9 @@ def test_table_seeds_each_point_from_its_neighbour_in_both_directions(direction)
 def test_wave_refuses_overlapping_ramps_and_too_many():
     with pytest.raises(InputError, match="overlap"):
         sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1), (1.05e-9, 0)]), 3.3, 5e-9)
-    events = [(k * 1e-9, k % 2) for k in range(1, 7)]
-    with pytest.raises(InputError, match="more than"):
+    events = [(k * 1e-9, k % 2) for k in range(1, sequential.EVENTS + 2)]
+    assert len(sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, events[:-1]), 3.3, 10e-9)) == 14
+    with pytest.raises(InputError, match="more than 6 ramps"):
         sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, events), 3.3, 10e-9)
     lines = sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
     assert "alterparam clk_t1=9.5e-10" in lines and "alterparam clk_v1=3.3" in lines
@@ -139,7 +141,7 @@ def test_ten_picosecond_step_agrees_with_a_twentieth_of_the_slew(tmp_path):
     spec = next(item for item in cells.library(ROOT / "cells/library.toml") if item.name == "dfrbp_hv_1")
     runner = characterise.Runner(tmp_path / "runs", 1, 2)
     cell = characterise.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
-    flop = sequential.Flop(cell)
+    flop = sequential.Sequential(cell)
     delays = []
     with runner.session(cell.key, "step", cell.deck("step", flop.deck_sources(), [])) as session:
         for step in (values["max_step"] * PS, 25 * PS / 20):
@@ -147,7 +149,164 @@ def test_ten_picosecond_step_agrees_with_a_twentieth_of_the_slew(tmp_path):
             trial.step = step
             found = session.ask(trial.control("t", flop.vdd, sequential.measure_names(trial.measures)), 1)["t"]
             figures = flop.edge_figures(trial, found, 0.0)
-            delays.append([figures[key] for key in figures if isinstance(key, tuple)])
+            delays.append([figures[key] for key in figures if key[0] != "energy"])
     for (coarse_delay, coarse_slew), (fine_delay, fine_slew) in zip(*delays):
         assert coarse_delay == pytest.approx(fine_delay, abs=0.5e-3)
         assert coarse_slew == pytest.approx(fine_slew, abs=1e-3)
+
+
+# cells of more than one ff, without ngspice
+SYNC = ({"state": "IQ1", "clocked_on": "CLK", "next_state": "1", "clear": "!RESET_B"},
+        {"state": "IQ2", "clocked_on": "CLK", "next_state": "IQ1", "clear": "!RESET_B"})
+FLOP = ({"state": "IQ", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},)
+
+
+def offline(storage, functions, inputs=("CLK", "RESET_B")):
+    values = characterise.settings(ROOT / "cells/characterisation.toml")
+    spec = SimpleNamespace(name="case", ff=storage)
+    cell = SimpleNamespace(spec=spec, inputs=list(inputs), outputs=list(functions), values=values,
+                           corner=SimpleNamespace(name="typ", vdd=3.3), key=("case", "typ"),
+                           figures=SimpleNamespace(functions=functions), fanout=lambda: 5e-15)
+    return sequential.Sequential(cell)
+
+
+def test_sequences_of_the_synchroniser_and_the_flop():
+    sync = offline(SYNC, {"RST_B": "IQ2"})
+    assert (sync.setting, sync.sequence, sync.data) == (((), ()), ((), ()), None)
+    assert sync.moves == [[], [("RST_B", "rise")]] and sync.cleared == [("RST_B", "fall")]
+    assert sync.model.resting() == (2, ())
+    flop = offline(FLOP, {"Q": "IQ", "Q_N": "!IQ"}, ("CLK", "D", "RESET_B"))
+    assert (flop.setting, flop.sequence, flop.data, flop.watch) == (((1,),), ((1,), (0,)), "D", "Q")
+    assert flop.moves == [[("Q", "rise"), ("Q_N", "fall")], [("Q", "fall"), ("Q_N", "rise")]]
+    assert flop.model.resting() == (0, (0,))
+
+
+def test_an_output_two_edges_deep_is_taken_and_three_deep_is_refused():
+    three = SYNC + ({"state": "IQ3", "clocked_on": "CLK", "next_state": "IQ2", "clear": "!RESET_B"},)
+    assert offline(three, {"RST_B": "IQ2"}).setting == ((), ())
+    with pytest.raises(InputError, match="no output moves within 2 clock edges"):
+        offline(three, {"RST_B": "IQ3"})
+
+
+@pytest.mark.parametrize("storage, functions, words", [
+    ((SYNC[0], dict(SYNC[1], clocked_on="RESET_B")), {"RST_B": "IQ2"}, "one clock with one active-low clear"),
+    ((SYNC[0], dict(SYNC[1], clear="RESET_B")), {"RST_B": "IQ2"}, "one clock with one active-low clear"),
+    (SYNC, {"RST_B": "IQ1 & IQ2"}, "must be a state or its inverse"),
+    (SYNC, {"RST_B": "IQ3"}, "must be a state or its inverse"),
+])
+def test_storage_the_characteriser_cannot_drive_is_refused(storage, functions, words):
+    with pytest.raises(InputError, match=words):
+        offline(storage, functions)
+
+
+def clock_rises(wave):
+    return [time for time, level in wave.events if level == 1]
+
+
+def test_clock_to_output_takes_one_edge_before_the_measured_one():
+    sync = offline(SYNC, {"RST_B": "IQ2"})
+    trial = sync.edges(0.1e-9, 0.01e-12)
+    first, second = clock_rises(trial.waves["CLK"])
+    release, = (time for time, _ in trial.waves["RESET_B"].events)
+    assert release < first < second and len(trial.waves["CLK"].events) == 3
+    ramp = 0.1e-9 / sequential.RAMP
+    timed = [text for text in trial.measures if " when " in text]
+    assert len(timed) == 3 and all(f"td={second - ramp:.6g}" in text and "rise=1" in text for text in timed)
+    assert trial.ends == {"RST_B": 1}
+    found = {name: 0.0 for name in sequential.measure_names(trial.measures)}
+    found.update(t1rst_br50=second + 0.5e-9, t1rst_br20=second + 0.45e-9, t1rst_br80=second + 0.55e-9, end0=3.3)
+    figures = sync.edge_figures(trial, [found[name] for name in sequential.measure_names(trial.measures)], 0.0)
+    assert figures[("RST_B", "rise")] == pytest.approx((0.5, 0.1))
+    assert set(figures) == {("RST_B", "rise"), ("energy", "RST_B", "rise")}
+    found["end0"] = 0.4
+    with pytest.raises(CheckFailed, match="RST_B 0.4 V after the clock edges, where RST_B should not"):
+        sync.edge_figures(trial, [found[name] for name in sequential.measure_names(trial.measures)], 0.0)
+
+
+def test_recovery_and_removal_time_the_first_edge_and_watch_the_second():
+    sync = offline(SYNC, {"RST_B": "IQ2"})
+    value = 0.3e-9
+    recovery = sync.constraint("recovery", value, 0.05e-9, 0.05e-9)
+    first, second = clock_rises(recovery.waves["CLK"])
+    (release, _), = recovery.waves["RESET_B"].events
+    assert first - release == pytest.approx(value)
+    assert recovery.times["edge"] == second and recovery.stored == 1
+    assert "rise=1" in recovery.measures[0]
+    removal = sync.constraint("removal", value, 0.05e-9, 0.05e-9)
+    first, second = clock_rises(removal.waves["CLK"])
+    (release, _), = removal.waves["RESET_B"].events
+    assert release - first == pytest.approx(value) and removal.stored is None
+    ramp = 0.05e-9 / sequential.RAMP
+    assert removal.measures == [f"qmax max v(RST_B) from={first - ramp:.6g} to={removal.stop:.6g}"]
+    assert removal.stop > second
+    with pytest.raises(InputError, match="setup_rise needs a data pin"):
+        sync.constraint("setup_rise", value, 0.05e-9, 0.05e-9)
+
+
+def test_pulses_of_the_synchroniser():
+    sync = offline(SYNC, {"RST_B": "IQ2"})
+    width = 0.3e-9
+    high = sync.pulse("clock_high", width)
+    events = high.waves["CLK"].events
+    assert [level for _, level in events] == [1, 0, 1, 0]
+    assert [round(events[k + 1][0] - events[k][0], 15) for k in (0, 2)] == [width, width]
+    assert high.stored == 1
+    low = sync.pulse("clock_low", width)
+    events = low.waves["CLK"].events
+    assert [level for _, level in events] == [1, 0, 1] and events[2][0] - events[1][0] == pytest.approx(width)
+    assert low.stored == 1
+    clear = sync.pulse("clear_low", width)
+    (_, _), (down, _), (up, _) = clear.waves["RESET_B"].events
+    assert up - down == pytest.approx(width)
+    assert [time > up for time in clock_rises(clear.waves["CLK"])] == [False, False, True]
+    assert clear.stored == 0
+
+
+def fake_run(slopes, high=0.0):
+    """Stand-in for ngspice: output slews grow linearly with the load, the clear's by its own slope, and a
+    clear with the clock high is later by high."""
+    def run(name, trials, control=(), expected=0):
+        results = {}
+        for label, trial in trials.items():
+            found = []
+            for text in trial.measures:
+                name = text.split()[0]
+                if name.startswith("end"):
+                    port = text.split("v(")[1].split(")")[0]
+                    found.append(trial.ends[port] * 3.3)
+                elif " when " in text:
+                    slope = slopes["clear" if name.startswith("c") else "clock"]
+                    slew = 0.05e-9 + slope * trial.load
+                    sign = 1 if "rise=1" in text else -1
+                    middle = float(text.split("td=")[1]) + 1e-9
+                    if name.startswith("c") and trial.waves["CLK"].events[-1][1] == 1:
+                        middle += high
+                    found.append(middle + {"50": 0, "20": -sign, "80": sign}[name[-2:]] * slew / 2)
+                else:
+                    found.append(0.0)
+            results[label] = found
+        return results
+    return run
+
+
+@pytest.mark.parametrize("clock, clear", [(4e3, 2e3), (2e3, 4e3)])
+def test_max_capacitance_takes_the_slower_of_clock_and_clear_in_both_orders(clock, clear):
+    sync = offline(SYNC, {"RST_B": "IQ2"})
+    sync.run = fake_run({"clock": clock, "clear": clear})
+    limit = sync.max_capacitance()["RST_B"]
+    assert limit == pytest.approx((1.6e-9 - 0.05e-9) / max(clock, clear) * 1e12, abs=1e-4)
+    assert sync.fit[1] == pytest.approx(max(clock, clear))
+
+
+@pytest.mark.parametrize("high", [20e-12, -20e-12])
+def test_clear_entry_is_the_slower_of_clock_low_and_high_in_both_orders(high):
+    sync = offline(SYNC, {"RST_B": "IQ2"})
+    sync.cell.figures.leakage = [("CLK&RESET_B", 1.0)]
+    sync.fit = (0.05e-9, 4e3)
+    sync.run = fake_run({"clock": 4e3, "clear": 4e3}, high)
+    sync.delay_tables([0.005, 0.01])
+    assert set(sync.result.delays) == {("clock", "RST_B", "rise"), ("clock", "energy", "RST_B", "rise"),
+                                       ("clear", "RST_B", "fall")}
+    clock_delay, _ = sync.result.delays[("clock", "RST_B", "rise")][0][0]
+    clear_delay, _ = sync.result.delays[("clear", "RST_B", "fall")][0][0]
+    assert clear_delay - clock_delay == pytest.approx(max(high, 0) * 1e9, abs=1e-3)

@@ -17,8 +17,13 @@ MODELS = {
     "xor2_hv_1": (["A", "B", "X"], {"X": "A^B"}),
     "tap_hv": ([], {}),
     "dfrbp_hv_1": (["CLK", "D", "RESET_B", "Q", "Q_N"], {"Q": "IQ", "Q_N": "!IQ"}),
+    "rstsync_hv": (["CLK", "RESET_B", "RST_B"], {"RST_B": "IQ2"}),
 }
-FLOPS = {"dfrbp_hv_1": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}}
+STORAGE = {
+    "dfrbp_hv_1": ({"state": "IQ", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},),
+    "rstsync_hv": ({"state": "IQ1", "clocked_on": "CLK", "next_state": "1", "clear": "!RESET_B"},
+                   {"state": "IQ2", "clocked_on": "CLK", "next_state": "IQ1", "clear": "!RESET_B"}),
+}
 NAND_A = ("    // Y rise: cell_rise values[2][2] of A to Y; Y fall: cell_fall values[2][2] of A to Y "
           "(index_1 0.1 ns, index_2 0.0265 pF)")
 
@@ -32,7 +37,7 @@ def models(directory: Path, *names) -> list:
         directions.update(VDD="INOUT", VSS="INOUT")
         path = directory / f"{name}.v"
         path.write_text(verilog.module(name, signals + ["VDD", "VSS"], directions, functions, HEADER,
-                                       FLOPS.get(name)))
+                                       STORAGE.get(name, ())))
         paths.append(path)
     return paths
 
@@ -188,7 +193,7 @@ def test_grid_point_at_and_past_the_table_edge(tmp_path):
     ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit 1ns"),
     ("timing_type : combinational;", "timing_type : rising_edge;", "rising_edge negative_unate arc of A"),
     ("negative_unate;\n        timing_type : combinational;", "non_unate;\n        timing_type : rising_edge;",
-     "edge arcs of inv_hv_1 need one ff group"),
+     "edge arcs of inv_hv_1 need ff groups with two state names each"),
     ("timing_type : combinational;", "timing_type : three_state_enable;",
      "three_state_enable timing group of A to Y is not written"),
 ])
@@ -316,7 +321,10 @@ def test_flop_value_off_its_liberty_entry_fails(flop, old, new, words):
     ("width: min_pulse_width_low of RESET_B", "width: min_pulse_width_low of D", "width comment names pin D"),
     ("Q rise: repeats fall, no cell_rise in the clear arc;", "Q rise: cell_rise values[2][2] of RESET_B to Q;",
      r"the clear group of RESET_B to Q \(.*dfrbp.lib, line \d+\) has no cell_rise"),
-    ("no cell_rise in the clear arc", "no cell_rise in the combinational arc", "only a clear arc repeats an edge"),
+    ("no cell_rise in the clear arc", "no cell_rise in the combinational arc",
+     "only a clear or clock edge arc repeats an edge; comment names combinational, RESET_B to Q is clear"),
+    ("no cell_rise in the clear arc", "no cell_rise in the rising_edge arc",
+     "comment names rising_edge, RESET_B to Q is clear"),
     ("Q_N fall: repeats rise", "Q_N fall: repeats fall", "Q_N fall repeats fall"),
     ("(index_1 0.4 ns, index_2 0.4 ns)\n    $recrem", "(index_1 0.4 ns, index_2 0.05 ns)\n    $recrem",
      "index_2 0.05, rise_constraint of line"),
@@ -381,7 +389,7 @@ def both_clear_edges(text: str) -> str:
 @pytest.mark.parametrize("change, words", [
     (without_hold, "has no timing group of hold_rising CLK to D"),
     (lambda text: text.replace('next_state : "D";', 'next_state : "D&RESET_B";'), "is not a single pin"),
-    (lambda text: text.replace('function : "IQN";', 'function : "!IQ";'), "names neither state of the ff group"),
+    (lambda text: text.replace('function : "IQN";', 'function : "!IQ";'), "names no state of the ff groups"),
     (lambda text: text.replace("min_pulse_width_high : 0.2625;", "min_pulse_width_high : -0.2625;"),
      "'-0.2625' of CLK in dfrbp_hv_1 is not an unsigned Verilog real"),
     (lambda text: text.replace("timing_type : recovery_rising;", "timing_type : skew_rising;"),
@@ -419,3 +427,125 @@ def test_falling_clock_gives_negedge_lines(tmp_path):
         verilog.check_specify([path], CASES / "dfrbp.lib")
     assert "the rising_edge arc of CLK to Q is written (posedge CLK => (Q +: D))" in str(error.value)
     assert "$setuphold(negedge CLK, posedge D, 0.0475, -0.0055); has no Liberty entry" in str(error.value)
+
+
+# reset synchroniser: two registers, a clock arc that only rises
+
+SYNC_MODEL = [
+    "  reg IQ1, IQ2;",
+    "  always @(posedge CLK or negedge RESET_B)",
+    "    if (!RESET_B) begin",
+    "      IQ1 <= 1'b0;",
+    "      IQ2 <= 1'b0;",
+    "    end else begin",
+    "      IQ1 <= 1'b1;",
+    "      IQ2 <= IQ1;",
+    "    end",
+    "  assign RST_B = IQ2;",
+]
+SYNC_BLOCK = [
+    "  specify",
+    "    // RST_B rise: cell_rise values[2][2] of CLK to RST_B; RST_B fall: repeats rise, no cell_fall in the "
+    "rising_edge arc (index_1 0.8 ns, index_2 0.08 pF)",
+    "    (posedge CLK => (RST_B +: IQ1)) = (0.6687, 0.6687);",
+    "    // RST_B rise: repeats fall, no cell_rise in the clear arc; RST_B fall: cell_fall values[2][2] of RESET_B "
+    "to RST_B (index_1 0.8 ns, index_2 0.08 pF)",
+    "    (RESET_B => RST_B) = (0.5283, 0.5283);",
+    "    // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint "
+    "values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)",
+    "    $recrem(posedge RESET_B, posedge CLK, -0.3575, 0.5275);",
+    "    // width: min_pulse_width_high of CLK",
+    "    $width(posedge CLK, 0.2675);",
+    "    // width: min_pulse_width_low of CLK",
+    "    $width(negedge CLK, 0.1925);",
+    "    // width: min_pulse_width_low of RESET_B",
+    "    $width(negedge RESET_B, 0.2175);",
+    "  endspecify",
+]
+
+
+@pytest.fixture
+def sync(tmp_path):
+    path, = models(tmp_path / "verilog", "rstsync_hv")
+    verilog.add_specify(tmp_path / "verilog", CASES / "rstsync.lib")
+    return path
+
+
+def test_two_registers_share_one_always_block(tmp_path):
+    path, = models(tmp_path / "verilog", "rstsync_hv")
+    lines = path.read_text().split("\n")
+    assert lines[lines.index("  output RST_B;") + 1:lines.index("endmodule")] == SYNC_MODEL
+
+
+def test_two_register_model_in_simulation(tmp_path):
+    """RST_B falls with RESET_B and no clock, and rises on the second rising edge after the release."""
+    path, = models(tmp_path / "verilog", "rstsync_hv")
+    bench = tmp_path / "bench.v"
+    bench.write_text("""module bench;
+  reg clk = 0, reset_b = 0;
+  wire rst_b;
+  rstsync_hv dut (.CLK(clk), .RESET_B(reset_b), .RST_B(rst_b));
+  always #5 clk = ~clk;
+  initial begin
+    #12 $display("reset %b", rst_b);
+    reset_b = 1;
+    @(posedge clk) #1 $display("first %b", rst_b);
+    @(posedge clk) #1 $display("second %b", rst_b);
+    #2 reset_b = 0;
+    #1 $display("cleared %b", rst_b);
+    $finish;
+  end
+endmodule
+""")
+    compiled = subprocess.run(["iverilog", "-o", str(tmp_path / "bench"), str(path), str(bench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True)
+    assert re.findall(r"^(\w+) (\w)$", result.stdout, re.M) == [
+        ("reset", "0"), ("first", "0"), ("second", "1"), ("cleared", "0")]
+
+
+def test_a_register_read_before_it_is_defined_is_refused():
+    signals, functions = MODELS["rstsync_hv"]
+    directions = {"CLK": "INPUT", "RESET_B": "INPUT", "RST_B": "OUTPUT"}
+    storage = [dict(STORAGE["rstsync_hv"][0], next_state="IQ2"), STORAGE["rstsync_hv"][1]]
+    with pytest.raises(InputError, match="names IQ2, not an input"):
+        verilog.module("rstsync_hv", signals, directions, functions, HEADER, storage)
+    storage = [STORAGE["rstsync_hv"][0], dict(STORAGE["rstsync_hv"][1], clear="!RESET")]
+    with pytest.raises(InputError, match="must name inputs"):
+        verilog.module("rstsync_hv", signals, directions, functions, HEADER, storage)
+
+
+def test_sync_specify_repeats_the_one_clock_edge(sync):
+    lines = sync.read_text().split("\n")
+    assert lines[lines.index("  specify"):lines.index("endmodule")] == SYNC_BLOCK
+    assert verilog.check_specify([sync], CASES / "rstsync.lib") == 9
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("(0.6687, 0.6687)", "(0.6687, 0.6688)", r"RST_B fall delay 0.6688 .* must repeat the rise delay 0.6687"),
+    ("(0.6687, 0.6687)", "(0.6686, 0.6686)", r"RST_B rise delay 0.6686 .* is 0.6687"),
+    ("RST_B fall: repeats rise, no cell_fall in the rising_edge arc",
+     "RST_B fall: cell_fall values[2][2] of CLK to RST_B",
+     r"the rising_edge group of CLK to RST_B \(.*rstsync.lib, line \d+\) has no cell_fall"),
+    ("(RST_B +: IQ1)", "(RST_B +: 1'b1)", r"cannot read specify line"),
+    ("(RST_B +: IQ1)", "(RST_B -: IQ1)",
+     r"rising_edge arc of CLK to RST_B is written \(posedge CLK => \(RST_B \+: IQ1\)\)"),
+    ("-0.3575, 0.5275", "-0.3575, 0.5276", r"removal limit 0.5276 .* is 0.5275"),
+])
+def test_sync_value_or_comment_off_its_liberty_entry_fails(sync, old, new, words):
+    edit(sync, old, new)
+    with pytest.raises((CheckFailed, InputError), match=words):
+        verilog.check_specify([sync], CASES / "rstsync.lib")
+
+
+def test_sync_clock_arc_with_neither_edge_is_refused(tmp_path):
+    models(tmp_path / "verilog", "rstsync_hv")
+    text = (CASES / "rstsync.lib").read_text()
+    start = text.index("        cell_rise (delay_3x3)")
+    end = text.index("      timing () {\n        related_pin : \"RESET_B\"")
+    library = tmp_path / "sync.lib"
+    library.write_text(text[:start] + text[end - len("      }\n"):])
+    with pytest.raises(InputError, match="rising_edge arc of CLK to RST_B needs at least one of cell_rise and "
+                                         "cell_fall, it has 0"):
+        verilog.add_specify(tmp_path / "verilog", library)

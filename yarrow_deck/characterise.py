@@ -74,7 +74,7 @@ class Figures:
     loads: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
     arcs: list = field(default_factory=list)
-    flop: dict | None = None
+    storage: dict | None = None
     sequential: object = None
 
 
@@ -135,7 +135,7 @@ def arcs(name: str, inputs, outputs, functions: dict) -> list:
     """Unate arcs of a combinational cell, each with the side states that let it switch."""
     found = []
     for output in outputs:
-        expression = verilog.expression(functions[output], inputs, name)
+        expression = verilog.expression(functions[output], inputs, name).replace("1'b", "")
         for pin in inputs:
             others = [other for other in inputs if other != pin]
             states, senses = [], set()
@@ -343,7 +343,6 @@ class Cell:
         if sorted(self.ports) != sorted(found.ports):
             raise InputError(f"{self.netlist}: ports {self.ports} differ from the schematic's {list(found.ports)}")
         self.directions = found.directions
-        self.devices = bool(found.devices)
         self.inputs = [port for port in self.ports if self.directions.get(port) == "INPUT"]
         self.outputs = [port for port in self.ports if self.directions.get(port) == "OUTPUT"]
         self.figures = Figures(spec.name, spec.kind, _area(lef / f"{spec.name}.lef", spec.name),
@@ -544,13 +543,14 @@ class Cell:
 
     def characterise(self) -> Figures:
         self._slope, self._offset = {}, {}
-        if not self.devices:
+        if not self.outputs:
             return self.figures
-        if self.spec.kind == "flop":
-            flop = sequential.Flop(self)
-            self.figures.flop = {"clock": flop.clock, "data": flop.data, "clear": flop.clear, "q": flop.q,
-                                 "qn": flop.qn}
-            self.figures.sequential = flop.characterise()
+        if self.spec.ff:
+            cell = sequential.Sequential(self)
+            self.figures.storage = {"clock": cell.clock, "clear": cell.clear, "data": cell.model.data,
+                                    "ff": self.spec.ff,
+                                    "functions": {port: cell.liberty_function(port) for port in cell.outputs}}
+            self.figures.sequential = cell.characterise()
             return self.figures
         self.static()
         found = arcs(self.spec.name, self.inputs, self.outputs, self.figures.functions)

@@ -418,8 +418,8 @@ def _cell_lines(cell, values: dict) -> list:
         lines.append("  cell_leakage_power : 0;")
     lines += ["  pg_pin (VDD) {", "    pg_type : primary_power;", "    voltage_name : VDD;", "  }",
               "  pg_pin (VSS) {", "    pg_type : primary_ground;", "    voltage_name : VSS;", "  }"]
-    if cell.kind == "flop":
-        return lines + _flop_lines(cell, values) + ["}"]
+    if cell.storage:
+        return lines + _storage_lines(cell, values) + ["}"]
     for port in cell.ports:
         direction = cell.directions.get(port)
         if port in ("VDD", "VSS"):
@@ -456,13 +456,16 @@ def _cell_lines(cell, values: dict) -> list:
     return lines
 
 
-def _flop_lines(cell, values: dict) -> list:
-    """A rising-edge flop with an active-low clear: its ff group, constraints and clock arcs."""
-    flop, figures = cell.flop, cell.sequential
+def _storage_lines(cell, values: dict) -> list:
+    """Cells of ffs on a rising clock with an active-low clear: their ff groups, constraints and clock and
+    clear arcs, each with the edges that were measured."""
+    storage, figures = cell.storage, cell.sequential
     slews, constraint_slews = values["slews"], values["constraint_slews"]
-    clock, data, clear, q, qn = (flop[key] for key in ("clock", "data", "clear", "q", "qn"))
-    lines = ["  ff (IQ, IQN) {", f"    clocked_on : \"{clock}\";", f"    next_state : \"{data}\";",
-             f"    clear : \"!{clear}\";", "  }"]
+    clock, clear = storage["clock"], storage["clear"]
+    lines = []
+    for ff in storage["ff"]:
+        lines += [f"  ff ({ff['state']}, {ff['state']}N) {{", f"    clocked_on : \"{ff['clocked_on']}\";",
+                  f"    next_state : \"{ff['next_state']}\";", f"    clear : \"{ff['clear']}\";", "  }"]
 
     def constraint(kind, tables):
         group = ["    timing () {", f"      related_pin : \"{clock}\";", f"      timing_type : {kind};"]
@@ -479,10 +482,11 @@ def _flop_lines(cell, values: dict) -> list:
                                     [[t for _, t in row] for row in rows]), 3)
         return group + ["    }"]
 
+    delays = figures.delays
     for port in cell.ports:
         if port in ("VDD", "VSS"):
             continue
-        if port in (clock, data, clear):
+        if port in (clock, clear, *storage["data"]):
             rise, fall = cell.capacitance[port]
             lines += [f"  pin ({port}) {{", "    direction : input;", "    related_power_pin : VDD;",
                       "    related_ground_pin : VSS;", f"    capacitance : {(rise + fall) / 2:.6g};",
@@ -495,7 +499,7 @@ def _flop_lines(cell, values: dict) -> list:
             lines += _indent(_vector("rise_power", "energy_7", slews, figures.clock_energy["rise"]), 3)
             lines += _indent(_vector("fall_power", "energy_7", slews, figures.clock_energy["fall"]), 3)
             lines += ["    }"]
-        elif port == data:
+        elif port in storage["data"]:
             lines += constraint("setup_rising", [("rise_constraint", figures.constraints["setup_rise"]),
                                                  ("fall_constraint", figures.constraints["setup_fall"])])
             lines += constraint("hold_rising", [("rise_constraint", figures.constraints["hold_rise"]),
@@ -504,25 +508,30 @@ def _flop_lines(cell, values: dict) -> list:
             lines += [f"    min_pulse_width_low : {figures.pulses['clear_low']:.6g};"]
             lines += constraint("recovery_rising", [("rise_constraint", figures.constraints["recovery"])])
             lines += constraint("removal_rising", [("rise_constraint", figures.constraints["removal"])])
-        elif port in (q, qn):
+        elif port in storage["functions"]:
             loads = cell.loads[port]
             lines += [f"  pin ({port}) {{", "    direction : output;", "    related_power_pin : VDD;",
-                      "    related_ground_pin : VSS;", f"    function : \"{'IQ' if port == q else 'IQN'}\";",
+                      "    related_ground_pin : VSS;", f"    function : \"{storage['functions'][port]}\";",
                       f"    max_capacitance : {cell.max_capacitance[port]:.6g};"]
-            delays = figures.delays
-            lines += arc(clock, "rising_edge", "non_unate",
-                         [("rise", delays[("clock", port, "rise")]), ("fall", delays[("clock", port, "fall")])], loads)
-            clear_edge = "fall" if port == q else "rise"
-            lines += arc(clear, "clear", "positive_unate" if port == q else "negative_unate",
-                         [(clear_edge, delays[("clear", port, clear_edge)])], loads)
-            if port == q:
-                # the clock edge's whole internal energy, both outputs included, is written on Q
+            edges = [(edge, delays[("clock", port, edge)]) for edge in ("rise", "fall")
+                     if ("clock", port, edge) in delays]
+            if edges:
+                lines += arc(clock, "rising_edge", "non_unate", edges, loads)
+            for edge in ("rise", "fall"):
+                if ("clear", port, edge) in delays:
+                    lines += arc(clear, "clear", "positive_unate" if edge == "fall" else "negative_unate",
+                                 [(edge, delays[("clear", port, edge)])], loads)
+
+            # the whole internal energy of a clock edge is written on the first output that it moves
+            energies = [(f"{edge}_power", delays[("clock", "energy", port, edge)]) for edge in ("rise", "fall")
+                        if ("clock", "energy", port, edge) in delays]
+            if energies:
                 lines += ["    internal_power () {", f"      related_pin : \"{clock}\";"]
-                lines += _indent(_table("rise_power", "energy_7x7", slews, loads, delays[("clock", "energy_rise")]), 3)
-                lines += _indent(_table("fall_power", "energy_7x7", slews, loads, delays[("clock", "energy_fall")]), 3)
+                for kind, rows in energies:
+                    lines += _indent(_table(kind, "energy_7x7", slews, loads, rows), 3)
                 lines += ["    }"]
         else:
-            raise InputError(f"{cell.name}: pin {port} is not the flop's clock, data, clear or outputs")
+            raise InputError(f"{cell.name}: pin {port} is not the clock, clear, data or an output of its ffs")
         lines.append("  }")
     return lines
 

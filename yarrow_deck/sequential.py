@@ -1,15 +1,20 @@
+import itertools
 import math
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
+from yarrow_deck import verilog
 from yarrow_deck.errors import CheckFailed, InputError
 
 RAMP = 0.6
 # slew of the ramps that set a state but are not measured
 QUIET = 0.2e-9
-EVENTS = 4
-CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
+EVENTS = 6
+# clock edges after the release within which every output must have moved
+DEPTH = 2
+SETUP_HOLD = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+CONSTRAINTS = SETUP_HOLD + ("recovery", "removal")
 PULSES = ("clock_high", "clock_low", "clear_low")
 
 
@@ -129,6 +134,8 @@ class Trial:
     step: float
     times: dict = field(default_factory=dict)
     stored: int | None = None
+    moves: list = field(default_factory=list)
+    ends: dict = field(default_factory=dict)
 
     def control(self, label: str, vdd: float, names: list) -> list:
         lines = []
@@ -147,7 +154,7 @@ def measure_names(measures: list) -> list:
 
 @dataclass
 class Figures:
-    """What the sequential characterisation adds to a flop's Liberty."""
+    """What the sequential characterisation adds to a cell's Liberty."""
     delays: dict = field(default_factory=dict)
     constraints: dict = field(default_factory=dict)
     pulses: dict = field(default_factory=dict)
@@ -156,30 +163,135 @@ class Figures:
     trials: int = 0
 
 
-class Flop:
-    """A rising-edge flop with an asynchronous clear, characterised on its extracted netlist."""
+
+def _timing(found: dict, tag: str, edge: str, start: float) -> tuple:
+    """Delay from start to the 50% crossing, and the 20% to 80% slew, in ns."""
+    low, high = found[f"{tag}20"], found[f"{tag}80"]
+    return (found[f"{tag}50"] - start) * 1e9, (high - low if edge == "rise" else low - high) * 1e9
+
+
+class Model:
+    """The ffs of a cell as a state machine: cleared together to 0, and at a clock edge every state takes
+    its next state from the values before the edge."""
+
+    def __init__(self, name: str, storage, inputs, functions: dict):
+        clocks = {ff["clocked_on"] for ff in storage}
+        clears = {ff["clear"].replace(" ", "") for ff in storage}
+        clear = next(iter(clears)) if len(clears) == 1 else ""
+        if len(clocks) != 1 or not clear.startswith("!") or not storage:
+            raise InputError(f"{name}: only ffs on one clock with one active-low clear are characterised")
+        self.clock, self.clear = clocks.pop(), clear[1:]
+        if self.clock == self.clear or {self.clock, self.clear} - set(inputs):
+            raise InputError(f"{name}: clocked_on {self.clock} and clear {self.clear} must be two inputs")
+        self.data = [pin for pin in inputs if pin not in (self.clock, self.clear)]
+        self.states = [ff["state"] for ff in storage]
+        self.next = [verilog.expression(ff["next_state"], self.data + self.states[:number], name).replace("1'b", "")
+                     for number, ff in enumerate(storage)]
+        self.outputs = {}
+        for port, text in functions.items():
+            text = text.replace(" ", "")
+            state = text.lstrip("!")
+            if state not in self.states or len(text) - len(state) > 1:
+                raise InputError(f"{name}: output {port} must be a state or its inverse, not {text!r}")
+            self.outputs[port] = (state, text != state)
+
+    def vectors(self, first: int) -> list:
+        """Every level vector of the data pins, all at first leading."""
+        return list(itertools.product((first, 1 - first), repeat=len(self.data)))
+
+    def edge(self, state: tuple, levels: tuple) -> tuple:
+        scope = {**dict(zip(self.data, levels)), **dict(zip(self.states, state))}
+        return tuple(eval(text, {"__builtins__": {}}, scope) & 1 for text in self.next)
+
+    def run(self, sequence) -> list:
+        """The states from the release, then after each edge of a sequence of data vectors."""
+        states = [tuple(0 for _ in self.states)]
+        for levels in sequence:
+            states.append(self.edge(states[-1], levels))
+        return states
+
+    def seen(self, state: tuple) -> dict:
+        return {port: state[self.states.index(name)] ^ inverted for port, (name, inverted) in self.outputs.items()}
+
+    def moves(self, sequence, ports) -> list:
+        """For each edge of a sequence, the outputs that it moves, in port order, with their edges."""
+        levels = [self.seen(state) for state in self.run(sequence)]
+        return [[(port, "rise" if after[port] else "fall") for port in ports if after[port] != before[port]]
+                for before, after in zip(levels, levels[1:])]
+
+    def setting(self, ports) -> tuple:
+        """The shortest sequence after which the clear moves every output, or failing that the most."""
+        reset = self.seen(self.run(())[0])
+        best = (0, ())
+        for length in range(1, DEPTH + 1):
+            for sequence in itertools.product(self.vectors(1), repeat=length):
+                moved = sum(self.seen(self.run(sequence)[-1])[port] != reset[port] for port in ports)
+                if moved == len(ports):
+                    return sequence
+                best = max(best, (moved, sequence), key=lambda item: item[0])
+        if not best[0]:
+            raise InputError(f"no output moves within {DEPTH} clock edges of the release")
+        return best[1]
+
+    def resting(self) -> tuple:
+        """The fewest edges, and the data vector held, after which a clock edge moves no state."""
+        for count in range(DEPTH + 1):
+            for levels in self.vectors(0):
+                state = self.run([levels] * count)[-1]
+                if self.edge(state, levels) == state:
+                    return count, levels
+        raise InputError(f"no data vector holds the state still within {DEPTH} clock edges")
+
+
+class Sequential:
+    """A cell of ffs on one rising clock with one asynchronous active-low clear, characterised on its
+    extracted netlist. Every stimulus starts in reset and takes the edges that the model says move the
+    outputs."""
 
     def __init__(self, cell):
         self.cell = cell
         spec = cell.spec
-        self.clock = spec.flop["clocked_on"]
-        self.data = spec.flop["next_state"]
-        clear = spec.flop["clear"].replace(" ", "")
-        self.clear = clear.lstrip("!")
-        if not clear.startswith("!") or {self.clock, self.data, self.clear} != set(cell.inputs):
-            raise InputError(f"{spec.name}: only a flop with inputs clocked_on, next_state and an active-low "
-                             "clear is characterised")
-        functions = {port: text.replace(" ", "") for port, text in cell.figures.functions.items()}
-        self.q = next((port for port, text in functions.items() if text == "IQ"), None)
-        self.qn = next((port for port, text in functions.items() if text == "!IQ"), None)
-        if not self.q or not self.qn or len(functions) != 2:
-            raise InputError(f"{spec.name}: the outputs must be IQ and !IQ")
+        self.model = Model(spec.name, spec.ff, cell.inputs, cell.figures.functions)
+        if sorted(self.model.outputs) != sorted(cell.outputs):
+            raise InputError(f"{spec.name}: functions are given for {sorted(self.model.outputs)}, outputs are "
+                             f"{cell.outputs}")
+        self.clock, self.clear = self.model.clock, self.model.clear
+        self.pins = [self.clock, *self.model.data, self.clear]
+        self.outputs = list(cell.outputs)
+        try:
+            self.setting = self.model.setting(self.outputs)
+        except InputError as error:
+            raise InputError(f"{spec.name}: {error}") from None
+        extra = max(self.model.vectors(1), key=lambda levels: len(self.model.moves(self.setting + (levels,),
+                                                                                   self.outputs)[-1]))
+        self.sequence = self.setting + (extra,)
+        if not self.model.moves(self.sequence, self.outputs)[-1]:
+            self.sequence = self.setting
+        self.moves = self.model.moves(self.sequence, self.outputs)
+        set_levels = self.model.seen(self.model.run(self.setting)[-1])
+        reset = self.model.seen(self.model.run(())[0])
+        self.cleared = [(port, "rise" if reset[port] else "fall") for port in self.outputs
+                        if set_levels[port] != reset[port]]
+        # the output that the constraints and pulse widths watch
+        self.watch = self.cleared[0][0]
+        self.data = None
+        if self.model.data:
+            watched, _ = self.model.outputs[self.watch]
+            ff = spec.ff[self.model.states.index(watched)]
+            if len(self.model.data) > 1 or len(self.setting) > 1 or ff["next_state"].strip() != self.model.data[0]:
+                raise InputError(f"{spec.name}: setup and hold are characterised only for one data pin that "
+                                 "the watched output's ff takes at the first edge")
+            self.data = self.model.data[0]
         self.values = cell.values
         self.vdd = cell.corner.vdd
         self.where = f"{spec.name} at {cell.corner.name}"
         self.result = Figures()
         self.fit = None
         self.lock = threading.Lock()
+
+    def liberty_function(self, port: str) -> str:
+        state, inverted = self.model.outputs[port]
+        return f"{state}N" if inverted else state
 
     # decks and trials
     def step(self, table: bool = False) -> float:
@@ -200,85 +312,121 @@ class Flop:
                                     self.cell.deck(name, self.deck_sources(), control), len(trials) + expected)
 
     def deck_sources(self) -> list:
-        sources = source_lines([self.clock, self.data, self.clear])
-        return sources + [".param load=1e-15", f"c_{self.q} {self.q} 0 {{load}}",
-                          f"c_{self.qn} {self.qn} 0 {{load}}"]
+        return source_lines(self.pins) + [".param load=1e-15"] + [f"c_{port} {port} 0 {{load}}"
+                                                                  for port in self.outputs]
 
     def levels(self, output: str, edge: str, tag: str, after: float) -> list:
         """when measures of an output edge at 50%, 20% and 80% of vdd, after a given time."""
         return [f"{tag}{int(share * 100)} when v({output})={share * self.vdd:.6g} {edge}=1 td={after:.6g}"
                 for share in (0.5, 0.2, 0.8)]
 
-    # clock to outputs, both edges
+    def data_waves(self, sequence, times) -> dict:
+        """Data sources at the first vector of a sequence, each later vector taken at its time."""
+        waves = {}
+        for index, pin in enumerate(self.model.data):
+            events = [(time, sequence[number + 1][index]) for number, time in enumerate(times)
+                      if sequence[number + 1][index] != sequence[number][index]]
+            waves[pin] = Wave(QUIET, sequence[0][index], events)
+        return waves
+
+    def ends(self, trial: Trial) -> list:
+        return [f"end{number} find v({port}) at={trial.stop:.6g}" for number, port in enumerate(self.outputs)]
+
+    def check_ends(self, trial: Trial, found: dict, what: str) -> None:
+        levels = [found[f"end{number}"] for number in range(len(self.outputs))]
+        wrong = [port for port, level in zip(self.outputs, levels)
+                 if abs(level - trial.ends[port] * self.vdd) > 0.1 * self.vdd]
+        if wrong:
+            raise CheckFailed(f"{self.where}: the outputs end at "
+                              + ", ".join(f"{port} {level:.3g} V" for port, level in zip(self.outputs, levels))
+                              + f" {what}, where {', '.join(wrong)} should not")
+
+    # clock to outputs, every output edge that the sequence shows
     def edges(self, clock_slew: float, load: float) -> Trial:
         gap = self.spacing(load, clock_slew)
         quiet = self.spacing(0.0, clock_slew, QUIET)
-        release, slow = 1e-9, QUIET
-        first = release + quiet
-        fall = first + gap
-        second = fall + quiet
-        stop = second + gap
+        release = 1e-9
         ramp = clock_slew / RAMP
-        waves = {self.clear: Wave(slow, 0, [(release, 1)]),
-                 self.data: Wave(slow, 1, [(fall + quiet / 2, 0)]),
-                 self.clock: Wave(clock_slew, 0, [(first, 1), (fall, 0), (second, 1)])}
-        measures = (self.levels(self.q, "rise", "qr", first - ramp) + self.levels(self.q, "fall", "qf", second - ramp)
-                    + self.levels(self.qn, "fall", "nf", first - ramp)
-                    + self.levels(self.qn, "rise", "nr", second - ramp)
-                    + [f"e1 integ i(vvdd) from={first - ramp / 2:.6g} to={fall - ramp / 2:.6g}",
-                       f"e2 integ i(vvdd) from={second - ramp / 2:.6g} to={stop:.6g}",
-                       f"qend find v({self.q}) at={stop:.6g}", f"nend find v({self.qn}) at={stop:.6g}"])
+        # an edge that moves only inner states needs no room for the output slews
+        rises, falls = [release + quiet], []
+        for moved in self.moves[:-1]:
+            falls.append(rises[-1] + (gap if moved else quiet))
+            rises.append(falls[-1] + quiet)
+        stop = rises[-1] + gap
+        events = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+        waves = {self.clear: Wave(QUIET, 0, [(release, 1)]),
+                 **self.data_waves(self.sequence, [fall + quiet / 2 for fall in falls]),
+                 self.clock: Wave(clock_slew, 0, events)}
+        measures = []
+        for number, moved in enumerate(self.moves):
+            for port, edge in moved:
+                measures += self.levels(port, edge, f"t{number}{port.lower()}{edge[0]}", rises[number] - ramp)
+            end = falls[number] - ramp / 2 if number < len(falls) else stop
+            measures.append(f"e{number} integ i(vvdd) from={rises[number] - ramp / 2:.6g} to={end:.6g}")
         trial = Trial(waves, load, stop, measures, self.step(True))
-        trial.times = {"first": first, "fall": fall, "second": second, "stop": stop}
+        measures += self.ends(trial)
+        trial.times = {"rises": rises, "falls": falls, "stop": stop}
+        trial.moves = self.moves
+        trial.ends = self.model.seen(self.model.run(self.sequence)[-1])
         return trial
 
     def edge_figures(self, trial: Trial, values: list, leakage: float) -> dict:
-        names = measure_names(trial.measures)
-        found = dict(zip(names, values))
-        if not (found["qend"] < 0.1 * self.vdd and found["nend"] > 0.9 * self.vdd):
-            raise CheckFailed(f"{self.where}: the outputs end at {found['qend']:.3g} and {found['nend']:.3g} V "
-                              "after the clock edges")
-        first, second, stop, fall = (trial.times[key] for key in ("first", "second", "stop", "fall"))
+        """Delay and slew of each output edge, keyed (output, edge), and the energy of each clock edge that
+        moves an output, keyed ("energy", output, edge) by the first output it moves."""
+        found = dict(zip(measure_names(trial.measures), values))
+        self.check_ends(trial, found, "after the clock edges")
+        rises, falls, stop = (trial.times[key] for key in ("rises", "falls", "stop"))
         ramp = trial.waves[self.clock].slew / RAMP
         vv = self.vdd * self.vdd
-        return {
-            (self.q, "rise"): ((found["qr50"] - first) * 1e9, (found["qr80"] - found["qr20"]) * 1e9),
-            (self.q, "fall"): ((found["qf50"] - second) * 1e9, (found["qf20"] - found["qf80"]) * 1e9),
-            (self.qn, "fall"): ((found["nf50"] - first) * 1e9, (found["nf20"] - found["nf80"]) * 1e9),
-            (self.qn, "rise"): ((found["nr50"] - second) * 1e9, (found["nr80"] - found["nr20"]) * 1e9),
-            "energy_rise": (-found["e1"] * self.vdd - trial.load * vv - leakage * (fall - first)) * 1e12,
-            "energy_fall": (-found["e2"] * self.vdd - trial.load * vv - leakage * (stop - second + ramp / 2)) * 1e12,
-        }
+        figures = {}
+        for number, moved in enumerate(trial.moves):
+            if not moved:
+                continue
+            for port, edge in moved:
+                figures[(port, edge)] = _timing(found, f"t{number}{port.lower()}{edge[0]}", edge, rises[number])
+            window = falls[number] - rises[number] if number < len(falls) else stop - rises[number] + ramp / 2
+            rising = sum(edge == "rise" for _, edge in moved)
+            energy = -found[f"e{number}"] * self.vdd - trial.load * vv * rising - leakage * window
+            figures.setdefault(("energy", *moved[0]), energy * 1e12)
+        return figures
 
     # clear to outputs
     def clear_edge(self, clear_slew: float, load: float, clock_high: bool = False) -> Trial:
         gap = self.spacing(load, clear_slew)
         quiet = self.spacing(0.0, clear_slew, QUIET)
         release = 0.2e-9 + clear_slew / RAMP
-        capture = release + quiet
-        fall = capture + gap
-        clear = fall + quiet
+        rises, falls = [], []
+        for moved in self.moves[:len(self.setting)]:
+            rises.append(release + quiet if not falls else falls[-1] + quiet)
+            falls.append(rises[-1] + (gap if moved else quiet))
+        clear = falls[-1] + quiet
         stop = clear + gap
         ramp = clear_slew / RAMP
+        events = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls[:-1 if clock_high else None]])
         waves = {self.clear: Wave(clear_slew, 0, [(release, 1), (clear, 0)]),
-                 self.data: Wave(QUIET, 1, []),
-                 self.clock: Wave(QUIET, 0, [(capture, 1)] + ([] if clock_high else [(fall, 0)]))}
-        measures = (self.levels(self.q, "fall", "qf", clear - ramp) + self.levels(self.qn, "rise", "nr", clear - ramp)
-                    + [f"qend find v({self.q}) at={stop:.6g}", f"nend find v({self.qn}) at={stop:.6g}"])
+                 **self.data_waves(self.setting, [fall + quiet / 2 for fall in falls[:-1]]),
+                 self.clock: Wave(QUIET, 0, events)}
+        measures = []
+        for port, edge in self.cleared:
+            measures += self.levels(port, edge, f"c{port.lower()}{edge[0]}", clear - ramp)
         trial = Trial(waves, load, stop, measures, self.step(True))
+        measures += self.ends(trial)
         trial.times = {"clear": clear}
+        trial.moves = [self.cleared]
+        trial.ends = self.model.seen(self.model.run(())[0])
         return trial
 
     def clear_figures(self, trial: Trial, values: list) -> dict:
         found = dict(zip(measure_names(trial.measures), values))
-        if not (found["qend"] < 0.1 * self.vdd and found["nend"] > 0.9 * self.vdd):
-            raise CheckFailed(f"{self.where}: the clear leaves the outputs at {found['qend']:.3g} and "
-                              f"{found['nend']:.3g} V")
+        self.check_ends(trial, found, "after the clear")
         clear = trial.times["clear"]
-        return {(self.q, "fall"): ((found["qf50"] - clear) * 1e9, (found["qf20"] - found["qf80"]) * 1e9),
-                (self.qn, "rise"): ((found["nr50"] - clear) * 1e9, (found["nr80"] - found["nr20"]) * 1e9)}
+        figures = {}
+        for port, edge in trial.moves[0]:
+            figures[(port, edge)] = _timing(found, f"c{port.lower()}{edge[0]}", edge, clear)
+        return figures
 
-    # constraints: a value passes when the edge stores the right level in time, or (removal) stores none
+    # constraints: a value passes when the watched edge stores the right level in time, or (removal) when
+    # the first edge after the release does not count
     def constraint(self, kind: str, value: float, pin_slew: float, clock_slew: float, settled=None):
         load = self.values["capacitance_load"] * 1e-12
         gap = self.spacing(load, pin_slew, clock_slew)
@@ -287,6 +435,9 @@ class Flop:
         margin = pin_ramp + clock_ramp
         ahead = max(value, 0.0) + margin
         behind = max(-value, 0.0) + margin
+        counted = None
+        if kind in SETUP_HOLD and self.data is None:
+            raise InputError(f"{self.where}: {kind} needs a data pin")
         if kind == "setup_rise":
             edge = release + gap + ahead
             waves = {self.clear: Wave(slow, 0, [(release, 1)]), self.data: Wave(pin_slew, 0, [(edge - value, 1)]),
@@ -311,37 +462,45 @@ class Flop:
                      self.data: Wave(pin_slew, 0, [(release + gap, 1), (edge + value, 0)]),
                      self.clock: Wave(clock_slew, 0, [(edge, 1)])}
             stored = 1
-        elif kind == "recovery":
-            edge = release + gap + ahead
-            waves = {self.clear: Wave(pin_slew, 0, [(edge - value, 1)]), self.data: Wave(slow, 1, []),
-                     self.clock: Wave(clock_slew, 0, [(edge, 1)])}
-            stored = 1
-        elif kind == "removal":
-            edge = release + gap + behind
-            waves = {self.clear: Wave(pin_slew, 0, [(edge + value, 1)]), self.data: Wave(slow, 1, []),
-                     self.clock: Wave(clock_slew, 0, [(edge, 1)])}
-            stored = None
+        elif kind in ("recovery", "removal"):
+            # the release is timed against the first edge, and the last edge of the setting shows whether
+            # the first one counted
+            counted = release + gap + (ahead if kind == "recovery" else behind)
+            rises = [counted + 2 * gap * number for number in range(len(self.setting))]
+            falls = [rise + gap for rise in rises[:-1]]
+            edge = rises[-1]
+            waves = {self.clear: Wave(pin_slew, 0, [(counted - value if kind == "recovery" else counted + value, 1)]),
+                     **self.data_waves(self.setting, [fall + gap / 2 for fall in falls]),
+                     self.clock: Wave(clock_slew, 0, sorted([(time, 1) for time in rises]
+                                                            + [(time, 0) for time in falls]))}
+            stored = self.model.seen(self.model.run(self.setting)[-1])[self.watch] if kind == "recovery" else None
         else:
             raise InputError(f"unknown constraint {kind}")
         # after a late release the master can still flip slowly, so a removal run watches longer
         stop = edge + max(value, 0.0) + (4 if stored is None else 1) * gap + clock_ramp
         half = self.vdd / 2
+        watch = self.watch
         if stored is None:
-            measures = [f"qmax max v({self.q}) from={edge - clock_ramp:.6g} to={stop:.6g}"]
+            rest = self.model.seen(self.model.run(())[0])[watch]
+            measures = [f"qmax {'min' if rest else 'max'} v({watch}) from={counted - clock_ramp:.6g} "
+                        f"to={stop:.6g}"]
         elif settled is None:
-            measures = [f"tq when v({self.q})={half:.6g} {'rise' if stored else 'fall'}=1 td={edge - clock_ramp:.6g}",
-                        f"qend find v({self.q}) at={stop:.6g}"]
+            measures = [f"tq when v({watch})={half:.6g} {'rise' if stored else 'fall'}=1 td={edge - clock_ramp:.6g}",
+                        f"qend find v({watch}) at={stop:.6g}"]
         else:
             check = edge + (1 + self.values["pushout"]) * settled
-            measures = [f"qcheck find v({self.q}) at={check:.6g}", f"qend find v({self.q}) at={stop:.6g}"]
+            measures = [f"qcheck find v({watch}) at={check:.6g}", f"qend find v({watch}) at={stop:.6g}"]
         trial = Trial(waves, load, stop, measures, self.step())
         trial.times = {"edge": edge}
         trial.stored = stored
+        if stored is None:
+            trial.ends = {watch: rest}
         return trial
 
     def judge(self, trial: Trial, values: list) -> bool:
         if trial.stored is None:
-            return values[0] < 0.1 * self.vdd
+            rest = trial.ends[self.watch]
+            return values[0] > 0.9 * self.vdd if rest else values[0] < 0.1 * self.vdd
         check, end = values
         if trial.stored:
             return check > self.vdd / 2 and end > 0.9 * self.vdd
@@ -389,24 +548,53 @@ class Flop:
         gap = self.spacing(load, slew)
         release, slow = 1e-9, QUIET
         first = release + gap
+        model = self.model
         if kind == "clock_high":
-            waves = {self.clear: Wave(slow, 0, [(release, 1)]), self.data: Wave(slow, 1, []),
-                     self.clock: Wave(slew, 0, [(first, 1), (first + width, 0)])}
-            stored = 1
+            # every high phase of the setting is the pulse
+            rises = [first + (width + gap) * number for number in range(len(self.setting))]
+            waves = {self.clear: Wave(slow, 0, [(release, 1)]),
+                     **self.data_waves(self.setting, [rise + width + gap / 2 for rise in rises[:-1]]),
+                     self.clock: Wave(slew, 0, sorted([(rise, 1) for rise in rises]
+                                                      + [(rise + width, 0) for rise in rises]))}
+            watch = self.watch
+            stored = model.seen(model.run(self.setting)[-1])[watch]
         elif kind == "clock_low":
-            low = first + 2 * gap
-            waves = {self.clear: Wave(slow, 0, [(release, 1)]), self.data: Wave(slow, 1, [(first + gap, 0)]),
-                     self.clock: Wave(slew, 0, [(first, 1), (low, 0), (low + width, 1)])}
-            stored = 0
+            # the low phase before the last edge of the sequence is the pulse
+            if len(self.sequence) < 2:
+                raise InputError(f"{self.where}: the clock low pulse needs an edge before the one it watches")
+            rises, falls = [first], []
+            for _ in self.sequence[2:]:
+                falls.append(rises[-1] + gap)
+                rises.append(rises[-1] + 2 * gap)
+            low = rises[-1] + 2 * gap
+            changes = [fall + gap / 2 for fall in falls] + [rises[-1] + gap]
+            waves = {self.clear: Wave(slow, 0, [(release, 1)]), **self.data_waves(self.sequence, changes),
+                     self.clock: Wave(slew, 0, sorted([(rise, 1) for rise in rises] + [(fall, 0) for fall in falls]
+                                                      + [(low, 0), (low + width, 1)]))}
+            watch = self.moves[-1][0][0]
+            stored = model.seen(model.run(self.sequence)[-1])[watch]
         elif kind == "clear_low":
-            low = first + 2 * gap
+            # after the pulse, the edges before the last of the setting must show every state cleared
+            rises = [first + 2 * gap * number for number in range(len(self.setting))]
+            falls = [rise + gap for rise in rises]
+            low = rises[-1] + 2 * gap
+            again = [low + width + gap + 2 * gap * number for number in range(len(self.setting) - 1)]
+            after = list(self.setting[:len(again)])
+            sequence = list(self.setting) + after
+            changes = [fall + gap / 2 for fall in falls[:-1]] + ([low + width + gap / 2] if after else [])
+            changes += [rise + 1.5 * gap for rise in again[:-1]]
             waves = {self.clear: Wave(slew, 0, [(release, 1), (low, 0), (low + width, 1)]),
-                     self.data: Wave(slow, 1, []), self.clock: Wave(slow, 0, [(first, 1), (first + gap, 0)])}
-            stored = 0
+                     **self.data_waves(sequence, changes),
+                     self.clock: Wave(slow, 0, sorted([(rise, 1) for rise in rises + again]
+                                                      + [(fall, 0) for fall in falls + [rise + gap for rise in
+                                                                                        again[:-1]]]))}
+            watch = self.watch
+            stored = model.seen(model.run(after)[-1])[watch]
+            rises = rises + again
         else:
             raise InputError(f"unknown pulse {kind}")
-        stop = first + 4 * gap + width
-        trial = Trial(waves, load, stop, [f"qend find v({self.q}) at={stop:.6g}"], self.step())
+        stop = rises[-1] + 4 * gap + width
+        trial = Trial(waves, load, stop, [f"qend find v({watch}) at={stop:.6g}"], self.step())
         trial.stored = stored
         return trial
 
@@ -441,11 +629,11 @@ class Flop:
         gap = self.spacing(load, slew)
         release = 1e-9
         trials = {}
-        states = [(c, d, r) for c in (0, 1) for d in (0, 1) for r in (0, 1)]
+        states = list(itertools.product((0, 1), repeat=len(self.pins)))
         # leakage at the operating point of each input state, as for the combinational cells
         leak_control = []
         for number, levels in enumerate(states):
-            for pin, level in zip((self.clock, self.data, self.clear), levels):
+            for pin, level in zip(self.pins, levels):
                 leak_control += wave_params(pin, Wave(slow, level, []), self.vdd, 1e-9)
             leak_control += ["reset", "op", f"echo \"yd leak{number} $&i(vvdd)\"", "destroy all"]
         ramp = slew / RAMP
@@ -454,9 +642,9 @@ class Flop:
         stop = second + gap
         rise = f"from={first - ramp / 2 - 1e-12:.6g} to={second - ramp / 2 - 1e-12:.6g}"
         fall = f"from={second - ramp / 2 - 1e-12:.6g} to={stop:.6g}"
-        quiet = {self.clear: Wave(slow, 0, [(release, 1)]), self.data: Wave(slow, 0, []),
+        quiet = {self.clear: Wave(slow, 0, [(release, 1)]), **{pin: Wave(slow, 0, []) for pin in self.model.data},
                  self.clock: Wave(slow, 0, [])}
-        for pin in (self.clock, self.data, self.clear):
+        for pin in self.pins:
             waves = dict(quiet)
             if pin == self.clear:
                 waves[pin] = Wave(slew, 0, [(release, 1), (first, 0), (second, 1)])
@@ -466,31 +654,38 @@ class Flop:
                 edges = (rise, fall)
             trials[f"cap_{pin}"] = Trial(waves, load, stop, [f"qup integ i(v_{pin}) {edges[0]}",
                                                              f"qdown integ i(v_{pin}) {edges[1]}"], self.step(True))
+
+        # the clock's own energy, taken where an edge moves no state
+        count, resting = self.model.resting()
+        held = self.model.seen(self.model.run([resting] * count)[-1])
         for number, clock_slew in enumerate(self.values["slews"]):
             clock_slew *= 1e-9
             ramp = clock_slew / RAMP
             clock_gap = self.spacing(load, clock_slew)
-            first = release + clock_gap
+            first = release + clock_gap * (1 + 2 * count)
             second = first + clock_gap
             stop = second + clock_gap
-            trial = Trial({self.clear: Wave(slow, 0, [(release, 1)]), self.data: Wave(slow, 0, []),
-                           self.clock: Wave(clock_slew, 0, [(first, 1), (second, 0)])}, load, stop,
+            before = [release + clock_gap * (1 + 2 * edge) for edge in range(count)]
+            events = sorted([(time, 1) for time in before] + [(time + clock_gap, 0) for time in before]
+                            + [(first, 1), (second, 0)])
+            trial = Trial({self.clear: Wave(slow, 0, [(release, 1)]),
+                           **self.data_waves([resting], []), self.clock: Wave(clock_slew, 0, events)}, load, stop,
                           [f"eup integ i(vvdd) from={first - ramp / 2:.6g} to={second - ramp / 2:.6g}",
-                           f"edown integ i(vvdd) from={second - ramp / 2:.6g} to={stop:.6g}",
-                           f"qend find v({self.q}) at={stop:.6g}"], self.step(True))
+                           f"edown integ i(vvdd) from={second - ramp / 2:.6g} to={stop:.6g}"], self.step(True))
+            trial.measures += self.ends(trial)
             trial.times = {"first": first, "second": second, "stop": stop, "ramp": ramp}
+            trial.ends = held
             trials[f"clock{number}"] = trial
         results = self.run("static", trials, leak_control, len(states))
 
         figures = self.cell.figures
-        for number, (clock, data, clear) in enumerate(states):
+        for number, levels in enumerate(states):
             power = -results[f"leak{number}"][0] * self.vdd * 1e12
             if power < 0:
                 raise CheckFailed(f"{self.where}: VDD takes in {-power:.3g} pW in state {number}")
-            when = "&".join(pin if level else f"!{pin}" for pin, level in
-                            ((self.clock, clock), (self.data, data), (self.clear, clear)))
+            when = "&".join(pin if level else f"!{pin}" for pin, level in zip(self.pins, levels))
             figures.leakage.append((when, power))
-        for pin in (self.clock, self.data, self.clear):
+        for pin in self.pins:
             up, down = results[f"cap_{pin}"]
             rise, fall = -up / self.vdd * 1e12, down / self.vdd * 1e12
             if rise <= 0 or fall <= 0:
@@ -500,26 +695,29 @@ class Flop:
         rises, falls = [], []
         for number in range(len(self.values["slews"])):
             trial = trials[f"clock{number}"]
-            up, down, end = results[f"clock{number}"]
-            if end > 0.1 * self.vdd:
-                raise CheckFailed(f"{self.where}: Q moved while the clock toggled with D at Q")
+            found = dict(zip(measure_names(trial.measures), results[f"clock{number}"]))
+            self.check_ends(trial, found, "while the clock toggled in a held state")
             times = trial.times
-            rises.append((-up * self.vdd - leakage * (times["second"] - times["first"])) * 1e12)
-            falls.append((-down * self.vdd - leakage * (times["stop"] - times["second"] + times["ramp"] / 2)) * 1e12)
+            rises.append((-found["eup"] * self.vdd - leakage * (times["second"] - times["first"])) * 1e12)
+            falls.append((-found["edown"] * self.vdd - leakage * (times["stop"] - times["second"] + times["ramp"] / 2))
+                         * 1e12)
         self.result.clock_energy = {"rise": rises, "fall": falls}
 
-    # max_capacitance of each output from the clock at max_transition
+    # max_capacitance of each output at max_transition, from the clock where it moves the output and
+    # otherwise from the clear
     def max_capacitance(self) -> dict:
         # local import: characterise imports this module
         from yarrow_deck.characterise import search
 
         target = self.values["max_transition"] * 1e-9
         fanout = self.cell.fanout()
-        curves = [(self.q, "rise"), (self.q, "fall"), (self.qn, "fall"), (self.qn, "rise")]
+        curves = [("clock", *move) for moved in self.moves for move in moved]
+        curves += [("clear", *move) for move in self.cleared if ("clock", *move) not in curves]
         rounds = iter(range(self.values["max_capacitance_rounds"]))
 
         def measure(loads: dict) -> dict:
-            trials = {f"c{curve}l{number}": self.edges(target, load)
+            trials = {f"c{curve}l{number}": (self.edges(target, load) if curves[curve][0] == "clock"
+                                             else self.clear_edge(target, load))
                       for curve in loads for number, load in enumerate(loads[curve])}
             for trial in trials.values():
                 trial.step = self.step()
@@ -529,14 +727,17 @@ class Flop:
                 found[curve] = []
                 for number, _ in enumerate(loads_of):
                     label = f"c{curve}l{number}"
-                    figures = self.edge_figures(trials[label], results[label], 0.0)
-                    found[curve].append(figures[curves[curve]][1] * 1e-9)
+                    if curves[curve][0] == "clock":
+                        figures = self.edge_figures(trials[label], results[label], 0.0)
+                    else:
+                        figures = self.clear_figures(trials[label], results[label])
+                    found[curve].append(figures[curves[curve][1:]][1] * 1e-9)
             return found
 
         found = search(measure, {curve: [20 * fanout, 100 * fanout] for curve in range(len(curves))}, target,
                        self.values["max_capacitance_tolerance"], self.values["max_capacitance_rounds"], self.where)
         limits, slope, offset = {}, 0.0, 0.0
-        for curve, (output, _) in enumerate(curves):
+        for curve, (_, output, _) in enumerate(curves):
             load, curve_slope, curve_offset = found[curve]
             limits[output] = min(limits.get(output, math.inf), load)
             slope, offset = max(slope, curve_slope), max(offset, curve_offset)
@@ -560,8 +761,7 @@ class Flop:
                 label = f"p{i}_{j}"
                 found = self.edge_figures(edges[label], edge_results[label], leakage)
                 for key, value in found.items():
-                    delays.setdefault(("clock",) + (key if isinstance(key, tuple) else (key,)),
-                                      [[None] * len(loads) for _ in slews])[i][j] = value
+                    delays.setdefault(("clock",) + key, [[None] * len(loads) for _ in slews])[i][j] = value
                 low, high = (self.clear_figures(clears[f"{label}_{state}"], clear_results[f"{label}_{state}"])
                              for state in (0, 1))
                 for key in low:
@@ -579,11 +779,12 @@ class Flop:
             raise CheckFailed(f"{self.where}: max_capacitance ({limit:.4g} pF) is below a fanout of one")
         count = self.values["loads"]
         grid = [float(f"{fanout * (limit / fanout) ** (k / (count - 1)):.4g}") for k in range(count - 1)] + [limit]
-        for output in (self.q, self.qn):
+        for output in self.outputs:
             self.cell.figures.loads[output] = grid
+        kinds = CONSTRAINTS if self.data else tuple(kind for kind in CONSTRAINTS if kind not in SETUP_HOLD)
         jobs = [lambda: self.delay_tables(grid), lambda: setattr(self.result, "pulses", self.pulses())]
         jobs += [lambda kind=kind: self.result.constraints.__setitem__(kind, self.constraint_table(kind))
-                 for kind in CONSTRAINTS]
+                 for kind in kinds]
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             for done in [pool.submit(job) for job in jobs]:
                 done.result()

@@ -7,7 +7,7 @@ from pathlib import Path
 from yarrow_deck import liberty
 from yarrow_deck.errors import CheckFailed, InputError
 
-_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<op>[!&|^()]))")
+_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>[01])(?!\w)|(?P<op>[!&|^()]))")
 
 
 def expression(text: str, inputs, where: str) -> str:
@@ -23,6 +23,8 @@ def expression(text: str, inputs, where: str) -> str:
             if match.group("name") not in inputs:
                 raise InputError(f"{where}: function {text!r} names {match.group('name')}, not an input")
             out.append(match.group("name"))
+        elif match.group("constant"):
+            out.append(f"1'b{match.group('constant')}")
         else:
             operator = match.group("op")
             out.append(operator if operator in "()" else "~" if operator == "!" else f" {operator} ")
@@ -32,8 +34,11 @@ def expression(text: str, inputs, where: str) -> str:
     return "".join(out)
 
 
-def module(name: str, ports, directions: dict, functions: dict, header: str, flop: dict | None = None) -> str:
-    """A cell model: continuous assignments, and for a flop its state IQ, which the functions may read."""
+def module(name: str, ports, directions: dict, functions: dict, header: str, storage=()) -> str:
+    """A cell model: continuous assignments and, for each ff, a register that the functions may read.
+
+    The ffs of one clock and clear share an always block, so they are cleared together and take their
+    next states together, each from the values before the edge."""
     signals = [port for port in ports if port not in ("VDD", "VSS")]
     inputs = [port for port in signals if directions[port] == "INPUT"]
     outputs = [port for port in signals if directions[port] == "OUTPUT"]
@@ -42,21 +47,34 @@ def module(name: str, ports, directions: dict, functions: dict, header: str, flo
     lines = [header, "`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(signals)});"]
     lines += [f"  input {port};" for port in inputs]
     lines += [f"  output {port};" for port in outputs]
-    readable = inputs
-    if flop:
-        clock, clear = flop["clocked_on"], flop["clear"].replace(" ", "")
-        low = clear.startswith("!")
+    states = [ff["state"] for ff in storage]
+    if states:
+        lines.append(f"  reg {', '.join(states)};")
+    blocks = {}
+    for number, ff in enumerate(storage):
+        clock, clear = ff["clocked_on"], ff["clear"].replace(" ", "")
         clear_pin = clear.lstrip("!")
         if clock not in inputs or clear_pin not in inputs or not re.fullmatch(r"!?\w+", clear):
             raise InputError(f"{name}: clocked_on {clock!r} and clear {clear!r} must name inputs")
-        data = expression(flop["next_state"], inputs, name)
-        lines += ["  reg IQ;",
-                  f"  always @(posedge {clock} or {'negedge' if low else 'posedge'} {clear_pin})",
-                  f"    if ({'!' if low else ''}{clear_pin}) IQ <= 1'b0;",
-                  f"    else IQ <= {data};"]
-        readable = inputs + ["IQ"]
+        if ff["state"] in signals or states.count(ff["state"]) > 1:
+            raise InputError(f"{name}: state {ff['state']} is a port or is given twice")
+        data = expression(ff["next_state"], inputs + states[:number], name)
+        blocks.setdefault((clock, clear), []).append((ff["state"], data))
+    for (clock, clear), assigned in blocks.items():
+        low = clear.startswith("!")
+        lines.append(f"  always @(posedge {clock} or {'negedge' if low else 'posedge'} {clear.lstrip('!')})")
+        condition = f"{'!' if low else ''}{clear.lstrip('!')}"
+        if len(assigned) == 1:
+            state, data = assigned[0]
+            lines += [f"    if ({condition}) {state} <= 1'b0;", f"    else {state} <= {data};"]
+            continue
+        lines.append(f"    if ({condition}) begin")
+        lines += [f"      {state} <= 1'b0;" for state, _ in assigned]
+        lines.append("    end else begin")
+        lines += [f"      {state} <= {data};" for state, data in assigned]
+        lines.append("    end")
     for port in outputs:
-        lines.append(f"  assign {port} = {expression(functions[port], readable, name)};")
+        lines.append(f"  assign {port} = {expression(functions[port], inputs + states, name)};")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
@@ -70,6 +88,7 @@ VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
 PATH_TYPES = {"combinational": None, "clear": None, "rising_edge": "posedge", "falling_edge": "negedge"}
+REPEATING = ("clear", "rising_edge", "falling_edge")
 CLOCK_EDGES = {"rising": "posedge", "falling": "negedge"}
 CONSTRAINT_TABLES = {"posedge": "rise_constraint", "negedge": "fall_constraint"}
 CHECKS = {"setup": "$setuphold", "hold": "$setuphold", "recovery": "$recrem", "removal": "$recrem"}
@@ -183,7 +202,7 @@ def _pins(key) -> tuple:
 
 
 def _expected_parts(key) -> list:
-    """The comment parts a line needs, before a clear arc's missing edge and the group counts are known."""
+    """The comment parts a line needs, before a clear or clock arc's missing edge and the group counts are known."""
     if key[0] == "path":
         _, related, pin = key
         return [_Part(f"{pin} {edge}", table, pin, *GRID, related=related) for edge, table in EDGES]
@@ -211,15 +230,19 @@ def _statement(key, values, form=None) -> str:
     return f"{key[0]}({key[1]} {key[2]}, {key[3]} {key[4]}, {values[0]}, {values[1]});"
 
 
-def _flop(cell) -> tuple:
+def _storage(cell, function: str, where: str) -> tuple:
+    """The polarity and data of an edge path to an output of the given function, from its ff group."""
     groups = cell.subgroups("ff")
-    if len(groups) != 1 or len(groups[0].args) != 2:
-        raise InputError(f"{cell.where}: edge arcs of {cell.name} need one ff group with two state names")
-    data = (groups[0].value("next_state") or "").strip()
-    if data not in liberty.pins(cell):
-        raise InputError(f"{groups[0].where}: next_state {data!r} of {cell.name} is not a single pin, "
+    if not groups or any(len(group.args) != 2 for group in groups):
+        raise InputError(f"{cell.where}: edge arcs of {cell.name} need ff groups with two state names each")
+    group = next((group for group in groups if function in group.args), None)
+    if group is None:
+        raise InputError(f"{where}: function {function!r} names no state of the ff groups of {cell.name}")
+    data = (group.value("next_state") or "").strip()
+    if data not in liberty.pins(cell) and data not in {name for item in groups for name in item.args}:
+        raise InputError(f"{group.where}: next_state {data!r} of {cell.name} is not a single pin or state, "
                          "which the data of an edge path must be")
-    return data, {groups[0].args[0]: "+", groups[0].args[1]: "-"}
+    return "+" if function == group.args[0] else "-", data
 
 
 def _path_form(cell, arcs, key) -> tuple:
@@ -237,12 +260,8 @@ def _path_form(cell, arcs, key) -> tuple:
                              "written to specify blocks")
     if edge is None:
         return types[0], None
-    data, signs = _flop(cell)
     function = (liberty.pins(cell)[pin].value("function") or "").strip()
-    if function not in signs:
-        raise InputError(f"{liberty.pins(cell)[pin].where}: function {function!r} of {pin} names neither state of "
-                         f"the ff group of {cell.name}")
-    return types[0], (edge, signs[function], data)
+    return types[0], (edge, *_storage(cell, function, f"{liberty.pins(cell)[pin].where}: {pin}"))
 
 
 def _lookup(cell, arcs, part) -> tuple:
@@ -295,13 +314,15 @@ def _lines(cell, arcs, key, where) -> list:
     if key[0] == "path":
         kind, form = _path_form(cell, arcs, key)
 
-        # a clear arc has the one edge its clear drives, and the path repeats it for the other
-        if kind == "clear":
+        # a clear arc has the one edge its clear drives, a clock arc may have one, and the path repeats it
+        if kind in REPEATING:
             timings = arcs[key[1:]]
             present = [edge for edge, table in EDGES if any(timing.group.subgroups(table) for timing in timings)]
-            if len(present) != 1:
-                raise InputError(f"{timings[0].group.where}: clear arc of {key[1]} to {key[2]} needs exactly one "
-                                 f"of cell_rise and cell_fall, it has {len(present)}")
+            if len(present) != 1 and (kind == "clear" or not present):
+                raise InputError(f"{timings[0].group.where}: {kind} arc of {key[1]} to {key[2]} needs "
+                                 f"{'exactly' if kind == 'clear' else 'at least'} one of cell_rise and cell_fall, "
+                                 f"it has {len(present)}")
+        if kind in REPEATING and len(present) == 1:
             parts = [part if part.label.endswith(present[0]) else
                      _Part(part.label, part.kind, part.pin, type=kind, repeats=present[0]) for part in parts]
 
@@ -577,7 +598,7 @@ def _compare(cell, arcs, found: _Line, failures) -> int:
             failures.append(f"{where}: {part.label} must come from {want.kind}, comment names {part.kind}")
             continue
 
-        # the edge that a clear arc does not drive repeats the other
+        # the edge that a clear or clock arc does not drive repeats the other
         if part.repeats:
             other = found.parts[1 - number]
             timings = arcs[found.key[1:]]
@@ -585,11 +606,11 @@ def _compare(cell, arcs, found: _Line, failures) -> int:
             if other.repeats or part.repeats != other.label.rpartition(" ")[2]:
                 failures.append(f"{where}: {part.label} repeats {part.repeats}, which is not the other edge's "
                                 "table entry")
-            elif part.type != "clear" or {timing.type for timing in timings} != {"clear"}:
-                failures.append(f"{where}: only a clear arc repeats an edge; comment names {part.type}, "
-                                f"{found.key[1]} to {found.key[2]} is {timings[0].type}")
+            elif part.type not in REPEATING or {timing.type for timing in timings} != {part.type}:
+                failures.append(f"{where}: only a clear or clock edge arc repeats an edge; comment names "
+                                f"{part.type}, {found.key[1]} to {found.key[2]} is {timings[0].type}")
             elif with_table:
-                failures.append(f"{where}: comment says the clear arc of {found.key[1]} to {found.key[2]} has no "
+                failures.append(f"{where}: comment says the {part.type} arc of {found.key[1]} to {found.key[2]} has no "
                                 f"{part.kind}, {with_table[0].group.where} has one")
             elif value != found.values[1 - number]:
                 failures.append(f"{at}: {part.label} {quantity} {value} of {found.text} must repeat the "
