@@ -115,3 +115,52 @@ def test_explicit_order_finds_its_breaks():
     placement = euler.explicit(cell.devices, ["N0:X -", "- P0:Y"], "tgate")
     assert placement.columns[0].n.right == "Y" and placement.columns[1].p.right == "X"
     assert not placement.n_breaks and not placement.p_breaks
+
+
+# composed cells
+def parts(plan):
+    inverter = schematic.read(ROOT / "cdl/inv_hv_1.cdl", "inv_hv_1")
+    drawing = draw.logic(plan, "inv_hv_1", inverter, euler.orient(euler.place(inverter.devices)))
+    return {"inv_hv_1": (drawing, inverter.ports)}, draw.tap(plan)
+
+
+def composed(plan, name):
+    found, tap = parts(plan)
+    return draw.compose(plan, name, schematic.read(CASES / "pair.cdl", name), found, tap)
+
+
+def test_composed_cell_puts_a_tap_between_its_parts(plan):
+    drawing = composed(plan, "pair")
+    assert drawing.instances == [("inv_hv_1", 0), ("tap_hv", 1440), ("inv_hv_1", 2400)]
+    assert drawing.width == 2 * 1440 + plan.tap_width
+    assert boxes(drawing, "prBoundary") == [(0, 0, drawing.width, plan.height)]
+
+
+def test_composed_cell_joins_the_parts_and_labels_its_ports(plan):
+    drawing = composed(plan, "pair")
+    assert set(drawing.routes) == {"MID"} and drawing.routes["MID"]["Via1"] >= 0
+    labels = {text: (x, y) for _, text, x, y in drawing.labels}
+    assert set(labels) == {"A", "Y", "VDD", "VSS"}
+    assert labels["Y"][0] > 2400 and labels["A"][0] < 1440
+    # the parts' own pins are not pins of the composed cell
+    assert all(net in ("A", "Y", "VDD", "VSS") for layer, *_, net in drawing.rects if layer == "Metal1.pin")
+
+
+def test_composed_cell_of_one_part_is_refused(plan):
+    with pytest.raises(InputError, match="two or more instances"):
+        composed(plan, "pair_one")
+
+
+def test_part_with_swapped_supplies_is_refused(plan):
+    with pytest.raises(InputError, match="X1 has its VDD on VSS"):
+        composed(plan, "pair_swapped")
+
+
+def test_port_on_no_part_is_refused(plan):
+    with pytest.raises(InputError, match="port B reaches no pin"):
+        composed(plan, "pair_open")
+
+
+def test_part_not_drawn_is_refused(plan):
+    with pytest.raises(InputError, match="X2 is a nand_hv_1, which is not drawn"):
+        composed(plan, "pair_unknown")

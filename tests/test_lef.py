@@ -477,3 +477,16 @@ def test_library_file(tmp_path):
     assert "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n" in text
     assert text.index(f"SITE {SITE}") < text.index("MACRO yd_test") < text.index("END yd_test")
     assert text.endswith("END yd_test\n\nEND LIBRARY\n")
+
+
+def test_labels_and_boundary_of_a_part_are_not_the_cell_s():
+    drawing = rails()
+    part = drawing.layout.create_cell("yd_part")
+    for layer, box in (("prBoundary", (0, 0, 960, 6720)), ("Metal1", (300, 2000, 600, 3000)),
+                       ("Metal1.pin", (300, 2000, 600, 3000))):
+        part.shapes(drawing.layout.layer(*LAYERS[layer])).insert(db.Box(*box))
+    part.shapes(drawing.layout.layer(*LAYERS["Metal1.text"])).insert(db.Text("Z", db.Trans(db.Vector(450, 2500))))
+    drawing.cell.insert(db.CellInstArray(part.cell_index(), db.Trans(db.Vector(480, 0))))
+    text = drawing.macro(RAILS)
+    assert "SIZE 1.920 BY 6.720" in text
+    assert "OBS\n    LAYER Metal1 ;\n      RECT 0.780 2.000 1.080 3.000 ;" in text

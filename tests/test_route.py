@@ -363,3 +363,36 @@ def test_group_without_a_crossing_is_refused(plan):
     fixed = rails(1920) + [pad(240, track(6), "A"), strap(1200, 900, 1100, "A")]
     with pytest.raises(InputError, match=r"bad: net A has a Metal1 shape at \(1\.120, 0\.900\)"):
         route.route("bad", plan, 1920, fixed, [])
+
+
+# metal2 along the tracks
+
+def test_metal2_along_a_track_passes_a_strap_across_every_track(plan):
+    width, fixed, reserved = strap_across_every_track()
+    result = route.route("case", plan, width, fixed, reserved, across=True)
+    assert_clean(fixed, result)
+    along = [shape for shape in result.shapes if shape[0] == "Metal2" and shape[3] - shape[1] > shape[4] - shape[2]]
+    assert along and all(shape[5] == "A" and shape[1] < 1200 < shape[3] for shape in along)
+    assert result.stats["A"]["Via1"] == 2
+
+
+def test_a_landing_turns_with_its_metal2(plan):
+    width, fixed, reserved = strap_across_every_track()
+    result = route.route("case", plan, width, fixed, reserved, across=True)
+    metal2 = [shape for shape in result.shapes if shape[0] == "Metal2"]
+    for via in (shape for shape in result.shapes if shape[0] == "Via1"):
+        x = (via[1] + via[3]) // 2
+        # the endcap of M2.c1 lies along the wire, the M2.c enclosure across it
+        assert any(shape[1] <= x - 145 and x + 145 <= shape[3] or shape[2] <= via[2] - 50 and via[4] + 50 <= shape[4]
+                   for shape in metal2 if gap2(shape, via) == 0)
+
+
+@pytest.mark.parametrize("gap, passes", [(205, False), (210, True)])
+def test_metal2_along_a_track_keeps_its_spacing(plan, gap, passes):
+    fixed = rails(2400) + [("Metal2", 400, 2420, 2000, 2620, "A"),
+                           ("Metal2", 400, 2620 + gap, 2000, 2820 + gap, "B")]
+    if passes:
+        assert route.route("short", plan, 2400, fixed, [], across=True).shapes == []
+    else:
+        with pytest.raises(CheckFailed, match="Metal2 spacing short between nets A and B"):
+            route.route("short", plan, 2400, fixed, [], across=True)

@@ -59,3 +59,10 @@ def test_pmos_wider_than_the_template_is_refused(plan):
     drawn(plan, "at_most.cdl")
     with pytest.raises(InputError, match="template holds 2560"):
         drawn(plan, "too_wide.cdl")
+
+
+def test_subcircuit_calls_are_read_by_position():
+    cell = schematic.read(CASES / "pair.cdl", "pair")
+    assert cell.devices == ()
+    assert [(i.name, i.cell, i.nets) for i in cell.instances] == [
+        ("1", "inv_hv_1", ("A", "MID", "VDD", "VSS")), ("2", "inv_hv_1", ("MID", "Y", "VDD", "VSS"))]

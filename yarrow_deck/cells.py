@@ -12,7 +12,7 @@ from yarrow_deck.errors import InputError
 
 SITE = "yarrow_hv_site"
 STAMP = datetime.datetime(2026, 1, 1)
-KINDS = {"logic", "flop", "tap", "fill"}
+KINDS = {"logic", "flop", "composed", "tap", "fill"}
 FLOP_KEYS = ("clocked_on", "next_state", "clear")
 
 
@@ -76,6 +76,12 @@ def _order_text(drawing_name: str, placement) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _parts_text(drawing) -> str:
+    lines = [f"# {drawing.name}: parts left to right, written by yarrow-deck cells"]
+    lines += [f"{part} at {x / 1000:.2f} um" for part, x in drawing.instances]
+    return "\n".join(lines) + "\n"
+
+
 def _routes_text(drawing) -> str:
     lines = ["# boundary: nets that must cross it, and Metal1 tracks clear of every drawn shape there"]
     for boundary, nets, clear in drawing.crossings:
@@ -135,6 +141,7 @@ def build(rules_path, out, library_path, cdl_dir) -> list:
 
     drawings = {}
     schematics = {}
+    tap_name = next(spec.name for spec in specs if spec.kind == "tap")
     for spec in specs:
         cdl = cdl_dir / f"{spec.name}.cdl"
         schematics[spec.name] = schematic.read(cdl, spec.name)
@@ -142,6 +149,15 @@ def build(rules_path, out, library_path, cdl_dir) -> list:
             drawings[spec.name] = draw.tap(plan, spec.name)
         elif spec.kind == "fill":
             drawings[spec.name] = draw.fill(plan, spec.sites, spec.name)
+        elif spec.kind == "composed":
+            if tap_name not in drawings:
+                raise InputError(f"{library_path}: the tap cell must be listed before {spec.name}")
+            parts = {name: (drawing, schematics[name].ports) for name, drawing in drawings.items()}
+            drawing = draw.compose(plan, spec.name, schematics[spec.name], parts, drawings[tap_name])
+            order = out / "order" / f"{spec.name}.txt"
+            order.parent.mkdir(parents=True, exist_ok=True)
+            order.write_text(_parts_text(drawing) + _routes_text(drawing))
+            drawings[spec.name] = drawing
         else:
             devices = schematics[spec.name].devices
             hints = Path(library_path).parent / f"{spec.name}.toml"
@@ -160,12 +176,12 @@ def build(rules_path, out, library_path, cdl_dir) -> list:
         if spec.kind not in ("logic", "flop") and schematics[spec.name].devices:
             raise InputError(f"{cdl}: a {spec.kind} cell holds no transistors")
 
-    cells = {name: drawing.cell(layers) for name, drawing in drawings.items()}
-    for name, cell in cells.items():
-        _write_gds(out / "gds" / f"{name}.gds", [cell])
+    cells = {}
+    for name, drawing in drawings.items():
+        cells[name] = drawing.cell(layers, cells)
+        _write_gds(out / "gds" / f"{name}.gds", [cells[name], *cells[name].dependencies(True)])
     _write_gds(out / "cells.gds", list(cells.values()))
 
-    tap_name = next(spec.name for spec in specs if spec.kind == "tap")
     tapless = [(cells[spec.name], drawings[spec.name].width / 1000) for spec in specs if spec.kind != "tap"]
     top, structures = _rows(cells[tap_name], tapless, plan.tap_width / 1000, plan.height / 1000)
     _write_gds(out / "rows.gds", [top, *structures, *cells.values()])

@@ -1,5 +1,6 @@
 import math
 import time
+from collections import Counter
 from dataclasses import dataclass, field
 
 import gdstk
@@ -21,6 +22,8 @@ class Drawing:
     routes: dict = field(default_factory=dict)
     crossings: list = field(default_factory=list)
     access: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+    instances: list = field(default_factory=list)
     unrouted: list = field(default_factory=list)
     route_seconds: float = 0.0
 
@@ -33,8 +36,10 @@ class Drawing:
         self.rect(f"{layer}.pin", x0, y0, x1, y1, net)
         self.labels.append((f"{layer}.text", net, (x0 + x1) // 2, (y0 + y1) // 2))
 
-    def cell(self, layers) -> gdstk.Cell:
+    def cell(self, layers, parts=None) -> gdstk.Cell:
         cell = gdstk.Cell(self.name)
+        for part, x in self.instances:
+            cell.add(gdstk.Reference(parts[part], (x / 1000, 0)))
         for layer, x0, y0, x1, y1, _ in self.rects:
             number, datatype = layers[layer]
             cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
@@ -376,7 +381,8 @@ def logic(template: Template, name: str, schematic, placement) -> Drawing:
             drawing.rects.remove(shape)
             drawing.rect("Metal1", *grown, gate)
 
-    access = [_pin(drawing, port, name) for port in sorted(ports)]
+    drawing.pins = {port: _pin(drawing, port, name) for port in sorted(ports)}
+    access = [drawing.pins[port] for port in sorted(ports)]
 
     # nets that must cross each boundary between columns, against the tracks clear there
     reach = {}
@@ -408,6 +414,68 @@ def route_nets(drawing: Drawing) -> None:
         drawing.rect(*shape)
     drawing.routes = result.stats
     drawing.unrouted = []
+
+
+def compose(template: Template, name: str, schematic, parts: dict, tap: Drawing) -> Drawing:
+    """A cell of instances of other cells, left to right in the order of the schematic with a tap
+    between each two, and the wires that join them routed over their shapes."""
+    if schematic.devices or len(schematic.instances) < 2:
+        raise InputError(f"{name}: a composed cell holds two or more instances and no transistors")
+    order = []
+    for number, instance in enumerate(schematic.instances):
+        if instance.cell not in parts:
+            raise InputError(f"{name}: instance X{instance.name} is a {instance.cell}, which is not drawn "
+                             "before it in the library")
+        part, ports = parts[instance.cell]
+        if len(ports) != len(instance.nets):
+            raise InputError(f"{name}: instance X{instance.name} has {len(instance.nets)} nets for the "
+                             f"{len(ports)} ports of {instance.cell}")
+        if number:
+            order.append((tap, {net: net for net in SUPPLIES}, None))
+        order.append((part, dict(zip(ports, instance.nets)), f"X{instance.name}"))
+
+    t = template
+    width = sum(part.width for part, _, _ in order)
+    drawing = Drawing(name, width, t)
+    drawing.rect("prBoundary", 0, 0, width, t.height)
+    half = t.rail // 2
+    drawing.pin("Metal1", "VSS", 0, -half, width, half)
+    drawing.pin("Metal1", "VDD", 0, t.height - half, width, t.height + half)
+
+    # the parts' metal as fixed shapes, on the nets of this cell
+    fixed, x = [], 0
+    for part, nets, prefix in order:
+        for supply in SUPPLIES:
+            if nets.get(supply, supply) != supply:
+                raise InputError(f"{name}: {prefix} has its {supply} on {nets[supply]}")
+        drawing.instances.append((part.name, x))
+        for layer, x0, y0, x1, y1, net in part.rects:
+            if layer in ("Metal1", "Via1", "Metal2"):
+                fixed.append((layer, x0 + x, y0, x1 + x, y1, nets.get(net, f"{prefix}.{net}")))
+        for port, (px, py) in part.pins.items():
+            net = nets[port]
+            if net in schematic.ports and net not in SUPPLIES and net not in drawing.pins:
+                drawing.pins[net] = (px + x, py)
+                for layer, x0, y0, x1, y1, owner in part.rects:
+                    if layer == "Metal1.pin" and owner == port:
+                        drawing.rect("Metal1.pin", x0 + x, y0, x1 + x, y1, net)
+                drawing.labels.append(("Metal1.text", net, px + x, py))
+        x += part.width
+    missing = sorted(set(schematic.ports) - set(SUPPLIES) - set(drawing.pins))
+    if missing:
+        raise InputError(f"{name}: port {missing[0]} reaches no pin of an instance")
+
+    # a port on one part keeps its crossing free for the block's via; one joined across parts
+    # is reached on the Metal2 that joins it
+    reached = Counter(nets[port] for _, nets, _ in order for port in nets if port not in SUPPLIES)
+    reserved = sorted(crossing for port, crossing in drawing.pins.items() if reached[port] == 1)
+    start = time.perf_counter()
+    result = route.route(name, t, width, fixed, reserved, across=True)
+    drawing.route_seconds = time.perf_counter() - start
+    for shape in result.shapes:
+        drawing.rect(*shape)
+    drawing.routes = result.stats
+    return drawing
 
 
 def _pad_size(template: Template) -> int:

@@ -127,22 +127,23 @@ def _layer_index(layout, layers, name):
     return layout.find_layer(layer, datatype)
 
 
-def _region(layout, cell, layers, name):
+def _region(layout, cell, layers, name, top=False):
     index = _layer_index(layout, layers, name)
     if index is None:
         return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+    return db.Region(cell.shapes(index) if top else cell.begin_shapes_rec(index))
 
 
 def _texts(layout, cell, layers, name):
+    # a composed cell's pins are those of its own top cell, not its parts'
     index = _layer_index(layout, layers, name)
     if index is None:
         return []
-    return list(db.Texts(cell.begin_shapes_rec(index)).each())
+    return list(db.Texts(cell.shapes(index)).each())
 
 
 def _size(layout, cell, cell_name, layers):
-    boundaries = list(_region(layout, cell, layers, "prBoundary").each())
+    boundaries = list(_region(layout, cell, layers, "prBoundary", top=True).each())
     if not boundaries:
         raise InputError(f"{cell_name}: no prBoundary")
     if len(boundaries) > 1:
@@ -181,7 +182,7 @@ def _label_nets(layout, cell, cell_name, layers, ports, items, nets):
     net_ports = {}
 
     for metal in METALS:
-        pin_shapes = list(_region(layout, cell, layers, f"{metal}.pin").each())
+        pin_shapes = list(_region(layout, cell, layers, f"{metal}.pin", top=True).each())
         for text in _texts(layout, cell, layers, f"{metal}.text"):
             label = text.string
             point = text.position()

@@ -87,7 +87,10 @@ def sizes(template: Template) -> Sizes:
                  wide_run, space2, via_space, cap2, end2, area2, names)
 
 
-def route(cell: str, template: Template, width: int, fixed: list, reserved: list) -> Routed:
+def route(cell: str, template: Template, width: int, fixed: list, reserved: list,
+          across: bool = False) -> Routed:
+    """Join every net of more than one fixed group. With across, Metal2 also runs along the Metal1
+    tracks, which a composed cell needs to pass over the vertical straps of its parts."""
     size = sizes(template)
     if width <= 0 or width % template.site:
         raise InputError(f"{cell}: width {width} nm is not a whole number of sites")
@@ -97,7 +100,7 @@ def route(cell: str, template: Template, width: int, fixed: list, reserved: list
         if len(point) != 2 or point[0] not in sites or point[1] not in tracks:
             raise InputError(f"{cell}: reserved crossing {point} is not on a site centre and a Metal1 track")
 
-    router = Router(cell, size, sites, tracks, shapes, sorted(set(map(tuple, reserved))))
+    router = Router(cell, size, sites, tracks, shapes, sorted(set(map(tuple, reserved))), across)
     router.negotiate()
     routed, stats = router.draw()
     check_spacing(cell, size, shapes, routed)
@@ -193,8 +196,8 @@ class Index:
 
 
 class Router:
-    def __init__(self, cell, size, sites, tracks, shapes, reserved):
-        self.cell, self.size = cell, size
+    def __init__(self, cell, size, sites, tracks, shapes, reserved, across=False):
+        self.cell, self.size, self.across = cell, size, across
         self.sites, self.tracks = sites, tracks
 
         # fixed shapes with their connected group, and the block router's vias
@@ -222,6 +225,10 @@ class Router:
                 self.edges[((METAL1, x, low), (METAL1, x, high))] = (high - low) * VERTICAL
             for x in sites:
                 self.edges[((METAL2, x, low), (METAL2, x, high))] = (high - low) * METAL2_COST
+        if across:
+            for y in tracks:
+                for left, right in zip(sites, sites[1:]):
+                    self.edges[((METAL2, left, y), (METAL2, right, y))] = (right - left) * METAL2_COST
         for x in sites:
             for y in tracks:
                 self.edges[((METAL1, x, y), (METAL2, x, y))] = VIA
@@ -274,11 +281,15 @@ class Router:
         size = self.size
         (layer, x0, y0), (other, x1, y1) = edge
         if layer != other:
+            # a landing may turn either way where Metal2 runs along the tracks too
+            landing2 = (size.cap2, size.cap2) if self.across else size.landing2
             return [("Metal1", _box(x0, y0, *size.landing1)), ("Via1", _box(x0, y0, size.via, size.via)),
-                    ("Metal2", _box(x0, y0, *size.landing2))]
+                    ("Metal2", _box(x0, y0, *landing2))]
         if layer == METAL1:
             half = size.wire1
             return [("Metal1", (x0 - half, y0 - half, x1 + half, y1 + half))]
+        if y0 == y1:
+            return [("Metal2", (x0 - size.cap2, y0 - size.wire2, x1 + size.cap2, y1 + size.wire2))]
         return [("Metal2", (x0 - size.wire2, y0 - size.end2, x1 + size.wire2, y1 + size.end2))]
 
     def _space(self, layer, fixed, box):
@@ -503,8 +514,14 @@ class Router:
                 runs[(layer, "h", y0)].append((x0, x1))
             else:
                 runs[(layer, "v", x0)].append((y0, y1))
+        along = {(x, y0) for (layer, x0, y0), (other, x1, y1) in edges if layer == other == METAL2 and y0 == y1
+                 for x in (x0, x1)}
         for x, y in vias:
-            runs[(METAL2, "v", x)].append((y, y))
+            if (x, y) in along:
+                runs[(METAL2, "h", y)].append((x, x))
+            if (x, y) not in along or any(key == (METAL2, "v", x) and any(low <= y <= high for low, high in spans)
+                                         for key, spans in runs.items()):
+                runs[(METAL2, "v", x)].append((y, y))
 
         drawn = []
         for (layer, direction, at), spans in sorted(runs.items()):
@@ -520,10 +537,10 @@ class Router:
                 # lands on the net's own Metal2
                 end = size.cap2
                 length = high - low + 2 * end
-                box = (at - size.wire2, low - end, at + size.wire2, high + end)
+                box = _run(direction, at, low - end, high + end, size.wire2)
                 if length * 2 * size.wire2 < size.area2 and not any(_gap2(box, other) == 0 for other in own):
                     end += _up((-(-size.area2 // (2 * size.wire2)) - length) / 2, size.grid)
-                drawn.append(("Metal2", (at - size.wire2, low - end, at + size.wire2, high + end)))
+                drawn.append(("Metal2", _run(direction, at, low - end, high + end, size.wire2)))
         for x, y in sorted(vias):
             drawn.append(("Metal1", _box(x, y, *size.landing1)))
             drawn.append(("Via1", _box(x, y, size.via, size.via)))
@@ -541,6 +558,10 @@ class Router:
             vias = sum(1 for edge in edges if edge[0][0] != edge[1][0])
             stats[net] = {"Metal1": length[METAL1], "Metal2": length[METAL2], "Via1": vias}
         return shapes, stats
+
+
+def _run(direction, at, low, high, half):
+    return (low, at - half, high, at + half) if direction == "h" else (at - half, low, at + half, high)
 
 
 def _merge(spans):

@@ -12,11 +12,19 @@ DEVICE_KINDS = {"SG13_HV_NMOS": "n", "SG13_HV_PMOS": "p"}
 
 
 @dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple[str, ...]
+
+
+@dataclass(frozen=True)
 class Schematic:
     name: str
     ports: tuple[str, ...]
     directions: dict
     devices: tuple[Device, ...]
+    instances: tuple[Instance, ...] = ()
 
 
 def _structure(path: Path, text: str) -> dict:
@@ -88,4 +96,11 @@ def read(path: str | Path, cell: str) -> Schematic:
         devices.append(Device(
             name=device.name, kind=kind, drain=terminal["D"].name, gate=terminal["G"].name,
             source=terminal["S"].name, width=device.parameter("W"), length=device.parameter("L")))
-    return Schematic(cell, ports, {port: given[port] for port in ports}, tuple(devices))
+
+    # subcircuit calls, by position, for cells composed of other cells
+    instances = []
+    for call in circuit.each_subcircuit():
+        reference = call.circuit_ref()
+        nets = tuple(call.net_for_pin(pin).name for pin in range(reference.pin_count()))
+        instances.append(Instance(call.name, reference.name.lower(), nets))
+    return Schematic(cell, ports, {port: given[port] for port in ports}, tuple(devices), tuple(instances))
