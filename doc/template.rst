@@ -130,8 +130,33 @@ tap_hv instances between them.
 
 A composed cell is wider than any gap that tapcell leaves between its taps (second review of the
 plan, case 1). In a block, composed cells must therefore be placed and fixed first, each with a tap_hv
-against both ends, before tapcell taps the remaining row segments within the tap distance. The
-routed block of the characteriser issue is the first place where this order is run.
+against both ends, before tapcell taps the remaining row segments within the tap distance.
+
+Composed cells
+--------------
+
+A composed cell (kind ``composed`` in cells/library.toml) holds no transistors of its own. Its
+schematic calls other cells of the library, and ``yarrow-deck cells`` places one instance of each
+call left to right in the schematic's order, with a tap_hv instance between each two. The GDS keeps
+the instances as references to the library's own cells, so the parts are the cells that signoff
+checks on their own. Only the composed cell's top holds pins and labels: the prBoundary over the
+whole width, the rails' pins, and each port's pin on the first part that reaches it.
+
+The parts' Metal1, Via1 and Metal2 are the fixed shapes of one router run, with each part's inner
+nets named by instance (``X1.MA``), and the router joins the nets that run between parts. A part's
+vertical straps cross every Metal1 track (Q_N of dfrbp_hv_1 spans tracks 1 to 14 next to its right
+edge), so in a composed cell Metal2 also runs along the Metal1 tracks between site centres. A
+Via1's Metal2 landing turns with its wire, 0.29 along it (M2.c1) and 0.20 across it, and the graph
+takes the landing as a 0.29 square for spacing, which costs nothing on the vertical columns (Mn.b
+from the next site's wire) and keeps two landings on the next site centres apart. A port that sits
+on one part keeps its access crossing free for the block's via. A port joined across parts (CLK and
+RESET_B of rstsync_hv) is reached on the Metal2 that joins it, which the LEF writes under the pin.
+
+In rstsync_hv the two dfrbp_hv_1 sit at 0 and 15.36 with tap_hv at 14.40 (62 sites, 29.76 by 6.72).
+The router joins CLK, RESET_B, S1 (the first Q to the second D) and the first D to VDD, with 8 Via1.
+build/order/rstsync_hv.txt lists the parts and each net's Metal1 and Metal2 length. Each part's far
+end lies 14.40 from the middle tap, so the cell's outer Activ relies on the tap that the block places
+against each end. No Activ of a part then lies more than 7.20 from a tap, half the part's width.
 
 Cells
 -----
@@ -159,6 +184,10 @@ Cells
      - 14.40 (30 sites)
      - 96.768
      - 15 nmos and 15 pmos, four split gates, routed (doc/cells/dfrbp_hv_1.rst)
+   * - rstsync_hv
+     - 29.76 (62 sites)
+     - 199.987
+     - two dfrbp_hv_1 and a tap_hv, composed (doc/cells/rstsync_hv.rst)
 
 The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/yarrow_hv.toml`` (the run in
 ``.ci/run`` recorded in doc/budget.rst). inv_hv_1 is 1.78 times the kit's sg13g2_inv_1 (5.44 um2 from

@@ -35,7 +35,7 @@ and calls `make test`.
 | command | status |
 |---|---|
 | `yarrow-deck cells --rules rules/sg13g2_hv.toml --out build` | generates every cell's GDS (build/gds), the library GDS (build/cells.gds), the check rows (build/rows.gds), the transistor order (build/order) and the LEF and Verilog views (build/lef, build/verilog) |
-| `python3 -m yarrow_deck.characterise` | characterises every combinational cell at each corner of the locked limits file into build/lib, and adds specify blocks from the typical Liberty to build/verilog (doc/characterisation.rst) |
+| `python3 -m yarrow_deck.characterise` | characterises every cell with transistors or parts at each corner of the locked limits file into build/lib, and adds specify blocks from the typical Liberty to build/verilog (doc/characterisation.rst) |
 | `python3 -m yarrow_deck.verilog --liberty LIBERTY DIR` | the specify step alone; `--uncharacterised CELL` leaves a cell that the Liberty does not hold yet |
 | `python3 -m yarrow_deck.fo4 LIBERTY CELL ...` | the fanout-of-four delay and switching energy of inverters from their Liberty |
 | `yarrow-deck drc`, `lvs`, `qa`, `mc` | not built yet: exit 2 |
@@ -52,6 +52,7 @@ build/verilog made by `make views`, and signoff's rebuilt check holds them equal
 | tap_hv | ntap to VDD, ptap to VSS | 0.96 |
 | fill_hv_1, fill_hv_2, fill_hv_4 | wells and rails | 0.48, 0.96, 1.92 |
 | dfrbp_hv_1 | rising-edge D flip-flop, asynchronous active-low reset (doc/cells/dfrbp_hv_1.rst) | 14.40 |
+| rstsync_hv | reset synchroniser: RST_B low while RESET_B is low, high on the second rising CLK edge after release; two dfrbp_hv_1 and a tap_hv (doc/cells/rstsync_hv.rst) | 29.76 |
 
 All cells are 6.72 um high on the site `yarrow_hv_site` (0.48 um). The rest of the library, and each
 check, bench and fault not built yet, stands in signoff/pending with its reason.
@@ -62,7 +63,7 @@ check, bench and fault not built yet, stands in signoff/pending with its reason.
 |---|---|
 | yarrow_deck/ | the Python package: kit files, rule table, template, Euler ordering, drawing, in-cell router, LEF, Liberty and Verilog writers, characteriser |
 | rules/ | the rule table |
-| cells/ | the cell list, per-cell column orders (cells/CELL.toml) and the characterisation grid |
+| cells/ | the cell list, per-cell column orders (cells/CELL.toml) and the characterisation grid; a composed cell's parts come from its schematic |
 | cdl/ | schematics, written apart from the layout |
 | lef/, lib/, verilog/ | generated views, committed |
 | flow/ | the routed block (flow/block) and its OpenROAD platform files (flow/platform) |
