@@ -218,7 +218,8 @@ sg13g2_inv_1 from the kit's own typical Liberty (sg13g2_stdcell_typ_1p20V_25C.li
    python3 -m yarrow_deck.fo4 lib/yarrow_hv_typ.lib inv_hv_1 \
        $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib sg13g2_inv_1
 
-Each inverter drives four times its own input capacitance, and its input slews equal its own output
+The figures are those of the committed lib/yarrow_hv_typ.lib, from the characterisation of the flip-flop
+issue. Each inverter drives four times its own input capacitance, and its input slews equal its own output
 slews (a rising output follows the previous stage's falling slew). Switching energy is the energy drawn
 from the supply in one rise and one fall of the output: the internal energy of both edges plus the load
 charged to the supply voltage.
@@ -233,16 +234,16 @@ charged to the supply voltage.
      - 6.26 fF
      - 2.87 fF
    * - FO4 delay, rising output
-     - 125.4 ps
+     - 125.5 ps
      - 62.0 ps
    * - FO4 delay, falling output
-     - 128.6 ps
+     - 128.7 ps
      - 60.8 ps
    * - FO4 slew, mean of both edges
-     - 119.1 ps
+     - 119.3 ps
      - 53.4 ps
    * - internal energy, rise and fall
-     - 49.3 fJ
+     - 49.4 fJ
      - 3.35 fJ
    * - switching energy, rise and fall
      - 322.1 fJ

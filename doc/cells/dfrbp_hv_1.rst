@@ -90,13 +90,13 @@ The cell is drawn by ``yarrow-deck cells`` from the column order in cells/dfrbp_
 pair, then the master (input, keeper, forward) and the slave (input, keeper, forward), and the two
 output inverters. Four columns are split gates, whose nmos and pmos halves take opposite clock
 phases. Nets that the diffusion straps do not join are routed by the in-cell router on Metal1 and
-Metal2 (doc/template.rst).
+Metal2 (Row template, section In-cell routing).
 
 Timing
 ------
 
 The figures come from lib/yarrow_hv_typ.lib and lib/yarrow_hv_slow.lib, written by
-``python3 -m yarrow_deck.characterise`` (doc/characterisation.rst). Delays are at a clock or reset
+``python3 -m yarrow_deck.characterise`` (Characterisation, section Flip-flops). Delays are at a clock or reset
 slew of 0.1 ns and a load of 22.3 fF (typ) or 19.0 fF (slow), the third entry of each axis.
 Constraints are at the middle of their tables (both slews 0.4 ns), and the worse of the rising and
 falling data edge is given.

@@ -48,9 +48,9 @@ build/verilog made by `make views`, and signoff's rebuilt check holds them equal
 
 | cell | function | width (um) |
 |---|---|---|
-| inv_hv_1 | Y = !A | 1.44 |
-| tap_hv | ntap to VDD, ptap to VSS | 0.96 |
-| fill_hv_1, fill_hv_2, fill_hv_4 | wells and rails | 0.48, 0.96, 1.92 |
+| inv_hv_1 | Y = !A (doc/cells/inv_hv_1.rst) | 1.44 |
+| tap_hv | ntap to VDD, ptap to VSS (doc/cells/tap_hv.rst) | 0.96 |
+| fill_hv_1, fill_hv_2, fill_hv_4 | wells and rails (doc/cells/fill_hv.rst) | 0.48, 0.96, 1.92 |
 | dfrbp_hv_1 | rising-edge D flip-flop, asynchronous active-low reset (doc/cells/dfrbp_hv_1.rst) | 14.40 |
 | rstsync_hv | reset synchroniser: RST_B low while RESET_B is low, high on the second rising CLK edge after release; two dfrbp_hv_1 and a tap_hv (doc/cells/rstsync_hv.rst) | 29.76 |
 
