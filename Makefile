@@ -40,6 +40,15 @@ views: build/.lib
 	mkdir -p lib && cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# datasheet tables from the committed views, and the spec values of a green signoff run for them
+.PHONY: datasheets spec-values
+
+datasheets:
+	$(PYTHON) -m yarrow_deck.datasheet
+
+spec-values:
+	$(PYTHON) -m yarrow_deck.datasheet --take-spec build/signoff/yarrow_hv
+
 test: build/.lib build/block/6_final.gds
 	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)
 	@$(call timed,signoff run $(CONFIG),signoff run)

@@ -38,6 +38,7 @@ and calls `make test`.
 | `python3 -m yarrow_deck.characterise` | characterises every cell with transistors or parts at each corner of the locked limits file into build/lib, and adds specify blocks from the typical Liberty to build/verilog (doc/characterisation.rst) |
 | `python3 -m yarrow_deck.verilog --liberty LIBERTY DIR` | the specify step alone; `--uncharacterised CELL` leaves a cell that the Liberty does not hold yet |
 | `python3 -m yarrow_deck.fo4 LIBERTY CELL ...` | the fanout-of-four delay and switching energy of inverters from their Liberty |
+| `python3 -m yarrow_deck.datasheet` | writes every cell's datasheet tables to doc/cells/tables from lib/, lef/ and the committed spec values, if any (`make datasheets`). `--check` compares them without writing, and `--take-spec build/signoff/yarrow_hv` copies a PASS or OPEN run's spec values to doc/cells/spec (`make spec-values`) |
 | `yarrow-deck drc`, `lvs`, `qa`, `mc` | not built yet: exit 2 |
 
 Every command exits 0 when all that it judged passed, 1 when something failed and 2 when it could not
