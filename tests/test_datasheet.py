@@ -158,6 +158,16 @@ def test_tables_of_one_cell_at_different_slews(views, first, second):
         generate(lib=views / "lib", lef=views / "lef", only=["inv_hv_1"])
 
 
+def test_arcs_of_one_output_at_different_loads(views):
+    path = views / "lib/yarrow_hv_typ.lib"
+    text = path.read_text()
+    axis = '"0.006261, 0.0123, 0.02417, 0.04749, 0.09331, 0.1833, 0.3602"'
+    fall = text.index(axis, text.index("cell_fall", text.index("cell (inv_hv_1)")))
+    path.write_text(text[:fall] + axis.replace("0.02417", "0.02418") + text[fall + len(axis):])
+    with pytest.raises(InputError, match="differ in the loads of Y"):
+        generate(lib=views / "lib", lef=views / "lef", only=["inv_hv_1"])
+
+
 def test_liberty_of_another_corner(views):
     path = views / "lib/yarrow_hv_slow.lib"
     path.write_text(path.read_text().replace("nom_voltage : 3;", "nom_voltage : 3.3;", 1))

@@ -183,7 +183,7 @@ def _entry(axis: tuple, entry: int, what: str, table: liberty.Table, where: str)
 def _common(values: list, what: str, where: str) -> float:
     found = sorted(set(values))
     if len(found) > 1:
-        raise InputError(f"{where}: the tables differ in {what} ({', '.join(figure(value) for value in found)})")
+        raise InputError(f"{where}: the tables differ in {what} ({'; '.join(str(value) for value in found)})")
     return found[0]
 
 
@@ -349,7 +349,7 @@ SECTIONS = (("pins", pin_rows), ("leakage", leakage_rows), ("delays and slews", 
 
 
 def corner_tables(name: str, corners: list, libraries: list) -> list:
-    """One table per section, a column per corner; every corner must hold the same rows."""
+    """One table per section and a column per corner. Every corner must hold the same rows."""
     groups = []
     for corner, (path, cells) in zip(corners, libraries):
         if name not in cells:
