@@ -602,6 +602,10 @@ def main(argv=None) -> int:
             return 0
         sheets = generate(Path(args.library), Path(args.limits), Path(args.lib), Path(args.lef),
                           Path(args.values), Path(args.config), args.cells)
+        spec = read_spec(Path(args.values), Path(args.config), set(sheets))
+        stray = [row.name for row in spec.rows if row.cell not in sheets] if spec else []
+        if stray:
+            print(f"spec rows of no cell, in no datasheet: {', '.join(stray)}")
         out = Path(args.out)
         if args.check:
             differ = [name for name, text in sheets.items()
