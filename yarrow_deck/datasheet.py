@@ -603,7 +603,7 @@ def main(argv=None) -> int:
         sheets = generate(Path(args.library), Path(args.limits), Path(args.lib), Path(args.lef),
                           Path(args.values), Path(args.config), args.cells)
         spec = read_spec(Path(args.values), Path(args.config), set(sheets))
-        stray = [row.name for row in spec.rows if row.cell not in sheets] if spec else []
+        stray = [row.name for row in spec.rows if row.cell not in sheets] if spec and not args.cells else []
         if stray:
             print(f"spec rows of no cell, in no datasheet: {', '.join(stray)}")
         out = Path(args.out)
