@@ -80,6 +80,9 @@ build/block/6_final.gds: build/.cells $(BLOCK_SOURCES)
 		DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk PLATFORM_DIR=$(CURDIR)/$(BLOCK_PLATFORM) \
 		WORK_HOME=$(CURDIR)/build/block NUM_CORES=$$(nproc) OR_SEED=7 $$values && \
 	echo "routed block: $$(( $$(date +%s) - start )) s"
+	values=$$($(PYTHON) -c '$(BLOCK_TEMPLATE)') && eval "$$values" && \
+	$(PYTHON) -m yarrow_deck.block_taps $(BLOCK_RESULTS)/6_final.def --gds $(BLOCK_RESULTS)/6_final.gds \
+		--lef $(BLOCK_PLATFORM)/lef/*.lef --distance $$TAP_DISTANCE
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 clean:

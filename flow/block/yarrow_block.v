@@ -9,7 +9,7 @@ module yarrow_block (A, Y, CLK, RESET_B, Q0, Q1, Q2, Q3);
        n13, n14, n15, n16, n17, n18, n19, n20, n21, n22, n23, n24,
        n25, n26, n27, n28, n29, n30, n31, n32, n33, n34, n35, n36,
        n37, n38, n39, n40, n41, n42, n43, n44, n45, n46, n47;
-  wire feedback;
+  wire feedback, rst_b;
 
   // inverter chain
   inv_hv_1 inv0 (.A(A), .Y(n1));
@@ -61,10 +61,13 @@ module yarrow_block (A, Y, CLK, RESET_B, Q0, Q1, Q2, Q3);
   inv_hv_1 inv46 (.A(n46), .Y(n47));
   inv_hv_1 inv47 (.A(n47), .Y(Y));
 
+  // reset synchroniser
+  rstsync_hv reset_sync (.CLK(CLK), .RESET_B(RESET_B), .RST_B(rst_b));
+
   // johnson counter
-  dfrbp_hv_1 ff0 (.CLK(CLK), .D(feedback), .RESET_B(RESET_B), .Q(Q0), .Q_N());
-  dfrbp_hv_1 ff1 (.CLK(CLK), .D(Q0), .RESET_B(RESET_B), .Q(Q1), .Q_N());
-  dfrbp_hv_1 ff2 (.CLK(CLK), .D(Q1), .RESET_B(RESET_B), .Q(Q2), .Q_N());
-  dfrbp_hv_1 ff3 (.CLK(CLK), .D(Q2), .RESET_B(RESET_B), .Q(Q3), .Q_N());
+  dfrbp_hv_1 ff0 (.CLK(CLK), .D(feedback), .RESET_B(rst_b), .Q(Q0), .Q_N());
+  dfrbp_hv_1 ff1 (.CLK(CLK), .D(Q0), .RESET_B(rst_b), .Q(Q1), .Q_N());
+  dfrbp_hv_1 ff2 (.CLK(CLK), .D(Q1), .RESET_B(rst_b), .Q(Q2), .Q_N());
+  dfrbp_hv_1 ff3 (.CLK(CLK), .D(Q2), .RESET_B(rst_b), .Q(Q3), .Q_N());
   inv_hv_1 ring (.A(Q3), .Y(feedback));
 endmodule

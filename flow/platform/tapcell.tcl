@@ -5,5 +5,10 @@ if { ![info exists ::env(TAP_DISTANCE)] || $::env(TAP_DISTANCE) eq "" } {
 }
 
 cut_rows
+
+# composed cells first, so that the checkerboard taps only the rest of each row
+source $::env(PLATFORM_DIR)/composed_cells.tcl
+place_composed_cells $::env(COMPOSED_CELLS) $::env(TAP_CELL_NAME)
+
 place_endcaps -left_edge $::env(TAP_CELL_NAME) -right_edge $::env(TAP_CELL_NAME)
 place_tapcells -master $::env(TAP_CELL_NAME) -distance $::env(TAP_DISTANCE)
