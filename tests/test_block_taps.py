@@ -8,7 +8,7 @@ from yarrow_deck.errors import CheckFailed, InputError
 
 CASES = Path(__file__).resolve().parent / "cases/block_taps"
 LEF = CASES / "cells.lef"
-BLOCK = CASES / "block.def"
+BLOCK = CASES / "block.def.txt"
 
 
 def write_gds(path, inner_tap=14.40):
@@ -106,7 +106,7 @@ def test_composed_cell_counts_its_own_tap(tmp_path):
 
 def test_mirrored_composed_cell(tmp_path):
     gds = write_gds(tmp_path / "offset.gds", inner_tap=4.80)
-    mirrored = CASES / "mirrored.def"
+    mirrored = CASES / "mirrored.def.txt"
     _, found = block_taps.reach(mirrored, [LEF], gds, "tap_hv")
     assert (found[0].distance, found[0].x) == (12000, 18720)
     path = edited(tmp_path, "sync rstsync_hv + FIXED ( 960 0 ) N", "sync rstsync_hv + FIXED ( 960 0 ) FN", mirrored)
