@@ -8,4 +8,5 @@ export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 # origin, so the core starts one row up
 export DIE_AREA = 0 0 44.16 53.76
 export CORE_AREA = 2.88 6.72 41.28 47.04
-export PLACE_DENSITY = 0.60
+# rstsync_hv and its two taps, fixed in the first row, leave 69 % of the free sites to fill
+export PLACE_DENSITY = 0.70

@@ -1,8 +1,8 @@
 create_clock -name clk -period 20 [get_ports CLK]
 set_output_delay 2 -clock clk [get_ports {Q0 Q1 Q2 Q3}]
 
-# RESET_B comes from off the block with no relation to CLK, and no synchroniser releases it yet, so
-# neither its assertion nor its release is timed
+# RESET_B comes from off the block with no relation to CLK and only reaches rstsync_hv, whose
+# release into the counter is timed from CLK as recovery and removal
 set_false_path -from [get_ports RESET_B]
 
 # the inverter chain holds no register and is timed against a virtual clock
