@@ -4,14 +4,15 @@ Routed block
 ``yarrow_block`` is the library's placed and routed block. It holds two circuits that share no net
 and no tie cell. A chain of 48 inv_hv_1 runs from the input port ``A`` to the output port ``Y``, so
 ``Y`` follows ``A``. A Johnson counter of four dfrbp_hv_1 and one inv_hv_1 runs from the clock port
-``CLK`` and drives the ports ``Q0`` to ``Q3``. OpenROAD-flow-scripts places and routes the
-structural netlist ``flow/block/yarrow_block.v`` as it stands (``SYNTH_NETLIST_FILES``, no
-synthesis). tapcell places tap_hv, and fill_hv_4, fill_hv_2 and fill_hv_1 fill every gap, so the
-block holds every row cell drawn today. Signoff's ``routed`` check reads the block from ``[routed]``
-in ``signoff/yarrow_hv.toml``.
+``CLK`` and drives the ports ``Q0`` to ``Q3``, and the reset synchroniser rstsync_hv clears it from
+the port ``RESET_B``. OpenROAD-flow-scripts places and routes the structural netlist
+``flow/block/yarrow_block.v`` as it stands (``SYNTH_NETLIST_FILES``, no synthesis). rstsync_hv is a
+composed cell and is placed first, tapcell places tap_hv, and fill_hv_4, fill_hv_2 and fill_hv_1
+fill every gap, so the block holds every row cell drawn today. Signoff's ``routed`` check reads the
+block from ``[routed]`` in ``signoff/yarrow_hv.toml``.
 
-``make block`` builds it, and ``make`` (``all``) builds it after the Liberty. The flow reads the
-typical Liberty ``lib/yarrow_hv_typ.lib``.
+``make block`` builds it and then checks its taps (see Taps), and ``make`` (``all``) builds it after
+the Liberty. The flow reads the typical Liberty ``lib/yarrow_hv_typ.lib`` (``BLOCK_LIBERTY``).
 
 Ports
 -----
@@ -32,7 +33,7 @@ Ports
      - input, the counter's clock
      - Metal3, on the die's edge
    * - RESET_B
-     - input, the counter's asynchronous reset, active low
+     - input, the counter's reset through rstsync_hv, active low
      - Metal3, on the die's edge
    * - Q0, Q1, Q2, Q3
      - output, the counter's state
@@ -49,39 +50,57 @@ Counter
 
 The counter is a ring of four flip-flops, ``ff0`` to ``ff3``, on one clock net and one reset net.
 Each of ``ff1`` to ``ff3`` takes the Q of the flip-flop before it, and ``ff0`` takes Q3 through the
-inv_hv_1 ``ring``. The Q outputs are the ports ``Q0`` to ``Q3``, and every Q_N is left open. While
-``RESET_B`` is low every Q is low. After its release the counter steps through eight states on the
-rising edges of ``CLK`` and repeats them, so each port is a square wave of eight clock periods.
+inv_hv_1 ``ring``. The Q outputs are the ports ``Q0`` to ``Q3``, and every Q_N is left open.
+
+The port ``RESET_B`` drives only the reset synchroniser ``reset_sync`` (rstsync_hv), which is
+clocked by ``CLK``. Its output ``RST_B`` (net ``rst_b``) is the reset net of the four flip-flops.
+``RST_B`` falls as soon as ``RESET_B`` falls, with no clock, and every Q falls with it. ``RST_B``
+rises on the second rising edge of ``CLK`` after ``RESET_B`` rises, so the counter leaves 0000 on the
+third. It then steps through eight states and repeats them, so each port is a square wave of eight
+clock periods.
 
 .. list-table::
    :header-rows: 1
 
-   * - rising edges after reset
+   * - rising edges of ``CLK`` after ``RESET_B`` rises
+     - ``RST_B``
      - Q0 Q1 Q2 Q3
-   * - 0, 8, 16, ...
+   * - 0, 1
+     - 0
      - 0 0 0 0
-   * - 1
-     - 1 0 0 0
-   * - 2
-     - 1 1 0 0
+   * - 2, 10, 18, ...
+     - 1
+     - 0 0 0 0
    * - 3
-     - 1 1 1 0
+     - 1
+     - 1 0 0 0
    * - 4
-     - 1 1 1 1
+     - 1
+     - 1 1 0 0
    * - 5
-     - 0 1 1 1
+     - 1
+     - 1 1 1 0
    * - 6
-     - 0 0 1 1
+     - 1
+     - 1 1 1 1
    * - 7
+     - 1
+     - 0 1 1 1
+   * - 8
+     - 1
+     - 0 0 1 1
+   * - 9
+     - 1
      - 0 0 0 1
 
-``RESET_B`` reaches the flip-flops straight from its port. The reset synchroniser (rstsync_hv) will
-take its place once it is drawn, so that the reset is asserted asynchronously and released on a
-clock edge. No committed test simulates the block. The sequence above was checked once with Icarus
-Verilog and the cells' models in verilog/, over 17 clock edges and a reset, on
-``flow/block/yarrow_block.v`` and on the routed netlist that the flow writes (``6_final.v``). The
-routed netlist was also run with the models' path delays (``-gspecify``), whose timing checks Icarus
-does not support.
+No committed test simulates the block. The sequence above was checked once with Icarus Verilog, the
+cells' models in verilog/ and a model of rstsync_hv as the two dfrbp_hv_1 of its schematic, written
+for the purpose under build/ because rstsync_hv has no Verilog model yet. The bench released
+``RESET_B`` between clock edges, pulled it low again 5 ns after an edge for 4 ns, and released it
+again, over 14 rising edges. ``RST_B`` and every Q were low 1 ns after ``RESET_B`` fell. It ran on
+``flow/block/yarrow_block.v`` and on the routed netlist of the stand-in run (``6_final.v``, see
+Results), which was also run with the models' path delays (``-gspecify``), whose timing checks Icarus
+does not support. All three runs printed the same states.
 
 Constraints
 -----------
@@ -98,7 +117,7 @@ The constraints (``flow/block/constraint.sdc``) time the two circuits against th
    * - output delay of ``Q0`` to ``Q3``
      - 2 ns against ``clk``
    * - ``RESET_B``
-     - false path from the port
+     - false path from the port (to rstsync_hv only)
    * - ``vclk``
      - 20 ns, virtual, for the chain
    * - input delay of ``A``, output delay of ``Y``
@@ -108,9 +127,11 @@ The constraints (``flow/block/constraint.sdc``) time the two circuits against th
    * - load on every output
      - 0.01 pF
 
-``RESET_B`` has no relation to ``CLK`` until the synchroniser releases it, so neither its assertion
-nor its release is timed, and the recovery and removal checks of dfrbp_hv_1 are not judged on the
-block. The chain holds no register, which is why its ports are timed against a virtual clock.
+``RESET_B`` has no relation to ``CLK``, so its path into rstsync_hv is not timed, and the
+synchroniser is the only cell that sees its release. The release that reaches the counter starts at
+a rising edge of ``clk`` on ``reset_sync``, so it is timed as recovery and removal at the
+``RESET_B`` pins of ``ff0`` to ``ff3`` with no exception. The chain holds no register, which is why
+its ports are timed against a virtual clock.
 
 Platform
 --------
@@ -129,17 +150,21 @@ passes it to the flow as ``PLATFORM_DIR``. The flow works in ``build/block`` and
    * - ``lef/*.lef``
      - the project's LEF views, including ``yarrow_hv_site.lef``
    * - ``lib/yarrow_hv_typ.lib``
-     - the project's typical Liberty
+     - the project's typical Liberty, or the file that ``BLOCK_LIBERTY`` names
    * - ``gds/*.gds``
      - the cells' GDS written by ``yarrow-deck cells`` (build/gds)
    * - ``sg13g2.lyt``, ``sg13g2.lyp``, ``sg13g2.map``, ``setRC.tcl``
      - copied from the flow's ihp-sg13g2 platform at run time, never committed
-   * - ``config.mk``, ``make_tracks.tcl``, ``tapcell.tcl``, ``pdn.tcl``, ``buffers.tcl``
+   * - ``config.mk``, ``make_tracks.tcl``, ``tapcell.tcl``, ``composed_cells.tcl``, ``pdn.tcl``,
+       ``buffers.tcl``
      - the project's own, in ``flow/platform``
 
 The merged GDS is streamed from the project's cell GDS and not from the kit's. The layer map
 is given to the merge as ``GDS_LAYER_MAP``, because the flow looks for map files only under its own
-platform folder.
+platform folder. The merge reads every GDS file into one layout, and a file that carries its own
+copy of a subcell adds that copy's shapes to the cell of the same name. A composed cell whose GDS
+holds dfrbp_hv_1 and tap_hv therefore doubles every shape of those two cells in the merged GDS. The
+copies are equal, so the shapes coincide, and the stand-in run's DRC passed with them.
 
 The library has no buffer, tie cell or antenna diode yet, and the flow's resizer and CTS stop
 without a buffer. The platform therefore skips tie fan-out repair, port buffering, timing-driven
@@ -166,19 +191,20 @@ left out. On this block it reads:
 .. code-block:: text
 
    clock_tree_synthesis left out: the library holds no buffer, so clock clk is routed from port CLK
-   to its 4 register clock pins as one net, with no tree, no skew balancing and no timing repair
+   to its 5 register clock pins as one net, with no tree, no skew balancing and no timing repair
 
-Each of these cases, planted one at a time on the placed block, stopped the flow: a clock on an
-inner pin (a generated clock on ``ff0/Q``), a clock on ``A`` (which reaches ``inv0/A``), a clock net
-that also drives the output port ``Q0``, a Liberty without dfrbp_hv_1, and a Liberty whose clock pin
-allows 0.1 ns of slew. No committed test covers it.
+The fifth register clock pin is rstsync_hv's ``CLK``, which its Liberty marks as a clock. Each of
+these cases, planted one at a time on the placed block before rstsync_hv joined it, stopped the
+flow: a clock on an inner pin (a generated clock on ``ff0/Q``), a clock on ``A`` (which reaches
+``inv0/A``), a clock net that also drives the output port ``Q0``, a Liberty without dfrbp_hv_1, and
+a Liberty whose clock pin allows 0.1 ns of slew. No committed test covers it.
 
 The flow leaves these unjudged while the clock goes without a tree:
 
-* Clock skew. Nothing balances the arrival of ``clk`` at the four flip-flops. The check leaves the
-  clock propagated, so the timing reports from then on include the skew that the wire gives, but no
-  tool bounds it or mends it, and the hold margin of a register to register path is all that covers
-  it.
+* Clock skew. Nothing balances the arrival of ``clk`` at the four flip-flops and rstsync_hv. The
+  check leaves the clock propagated, so the timing reports from then on include the skew that the
+  wire gives, but no tool bounds it or mends it, and the hold and removal margins are all that
+  cover it.
 * The clock tree. Buffer placement, insertion delay, the tree's own slew and power, and the flow's
   clock net repair are not exercised. The port itself is an ideal driver with the 0.2 ns transition
   of the constraints, so the check bounds the slew that the wire adds and not the load that the
@@ -196,7 +222,10 @@ origin, so the core starts one row height up. Rows alternate N and FS.
 
 A dfrbp_hv_1 (30 sites) fits only between the taps of an inner row (see Taps). Six rows give four
 inner rows with six such places for the four flip-flops, where four rows would give two inner rows
-and three places.
+and three places. rstsync_hv and its two taps take 66 sites of the first row, whose taps are too
+close together for a flip-flop anyway (see Composed cells). The other cells then need 69 % of the
+sites that the fixed cells leave free, so ``PLACE_DENSITY`` is 0.70. At 0.60 global placement
+warns (GPL-0302) and raises the density to 0.69 by itself.
 
 ``make_tracks.tcl`` derives the tracks from the core origin, the site and the technology LEF.
 Metal1, Metal3 and Metal5 are horizontal in the technology LEF, Metal2 and Metal4 vertical.
@@ -224,6 +253,80 @@ passed as ``RAIL_WIDTH``), and two pairs of VDD and VSS straps on TopMetal1 at t
 space of the technology LEF (1.64 um), every 19.68 um from 4.92 um into the core. Each crossing of a
 strap and a rail is a Via1 to TopVia1 stack. The straps are the block's supply pins.
 
+Composed cells
+--------------
+
+A composed cell is wider than any gap that tapcell leaves between two taps. rstsync_hv is 62 sites
+(29.76 um), two dfrbp_hv_1 with a tap_hv between them, against 40 sites for the widest gap. Raising
+tapcell's distance until it fits would leave tapless cells past the tap distance (second review of
+the plan, case 1). The composed cells are therefore placed and fixed before tapcell, each with a
+tap_hv against both ends, and tapcell taps the rest of each row. ``COMPOSED_CELLS`` in the
+platform's ``config.mk`` names them (rstsync_hv, sync2_hv and sync3_hv), and the netlist's
+instances are found by their master, so a block may hold any number of each.
+
+The platform's tapcell step (``tapcell.tcl``) runs in this order:
+
+1. ``cut_rows``, which cuts the rows around macros (there are none here).
+2. ``place_composed_cells`` (``composed_cells.tcl``). It takes the composed instances in order of
+   name and places each in a row of its own, from the lowest row up. Each is centred in its row,
+   with its two taps, and rounded down to whole sites. The taps are named after the instance
+   (``reset_sync_tap_left``, ``reset_sync_tap_right``), share the row's orientation, and are FIRM
+   with the cell, which the DEF writes as FIXED.
+3. ``place_endcaps``, which closes both ends of every row with tap_hv.
+4. ``place_tapcells``, the checkerboard (see Taps).
+
+``place_composed_cells`` stops the flow with an error that names the instance and the row when a
+composed cell with its two taps does not fit between the row's own end taps, when there are more
+composed instances than rows, when the names of its taps are taken, or when a flipped row meets a
+master without X symmetry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - master
+     - row
+     - x (um)
+   * - ``reset_sync_tap_left``
+     - tap_hv
+     - 6.72, N
+     - 6.24
+   * - ``reset_sync``
+     - rstsync_hv
+     - 6.72, N
+     - 7.20
+   * - ``reset_sync_tap_right``
+     - tap_hv
+     - 6.72, N
+     - 36.96
+
+The order rests on how this OpenROAD (26Q2) treats fixed instances. Its tapcell source was read and
+each point was tried on the block's floorplan.
+
+* ``place_tapcells`` collects every fixed instance (FIRM or LOCKED) that lies wholly in a row. A
+  checkerboard position inside one is skipped. A position that overlaps its edge moves against it
+  when the moved tap overlaps nothing, and the pitch goes on from the moved tap. No tap lands on
+  an end tap or on a composed cell.
+* ``cut_rows`` cuts rows around macros only, and neither it nor ``place_tapcells`` reads placement
+  blockages. A hard blockage drawn over a checkerboard position in a trial still received a tap.
+  This is why the end taps are fixed instances and not blockages.
+* ``global_placement`` and ``detailed_placement`` move no fixed instance. In the stand-in run the
+  final DEF has ``reset_sync`` and its taps where ``tapcell.tcl`` put them, and the placement check
+  of the detailed placement step reports no violation.
+
+Older tapcell placed taps over placed standard cells (OpenROAD issue "tapcell: tap placement
+doesn't account for already placed stdcells, resulting in overlaps"), and the move against a fixed
+cell came with the pull request "tap: insert missing cells that partially overlaps with endcaps".
+Another OpenROAD version must be tried again before it is used.
+
+Because positions inside a composed cell are skipped and the pitch goes on, the gap between an end
+tap and the next checkerboard tap is at most the pitch less one tap width, as in a row without a
+composed cell (40 sites on inner rows, 18 on the first and last). A checkerboard position one site
+short of an end tap moves against it, and two taps then abut. That costs a tap's width and is kept,
+because removing the moved tap would widen the gap on its other side to 41 sites. It does not happen
+on this block, where the first row's checkerboard positions (12.48, 22.08 and 31.68) all lie inside
+rstsync_hv.
+
 Taps
 ----
 
@@ -245,11 +348,12 @@ such a gap lies 9.60 um from each tap's edge and about 9.8 um from the tap's own
 0.16 um (ntap) or 0.185 um (ptap) inside the tap cell. That is within the 10 um of the hardening
 table, and a tapless cell of 39 sites fits in the gap.
 
-tapcell's spacing and the flip-flops' places were read from the routed block:
+tapcell's spacing and the flip-flops' places were read from the routed block of the stand-in run
+(see Results):
 
 .. code-block:: sh
 
-   awk '$3 == "tap_hv" || $3 == "dfrbp_hv_1" {
+   awk '$3 == "tap_hv" || $3 == "dfrbp_hv_1" || $3 == "rstsync_hv" {
             for (i = 1; i < NF; i++) if ($i == "(") print $(i + 2) / 1000, $(i + 1) / 1000, $3, $2 }' \
        build/block/results/yarrow_hv/yarrow_block/base/6_final.def | sort -n -k1,1 -k2,2
 
@@ -261,37 +365,37 @@ tapcell's spacing and the flip-flops' places were read from the routed block:
      - taps (x of the lower left corner)
      - spacing
      - gaps between taps (sites)
-     - dfrbp_hv_1 (x)
+     - dfrbp_hv_1 and rstsync_hv (x)
    * - 6.72, N
      - first
-     - 2.88, 12.48, 22.08, 31.68, 40.32
-     - 9.60
-     - 18, 18, 18, 16
-     -
+     - 2.88, 6.24, 36.96, 40.32
+     - rstsync_hv's end taps, no checkerboard tap
+     - 5, rstsync_hv, 5
+     - reset_sync (7.20)
    * - 13.44, FS
      - inner
      - 2.88, 23.04, 40.32
      - first tap 20.16 into the row
      - 40, 34
-     - ff0 (4.32)
+     - ff0 (8.64), ff3 (25.92)
    * - 20.16, N
      - inner
      - 2.88, 12.96, 33.12, 40.32
      - 20.16
      - 19, 40, 13
-     - ff1 (13.92)
+     - ff2 (18.72)
    * - 26.88, FS
      - inner
      - 2.88, 23.04, 40.32
      - first tap 20.16 into the row
      - 40, 34
-     - ff3 (8.64)
+     - ff1 (8.64)
    * - 33.60, N
      - inner
      - 2.88, 12.96, 33.12, 40.32
      - 20.16
      - 19, 40, 13
-     - ff2 (14.88)
+     -
    * - 40.32, FS
      - last
      - 2.88, 12.48, 22.08, 31.68, 40.32
@@ -299,35 +403,119 @@ tapcell's spacing and the flip-flops' places were read from the routed block:
      - 18, 18, 18, 16
      -
 
-The end taps are at 2.88 and 40.32. The kit notes' reading of tapcell (twice the distance on inner
-rows, once on the first and last rows) holds with one refinement. tapcell rounds each pitch down to
-whole widths of the tap cell, which is 0.96 um here. The inner rows get 2 x 10.08 = 20.16 um, which
-is exactly 21 tap widths, but the first and last rows get 9.60 um and not 10.08 um. A first run at
-a distance of 9.84 um (half of the cap plus one tap) gave 19.20 um on inner rows, too narrow for a
-39-site cell, which is why the distance is rounded up to whole tap widths. The first tap of a row
-lies one pitch in on the first and last rows, half the inner pitch in on inner N rows and a whole
-inner pitch in on inner FS rows. Without the end taps an inner FS row would start with 20.16 um
-untapped.
+rstsync_hv holds its own tap_hv 14.40 um from its left edge (21.60 in the first row), so each of its
+flip-flops lies between two taps with no gap. The end taps of the rows are at 2.88 and 40.32. The
+kit notes' reading of tapcell (twice the distance on inner rows, once on the first and last rows)
+holds with one refinement. tapcell rounds each pitch down to whole widths of the tap cell, which is
+0.96 um here. The inner rows get 2 x 10.08 = 20.16 um, which is exactly 21 tap widths, but the first
+and last rows get 9.60 um and not 10.08 um. A first run at a distance of 9.84 um (half of the cap
+plus one tap) gave 19.20 um on inner rows, too narrow for a 39-site cell, which is why the distance
+is rounded up to whole tap widths. The first tap of a row lies one pitch in on the first and last
+rows, half the inner pitch in on inner N rows and a whole inner pitch in on inner FS rows. Without
+the end taps an inner FS row would start with 20.16 um untapped.
 
-dfrbp_hv_1 is 30 sites wide, under the tapless cap, so it fits in the 40-site gaps of the inner rows
-and in no gap of the first and last rows. The taps are fixed before placement and no gap is wider
-than 40 sites, so every placement keeps each of its Activ within the bound above. Each flip-flop of
-the block lies in a 40-site gap. A KLayout measurement on ``build/block/6_final.gds``, run once and
-not committed, put the farthest Activ of any flip-flop 9.79 um from the nearest tap Activ of its own
-kind in its own row (an nmos Activ to a ptap), and 5.83 um away when the taps of the neighbouring
-rows that share its well or the substrate count too.
+dfrbp_hv_1 is 30 sites wide, under the tapless cap, so it fits in the 40-site and 34-site gaps of
+the inner rows and in no gap of the first and last rows. The taps are fixed before placement and no
+gap is wider than 40 sites, so every placement keeps each of its Activ within the bound above. A
+KLayout measurement on the block before rstsync_hv joined it, run once and not committed, put the
+farthest Activ of any flip-flop 9.79 um from the nearest tap Activ of its own kind in its own row
+(an nmos Activ to a ptap), and 5.83 um away when the taps of the neighbouring rows that share its
+well or the substrate count too.
 
-No committed check judges the 10 um distance on the block yet. The routed check runs the kit's LU.a
-and LU.b (20 um from a diffusion to a tap of its own well), which pass. Both categories are in the
-reports of the run (``front.lyrdb`` holds LU.b and ``extra.lyrdb`` LU.a, under
-build/signoff/yarrow_hv/routed). The 10 um of the hardening table waits for the hardening deck's
-taps check, which stands in signoff/pending.
+After the flow, ``make block`` runs the tap check on the final DEF before it copies the block to
+``build/block``:
+
+.. code-block:: sh
+
+   python3 -m yarrow_deck.block_taps build/block/results/yarrow_hv/yarrow_block/base/6_final.def \
+       --gds build/block/results/yarrow_hv/yarrow_block/base/6_final.gds \
+       --lef build/platform/yarrow_hv/lef/*.lef --distance 10.08
+
+For every row it reports the point of any cell other than tap_hv, fill cells included, that lies
+farthest from the nearest tap_hv of the same row, measured along the row between the LEF outlines,
+with the cell that holds it. A tap_hv inside a cell of the block's GDS (rstsync_hv's own) counts as
+a tap, and the parts of the cell on either side of it count as cells. The check exits 1 when a cell
+lies past ``TAP_DISTANCE``, when two instances of a row overlap, when a row that holds cells has no
+tap_hv, and when a composed cell (a master whose GDS holds a tap_hv) is not FIXED or has no tap_hv
+against either end. It exits 2 on input that it cannot use: a missing or unreadable file, an
+unplaced component, a component count that disagrees with the list, a master with no LEF SIZE or no
+GDS cell, or a component outside every row. On the stand-in run it reported:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (y)
+     - taps
+     - farthest (um)
+     - at x
+     - cell
+   * - 6.72
+     - 5
+     - 7.20
+     - 29.76
+     - ``reset_sync``
+   * - 13.44
+     - 3
+     - 9.60
+     - 13.44
+     - ``ff0``
+   * - 20.16
+     - 4
+     - 9.60
+     - 23.52
+     - ``ff2``
+   * - 26.88
+     - 3
+     - 9.60
+     - 13.44
+     - ``ff1``
+   * - 33.60
+     - 4
+     - 9.60
+     - 23.52
+     - ``inv31``
+   * - 40.32
+     - 5
+     - 4.32
+     - 27.36
+     - ``inv35``
+
+The first row's five taps are the two row ends, rstsync_hv's two end taps and its own tap.
+
+The check stands in for the hardening deck's taps check on the block, which is still pending
+(``yarrow-deck:deck:hardening``), and judges less than it will:
+
+* It measures cell outlines, not Activ.
+* Its bound is the distance handed to tapcell (10.08 um) from a cell's outline to a tap's, not the
+  10 um of the hardening table from a diffusion to a tap's own Activ. A gap of 41 or 42 sites
+  passes the check, although an Activ in its middle may lie up to 10.27 um from a tap's Activ.
+* It counts only taps in the same row, not the taps of the neighbouring rows that share a well or
+  the substrate, and it does not tell ntap from ptap.
+* It reads the taps inside a composed cell from the GDS and does not check the cell's own drawing,
+  which is judged with the library.
+
+The routed check of signoff runs the kit's LU.a and LU.b (20 um from a diffusion to a tap of its own
+well). Both categories are in the reports of the run (``front.lyrdb`` holds LU.b and
+``extra.lyrdb`` LU.a, under build/signoff/yarrow_hv/routed).
 
 Results
 -------
 
-The figures below come from the DEF that the flow writes
-(``build/block/results/yarrow_hv/yarrow_block/base/6_final.def``). Instances were counted with:
+rstsync_hv's layout, Liberty and Verilog model are not in the project yet, so the figures below
+come from a stand-in run. It was built with ``taskset -c 0,1,2 make block BLOCK_LIBERTY=FILE`` and a
+stand-in for rstsync_hv, made for the purpose under build/ and not committed:
+
+* a LEF abstract of 29.76 by 6.72 um, whose ``CLK`` and ``RESET_B`` are the first dfrbp_hv_1's pins
+  and whose ``RST_B`` is the second one's ``Q``, with every other pin of the two as an obstruction,
+  copied into lef/ for the run and removed after it;
+* a GDS cell of two dfrbp_hv_1 with a tap_hv between them, not wired to each other, in build/gds;
+* typical and slow Liberty files that add rstsync_hv to the project's, with the two registers of
+  its schematic and dfrbp_hv_1's arcs and checks for ``CLK``, ``RESET_B`` and ``RST_B``.
+
+The flow saw the stand-in as it will see the real cell, so the placement order, the taps and the tap
+check are as they will be. The routing, the wire lengths and the timing will change with the real
+cell. The instances were counted in the final DEF
+(``build/block/results/yarrow_hv/yarrow_block/base/6_final.def``) with:
 
 .. code-block:: sh
 
@@ -343,30 +531,34 @@ The figures below come from the DEF that the flow writes
      - 44.16 x 53.76 um
    * - core
      - 38.40 x 40.32 um, 6 rows of 80 sites
+   * - rstsync_hv
+     - 1, fixed
    * - dfrbp_hv_1
      - 4
    * - inv_hv_1
      - 49 (48 in the chain, 1 in the counter)
    * - tap_hv
-     - 24 (12 at row ends, 12 from the checkerboard)
+     - 23 (12 at row ends, 2 against rstsync_hv, 9 from the checkerboard)
    * - fill_hv_4, fill_hv_2, fill_hv_1
-     - 31, 14, 13
+     - 16, 12, 17
    * - instances
-     - 135
+     - 122
    * - routing violations after detailed routing
      - 0 (``DRT-0199`` in ``5_2_route.log``)
    * - antenna violations
      - 0 nets, 0 pins (``ANT-0001``, ``ANT-0002``)
    * - wire length
-     - Metal2 339 um, Metal3 159 um, Metal4 57 um
+     - Metal2 191 um, Metal3 189 um
+   * - tap check
+     - farthest cell 9.60 um from a tap_hv of its row, against 10.08 um
 
 The timing was read from the routed block at the typical and the slow corner with the same
-OpenSTA commands, run as ``openroad -no_init -exit FILE`` with each Liberty in turn. The parasitics
-are estimated from placement, and ``clk`` is propagated through its routed net.
+OpenSTA commands, run as ``openroad -no_init -exit FILE`` with each of the stand-in Liberty files in
+turn. The parasitics are estimated from placement, and ``clk`` is propagated through its routed net.
 
 .. code-block:: tcl
 
-   read_liberty lib/yarrow_hv_slow.lib
+   read_liberty yarrow_hv_slow.lib
    read_db build/block/6_final.odb
    read_sdc build/block/results/yarrow_hv/yarrow_block/base/6_final.sdc
    source build/platform/yarrow_hv/setRC.tcl
@@ -375,6 +567,8 @@ are estimated from placement, and ``clk`` is propagated through its routed net.
    report_checks -path_delay max -group_path_count 3 -format end
    report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] -format end
    report_checks -path_delay min -group_path_count 3 -format end
+   report_checks -path_delay max -to [get_pins ff*/RESET_B] -format end
+   report_checks -path_delay min -to [get_pins ff*/RESET_B] -format end
    report_clock_skew
 
 .. list-table::
@@ -383,52 +577,41 @@ are estimated from placement, and ``clk`` is propagated through its routed net.
    * - slack (ns)
      - typical
      - slow
-   * - ``clk`` setup, flip-flop to output port (``ff3`` to ``Q3``)
-     - 17.44
-     - 17.17
+   * - ``clk`` setup, flip-flop to output port (``Q0`` to ``Q3``)
+     - 17.45
+     - 17.19
    * - ``clk`` setup, flip-flop to flip-flop (``ff3`` through ``ring`` to ``ff0``)
-     - 19.32
-     - 18.98
-   * - ``clk`` hold, flip-flop to flip-flop (``ff0`` to ``ff1``)
-     - 0.48
-     - 0.72
+     - 19.34
+     - 19.00
+   * - ``clk`` hold, flip-flop to flip-flop (``ff2`` to ``ff3``)
+     - 0.47
+     - 0.71
+   * - ``clk`` recovery, ``reset_sync`` to ``ff0`` to ``ff3``
+     - 19.73
+     - 19.58
+   * - ``clk`` removal, ``reset_sync`` to ``ff0`` to ``ff3``
+     - 0.09
+     - 0.13
    * - ``vclk`` setup, ``A`` to ``Y``
-     - 13.55
-     - 12.42
+     - 13.65
+     - 12.58
 
 The skew of ``clk`` rounds to 0.00 ns at both corners. The flow's own final report
-(``6_finish.rpt``, typical corner, parasitics from global routing) gives 17.43 ns, 19.31 ns and
-0.48 ns for the three ``clk`` paths and 13.17 ns for the chain, and no slew, capacitance or fanout
-violation.
+(``6_finish.rpt``, typical corner, parasitics from global routing) gives 17.44 ns, 19.33 ns,
+0.47 ns, 19.71 ns and 0.10 ns for the five ``clk`` paths and 13.03 ns for the chain, and no slew,
+capacitance or fanout violation. The removal margin is the smallest. ``RST_B`` leaves the stand-in
+0.55 ns after the clock edge and must stay low for 0.46 ns (typical) at each flip-flop, and no
+clock tree bounds the skew that would eat into it (see Clock).
 
-Run time of the whole flow, from an empty ``build/block``, on an 8-core machine:
+The whole flow took 102 s from an empty ``build/block`` with ``taskset -c 0,1,2 make block`` on
+the 8-core machine, which other jobs shared. The flow printed 44 s for its 20 tool runs, of which
+global routing took 18 s and detailed routing 19 s. The rest goes to the flow's make and Python
+set-up around every step, which does not scale with cores. The tap check took under 1 s. The DEF
+does not depend on the number of cores (``OR_SEED`` is fixed at 7).
 
-.. list-table::
-   :header-rows: 1
-
-   * - command
-     - cores
-     - wall time
-     - tool runs
-   * - ``rm -rf build/block && time make block``
-     - 8
-     - 82 s to 89 s (three runs)
-     - 44 s to 55 s
-   * - ``rm -rf build/block && time taskset -c 0,1 make block``
-     - 2
-     - 87 s to 97 s (two runs)
-     - 50 s to 56 s
-
-The tool runs are the sum of the elapsed times that ``make block`` prints for each of the flow's 20
-tool runs. Pin access takes 12 s to 20 s in each of global and detailed routing, and is most of the
-tool time. Before dfrbp_hv_1 joined the block, all the tool runs together took 15 s to 16 s. The
-rest of the wall time goes to the flow's make and Python set-up around every step, which does not
-scale with cores. Other jobs shared the machine (a load of 1.2 to 1.4). Under a load of 2.5 to 3,
-each of the two global placements took up to 9 s on 8 cores against under 1 s on 2. The DEF is the
-same on 2 and 8 cores (``OR_SEED`` is fixed at 7).
-
-``signoff run signoff/yarrow_hv.toml --only routed`` takes 14 s to 17 s (two runs). Each of
-dfrbp_hv_1, inv_hv_1, tap_hv, fill_hv_1, fill_hv_2 and fill_hv_4 is used as now drawn, LVS matches
-218 devices (30 in each flip-flop and 2 in each inverter), and the kit's KLayout deck finds no
-violation. The figure ``routed_instances`` is 135. The check does not judge the block's timing,
-antennas or metal density.
+``signoff run signoff/yarrow_hv.toml --only routed -v`` on the stand-in run took 15 s. Each of
+dfrbp_hv_1, inv_hv_1, tap_hv, fill_hv_1, fill_hv_2 and fill_hv_4 is used as now drawn, and the
+kit's KLayout deck finds no violation. LVS stops with an error, because rstsync_hv is not in
+``library.cells`` yet, so the check fails until rstsync_hv joins the library. The figure
+``routed_instances`` is 122. The check does not judge the block's timing, antennas or metal
+density.

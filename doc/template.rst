@@ -129,9 +129,15 @@ refuses a wider cell. Wider cells (rstsync_hv, sync2_hv, sync3_hv) are composed 
 tap_hv instances between them.
 
 A composed cell is wider than any gap that tapcell leaves between its taps (second review of the
-plan, case 1). In a block, composed cells must therefore be placed and fixed first, each with a tap_hv
-against both ends, before tapcell taps the remaining row segments within the tap distance. The
-routed block of the characteriser issue is the first place where this order is run.
+plan, case 1), so a block must place it before tapcell. The platform in ``flow/platform`` does this
+in its tapcell step. After ``cut_rows``, every instance of a master that ``COMPOSED_CELLS`` names is
+placed in its own row, from the lowest row up, centred and rounded down to whole sites, with a
+tap_hv against each end, and all three are fixed. ``place_endcaps`` and ``place_tapcells`` then tap
+the rest of each row, and the placers leave the fixed instances alone. A block that keeps its own
+tapcell script must keep this order. After the flow, ``python3 -m yarrow_deck.block_taps`` checks
+that every cell lies within the tap distance of a tap_hv in its row and that each composed cell is
+fixed between two taps. The order was first run on the project's routed block (Routed block,
+section Composed cells).
 
 Cells
 -----

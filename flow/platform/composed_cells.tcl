@@ -53,12 +53,15 @@ proc place_composed_cells { cells tap_name } {
     # centred in the row, rounded down to whole sites
     set x [expr { [$box xMin] + ([$box dx] - $width) / 2 / $site * $site }]
     set y [$box yMin]
-    set left [odb::dbInst_create $block $tap ${name}_tap_left]
-    set right [odb::dbInst_create $block $tap ${name}_tap_right]
-    if { $left eq "NULL" || $right eq "NULL" } {
-      error "composed cells: the names ${name}_tap_left and ${name}_tap_right are taken"
+    set parts {}
+    foreach side {left right} {
+      set part [odb::dbInst_create $block $tap ${name}_tap_$side]
+      if { $part eq "NULL" } {
+        error "composed cells: the name ${name}_tap_$side for a tap of $name is taken"
+      }
+      lappend parts $part
     }
-    foreach part [list $left $inst $right] {
+    foreach part [linsert $parts 1 $inst] {
       $part setOrient $orient
       $part setLocation $x $y
       $part setPlacementStatus FIRM
