@@ -321,11 +321,15 @@ Another OpenROAD version must be tried again before it is used.
 
 Because positions inside a composed cell are skipped and the pitch goes on, the gap between an end
 tap and the next checkerboard tap is at most the pitch less one tap width, as in a row without a
-composed cell (40 sites on inner rows, 18 on the first and last). A checkerboard position one site
-short of an end tap moves against it, and two taps then abut. That costs a tap's width and is kept,
-because removing the moved tap would widen the gap on its other side to 41 sites. It does not happen
-on this block, where the first row's checkerboard positions (12.48, 22.08 and 31.68) all lie inside
-rstsync_hv.
+composed cell (40 sites on inner rows, 18 on the first and last). A checkerboard tap that ends at
+an end tap, or one that would overlap it and is moved, abuts it. That costs a tap's width and is
+kept, because removing the checkerboard tap would widen the gap on its other side to as much as 42
+sites. It does not happen on this block, where the first row's checkerboard positions (12.48, 22.08
+and 31.68) all lie inside rstsync_hv.
+
+A trial that also named dfrbp_hv_1 in ``COMPOSED_CELLS`` placed the four flip-flops and
+``reset_sync`` in the five lowest rows, with 7 checkerboard taps, one of them against
+``ff2_tap_left``. It routed with no violation, and the tap check passed with 7.20 um at most.
 
 Taps
 ----
@@ -603,13 +607,13 @@ capacitance or fanout violation. The removal margin is the smallest. ``RST_B`` l
 0.55 ns after the clock edge and must stay low for 0.46 ns (typical) at each flip-flop, and no
 clock tree bounds the skew that would eat into it (see Clock).
 
-The whole flow took 102 s from an empty ``build/block`` with ``taskset -c 0,1,2 make block`` on
-the 8-core machine, which other jobs shared. The flow printed 44 s for its 20 tool runs, of which
-global routing took 18 s and detailed routing 19 s. The rest goes to the flow's make and Python
-set-up around every step, which does not scale with cores. The tap check took under 1 s. The DEF
-does not depend on the number of cores (``OR_SEED`` is fixed at 7).
+The whole flow took 102 s and 64 s in two runs from an empty ``build/block``, pinned to three of
+the 8-core machine's cores (``taskset -c 0,1,2``), which other jobs shared. The flow printed 44 s and
+29 s for its 20 tool runs, most of it in global and detailed routing (14 s to 19 s each). The rest
+goes to the flow's make and Python set-up around every step, which does not scale with cores. The
+two runs wrote the same databases (``OR_SEED`` is fixed at 7). The tap check took under 1 s.
 
-``signoff run signoff/yarrow_hv.toml --only routed -v`` on the stand-in run took 15 s. Each of
+``signoff run signoff/yarrow_hv.toml --only routed -v`` on the stand-in run took 15 s and 17 s. Each of
 dfrbp_hv_1, inv_hv_1, tap_hv, fill_hv_1, fill_hv_2 and fill_hv_4 is used as now drawn, and the
 kit's KLayout deck finds no violation. LVS stops with an error, because rstsync_hv is not in
 ``library.cells`` yet, so the check fails until rstsync_hv joins the library. The figure
