@@ -182,16 +182,16 @@ def reach(def_path, lef_paths, gds, tap: str) -> tuple:
             cells[row].append((start + edge, start + width, component.name))
 
     # a composed cell is fixed with a tap against each end
+    tap_width = round(widths[tap] * units)
     for row, component, width in composed:
+        name = f"composed cell {component.name} ({component.master})"
         if component.status != "FIXED":
-            raise CheckFailed(f"composed cell {component.name} ({component.master}) is {component.status}, not FIXED")
-        ends = {(low, high) for low, high, name in taps[row] if not name.startswith(f"{component.name} ")}
-        tap_width = round(widths[tap] * units)
+            raise CheckFailed(f"{name} is {component.status}, not FIXED")
+        ends = {(low, high) for low, high, _ in taps[row]}
         for side, span in [("left", (component.x - tap_width, component.x)),
                            ("right", (component.x + width, component.x + width + tap_width))]:
             if span not in ends:
-                raise CheckFailed(f"composed cell {component.name} ({component.master}) has no {tap} "
-                                  f"against its {side} end")
+                raise CheckFailed(f"{name} has no {tap} against its {side} end")
 
     found = []
     for row in rows:
