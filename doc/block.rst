@@ -262,7 +262,9 @@ tapcell's distance until it fits would leave tapless cells past the tap distance
 the plan, case 1). The composed cells are therefore placed and fixed before tapcell, each with a
 tap_hv against both ends, and tapcell taps the rest of each row. ``COMPOSED_CELLS`` in the
 platform's ``config.mk`` names them (rstsync_hv, sync2_hv and sync3_hv), and the netlist's
-instances are found by their master, so a block may hold any number of each.
+instances are found by their master, so a block may hold any number of each. The list must hold
+every cell of kind ``composed`` in cells/library.toml. A composed cell left out of it is placed like
+any other cell, and the tap check (see Taps) then fails because the cell is not fixed.
 
 The platform's tapcell step (``tapcell.tcl``) runs in this order:
 
@@ -607,13 +609,14 @@ capacitance or fanout violation. The removal margin is the smallest. ``RST_B`` l
 0.55 ns after the clock edge and must stay low for 0.46 ns (typical) at each flip-flop, and no
 clock tree bounds the skew that would eat into it (see Clock).
 
-The whole flow took 102 s and 64 s in two runs from an empty ``build/block``, pinned to three of
-the 8-core machine's cores (``taskset -c 0,1,2``), which other jobs shared. The flow printed 44 s and
-29 s for its 20 tool runs, most of it in global and detailed routing (14 s to 19 s each). The rest
+The whole flow took 64 s to 102 s in three runs from an empty ``build/block``, pinned to three of
+the 8-core machine's cores (``taskset -c 0,1,2``), which other jobs shared. The flow printed 29 s to
+44 s for its 20 tool runs, most of it in global and detailed routing (14 s to 19 s each). The rest
 goes to the flow's make and Python set-up around every step, which does not scale with cores. The
-two runs wrote the same databases (``OR_SEED`` is fixed at 7). The tap check took under 1 s.
+three runs wrote the same databases (``OR_SEED`` is fixed at 7). The tap check took under 1 s.
 
-``signoff run signoff/yarrow_hv.toml --only routed -v`` on the stand-in run took 15 s and 17 s. Each of
+``signoff run signoff/yarrow_hv.toml --only routed -v`` on the stand-in run took 12 s to 17 s
+(three runs). Each of
 dfrbp_hv_1, inv_hv_1, tap_hv, fill_hv_1, fill_hv_2 and fill_hv_4 is used as now drawn, and the
 kit's KLayout deck finds no violation. LVS stops with an error, because rstsync_hv is not in
 ``library.cells`` yet, so the check fails until rstsync_hv joins the library. The figure
