@@ -302,8 +302,9 @@ master without X symmetry.
      - 6.72, N
      - 36.96
 
-The order rests on how this OpenROAD (26Q2) treats fixed instances. Its tapcell source was read and
-each point was tried on the block's floorplan.
+The order rests on how the installed OpenROAD (26Q2) treats fixed instances. A recent public
+version of its tapcell source was read, since the installation holds no source, and each point was
+tried with the installed build on the block's floorplan.
 
 * ``place_tapcells`` collects every fixed instance (FIRM or LOCKED) that lies wholly in a row. A
   checkerboard position inside one is skipped. A position that overlaps its edge moves against it
