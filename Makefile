@@ -81,7 +81,8 @@ build/block/6_final.gds: build/.cells $(BLOCK_SOURCES)
 	mkdir -p $(BLOCK_PLATFORM)/lef $(BLOCK_PLATFORM)/lib $(BLOCK_PLATFORM)/gds build/block
 	cp $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/*.lef $(BLOCK_PLATFORM)/lef/
 	cp $(BLOCK_LIBERTY) $(BLOCK_PLATFORM)/lib/
-	cp build/gds/*.gds $(BLOCK_PLATFORM)/gds/
+	# the library GDS holds each cell once; a composed cell's own file repeats its parts
+	cp build/cells.gds $(BLOCK_PLATFORM)/gds/
 	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,sg13g2.lyt sg13g2.lyp sg13g2.map setRC.tcl) $(BLOCK_PLATFORM)/
 	cp flow/platform/config.mk flow/platform/*.tcl $(BLOCK_PLATFORM)/
 	values=$$($(PYTHON) -c '$(BLOCK_TEMPLATE)') && start=$$(date +%s) && \
