@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from yarrow_deck import liberty  # noqa: E402
+from yarrow_deck.errors import InputError  # noqa: E402
+
+NS = 1e-9
+CELL = "rstsync_hv"
+PERIOD = 10 * NS
+SLEW = 0.1 * NS
+# share of a straight ramp that lies between 20% and 80%
+RAMP = 0.6
+# RST_B must be at its level this long after the second edge, about three slow clock-to-Q delays
+SETTLE = PERIOD / 4
+# ngspice stopped with 'timestep too small' at a ramp's first corner with a 10 ps largest step in this
+# deck; 20 ps ran at every pulse width and CLK level tried
+STEP = 20e-12
+LOADS = 4
+STOP = 112 * NS
+LEVELS = ("low", "high")
+CLOCK_GROUPS = (5 * NS, 45 * NS, 85 * NS)
+EDGES_PER_GROUP = 3
+ASSERT = 33 * NS
+RELEASE_AFTER_ASSERT = 38 * NS
+PULSE = 73 * NS
+MEASURED = re.compile(r"^measured (\w+) (\S+)$", re.M)
+FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class SimulationFailed(Exception):
+    """ngspice did not run, or did not give the stimulus' own crossings."""
+
+
+@dataclass(frozen=True)
+class Release:
+    time: float
+    first_edge: float
+    end: float
+    pulsed: bool
+
+    @property
+    def second_edge(self) -> float:
+        return self.first_edge + PERIOD
+
+    @property
+    def low_from(self) -> float:
+        # a pulse shorter than the assertion delay ends before RST_B has fallen
+        return self.first_edge if self.pulsed else self.time
+
+
+@dataclass
+class Schedule:
+    level: str
+    clock: list
+    reset: list
+    releases: list
+
+
+@dataclass
+class Result:
+    level: str
+    figures: list = field(default_factory=list)
+    edges: dict = field(default_factory=dict)
+    unmeasured: list = field(default_factory=list)
+
+
+# least reset pulse from the liberty
+
+def least_reset_pulse(path) -> float:
+    """min_pulse_width_low of RESET_B of the cell, in seconds."""
+    library = liberty.read(path)
+    cell = liberty.cells(library).get(CELL)
+    if cell is None:
+        raise InputError(f"{path}: no cell {CELL}")
+    pin = liberty.pins(cell).get("RESET_B")
+    if pin is None:
+        raise InputError(f"{cell.where}: {CELL} has no pin RESET_B")
+    text = pin.value("min_pulse_width_low")
+    if text is None:
+        raise InputError(f"{pin.where}: RESET_B of {CELL} has no min_pulse_width_low")
+    if not FLOAT.fullmatch(text) or not float(text) > 0:
+        raise InputError(f"{pin.where}: min_pulse_width_low of RESET_B is {text!r}, not a positive number")
+    return float(text) * time_unit(library)
+
+
+def time_unit(library) -> float:
+    text = library.value("time_unit")
+    match = re.fullmatch(r"(1|10|100)(ps|ns|us)", text or "")
+    if not match:
+        raise InputError(f"{library.where}: time_unit {text!r} is not read")
+    return int(match.group(1)) * {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}[match.group(2)]
+
+
+def pulse_slew(settings) -> float:
+    """The characteriser's slew for least pulse widths, in seconds."""
+    try:
+        value = tomllib.loads(Path(settings).read_text())["pulse_slew"]["value"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{settings}: no pulse_slew value ({error})") from None
+    if not isinstance(value, (int, float)) or value <= 0:
+        raise InputError(f"{settings}: pulse_slew {value!r} is not a positive number")
+    return value * NS
+
+
+# stimulus
+
+def schedule(level: str, width: float, slew_of_pulse: float) -> Schedule:
+    """CLK and RESET_B events (time of the 50% point, level, slew) with CLK stopped at one level."""
+    if level not in LEVELS:
+        raise InputError(f"CLK level {level!r} is neither low nor high")
+    clock = []
+    for group, start in enumerate(CLOCK_GROUPS):
+        if level == "high" and group > 0:
+            clock.append((start - PERIOD / 2, 0, SLEW))
+        for edge in range(EDGES_PER_GROUP):
+            rise = start + edge * PERIOD
+            clock.append((rise, 1, SLEW))
+            if level == "low" or edge < EDGES_PER_GROUP - 1:
+                clock.append((rise + PERIOD / 2, 0, SLEW))
+    reset = [(2 * NS, 1, SLEW), (ASSERT, 0, SLEW), (RELEASE_AFTER_ASSERT, 1, SLEW),
+             (PULSE, 0, slew_of_pulse), (PULSE + width, 1, slew_of_pulse)]
+    releases = [Release(2 * NS, CLOCK_GROUPS[0], ASSERT, False),
+                Release(RELEASE_AFTER_ASSERT, CLOCK_GROUPS[1], PULSE, False),
+                Release(PULSE + width, CLOCK_GROUPS[2], STOP, True)]
+    return Schedule(level, sorted(clock), reset, releases)
+
+
+def pwl(events, vdd: float) -> str:
+    """A PWL source from a low start through straight ramps centred on each event."""
+    points = [(0.0, 0.0)]
+    level = 0
+    for time, new, slew in events:
+        ramp = slew / RAMP
+        start, end = time - ramp / 2, time + ramp / 2
+        if start <= points[-1][0]:
+            raise InputError(f"the edge at {time / NS:g} ns overlaps the one before it")
+        if new == level:
+            raise InputError(f"the edge at {time / NS:g} ns does not change the level")
+        points += [(start, level * vdd), (end, new * vdd)]
+        level = new
+    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
+
+
+# deck
+
+def deck(plan: Schedule, vdd: float, header, netlist) -> str:
+    half = vdd / 2
+    loads = "\n".join(f"xload{index} rst_b load{index} vdd vss inv_hv_1" for index in range(1, LOADS + 1))
+    measures = []
+    for index in range(1, EDGES_PER_GROUP * len(CLOCK_GROUPS) + 1):
+        measures.append(f"meas tran clock{index} when v(clk)={half:g} rise={index}")
+    for index, release in enumerate(plan.releases):
+        measures += [
+            f"meas tran release{index} when v(reset_b)={half:g} rise={index + 1}",
+            f"meas tran rise{index} when v(rst_b)={half:g} rise=1 td={release.time:.6g}",
+            f"meas tran low{index} max v(rst_b) from={release.low_from:.6g} to={release.second_edge:.6g}",
+            f"meas tran high{index} min v(rst_b) from={release.second_edge + SETTLE:.6g} to={release.end:.6g}",
+        ]
+    measures += [
+        f"meas tran assertion trig v(reset_b) val={half:g} fall=1 "
+        f"targ v(rst_b) val={half:g} fall=1 td={ASSERT - PERIOD / 4:.6g}",
+        f"meas tran pulse min v(rst_b) from={PULSE:.6g} to={plan.releases[2].first_edge:.6g}",
+    ]
+    names = [line.split()[2] for line in measures]
+    echoes = [f'echo "measured {name} $&{name}"' for name in names]
+    return "\n".join([
+        f"rstsync_hv testbench, CLK stopped {plan.level}",
+        f".include {header}",
+        f".include {netlist}",
+        "xdut clk reset_b rst_b vdd vss rstsync_hv",
+        loads,
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"vclk clk 0 pwl({pwl(plan.clock, vdd)})",
+        f"vreset reset_b 0 pwl({pwl(plan.reset, vdd)})",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {STOP:.6g} 0 {STEP:.6g}",
+        *measures,
+        *echoes,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(plan: Schedule, vdd: float, header, netlist, folder: Path) -> dict:
+    """Every measure of the deck that ngspice gave, by name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not kit.is_file():
+        raise SimulationFailed(f"no kit .spiceinit at {kit}")
+    shutil.copy(kit, folder / ".spiceinit")
+    name = f"clk_{plan.level}"
+    (folder / f"{name}.sp").write_text(deck(plan, vdd, header, netlist))
+    try:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=600)
+    except FileNotFoundError:
+        raise SimulationFailed("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"ngspice ran past 600 s on {name}.sp") from None
+    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SimulationFailed(f"ngspice exited with {run.returncode} on {folder / name}.sp")
+    return measured(run.stdout, plan, f"{folder / name}.out")
+
+
+def measured(text: str, plan: Schedule, where: str) -> dict:
+    """The measures that ngspice printed, which must hold every crossing of the stimulus."""
+    found = {}
+    for key, value in MEASURED.findall(text):
+        if FLOAT.fullmatch(value):
+            found[key] = float(value)
+    stimulus = [f"clock{index}" for index in range(1, EDGES_PER_GROUP * len(CLOCK_GROUPS) + 1)]
+    stimulus += [f"release{index}" for index in range(len(plan.releases))]
+    lost = [key for key in stimulus if key not in found]
+    if lost:
+        raise SimulationFailed(f"{where} lacks the stimulus' crossings {', '.join(lost)}")
+    return found
+
+
+# figures
+
+def edge_of_rise(clock_rises, release: float, rise: float) -> int:
+    """The number of the rising CLK edge after the release on which RST_B rose."""
+    return sum(1 for edge in clock_rises if release < edge < rise)
+
+
+def figures(plan: Schedule, found: dict, vdd: float) -> Result:
+    result = Result(plan.level)
+    percent = 100 / vdd
+    clock_rises = sorted(value for key, value in found.items() if key.startswith("clock"))
+
+    def given(key, what):
+        if key in found:
+            return found[key]
+        result.unmeasured.append(f"CLK {plan.level}: {what}")
+        return None
+
+    delay = given("assertion", "RST_B did not fall after RESET_B fell")
+    if delay is not None:
+        result.figures.append((f"assert_clk_{plan.level}", delay / NS))
+    lowest = given("pulse", "no lowest level of RST_B during the pulse")
+    if lowest is not None:
+        result.figures.append(("pulse_low", lowest * percent))
+    for index, release in enumerate(plan.releases):
+        prefix = "pulse_release" if release.pulsed else "release"
+        highest = given(f"low{index}", f"no highest level of RST_B after release {index + 1}")
+        if highest is not None:
+            result.figures.append((f"{prefix}_low", highest * percent))
+        settled = given(f"high{index}", f"no level of RST_B after the second edge of release {index + 1}")
+        if settled is not None:
+            result.figures.append((f"{prefix}_high", settled * percent))
+        rise = found.get(f"rise{index}")
+        if rise is None or rise > release.end:
+            result.unmeasured.append(f"CLK {plan.level}: RST_B did not rise after release {index + 1} "
+                                     f"before {release.end / NS:g} ns")
+        else:
+            result.edges[index] = edge_of_rise(clock_rises, found[f"release{index}"], rise)
+            result.figures.append((f"{prefix}_edge", result.edges[index]))
+    return result
+
+
+def run(level: str, width: float, slew_of_pulse: float, vdd: float, header, netlist, folder: Path) -> Result:
+    plan = schedule(level, width, slew_of_pulse)
+    return figures(plan, simulate(plan, vdd, header, netlist, folder), vdd)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="rstsync_hv testbench for signoff's spec rows")
+    parser.add_argument("--liberty", default="lib/yarrow_hv_{corner}.lib",
+                        help="Liberty file, {corner} standing for the corner's name (default %(default)s)")
+    args = parser.parse_args(argv)
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as error:
+        print(f"rstsync_hv bench: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise InputError(f"no file {path}")
+        width = least_reset_pulse(ROOT / args.liberty.replace("{corner}", corner))
+        slew_of_pulse = pulse_slew(ROOT / "cells/characterisation.toml")
+        results = [run(level, width, slew_of_pulse, vdd, header, netlist, folder) for level in LEVELS]
+    except InputError as error:
+        print(f"rstsync_hv bench: {error}", file=sys.stderr)
+        return 2
+    except SimulationFailed as error:
+        print(f"rstsync_hv bench: {error}", file=sys.stderr)
+        return 1
+
+    # a figure missing from one run would pass unseen beside the other run's value under its name,
+    # so every missing figure fails the whole run
+    print(f"pulse_width = {width / NS:.6g}")
+    for result in results:
+        for name, value in result.figures:
+            print(f"{name} = {value:.6g}")
+    notes = [note for result in results for note in result.unmeasured]
+    for note in notes:
+        print(f"rstsync_hv bench: {note}", file=sys.stderr)
+    return 1 if notes else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,8 @@
+library (case) {
+  time_unit : "1ns";
+  cell (rstsync_hv) {
+    pin (RESET_B) {
+      direction : input;
+    }
+  }
+}
