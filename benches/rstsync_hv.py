@@ -47,7 +47,7 @@ class Release:
     time: float
     first_edge: float
     end: float
-    pulsed: bool
+    name: str | None
 
     @property
     def second_edge(self) -> float:
@@ -56,7 +56,7 @@ class Release:
     @property
     def low_from(self) -> float:
         # a pulse shorter than the assertion delay ends before RST_B has fallen
-        return self.first_edge if self.pulsed else self.time
+        return self.first_edge if self.name == "pulse" else self.time
 
 
 @dataclass
@@ -130,9 +130,10 @@ def schedule(level: str, width: float, slew_of_pulse: float) -> Schedule:
                 clock.append((rise + PERIOD / 2, 0, SLEW))
     reset = [(2 * NS, 1, SLEW), (ASSERT, 0, SLEW), (RELEASE_AFTER_ASSERT, 1, SLEW),
              (PULSE, 0, slew_of_pulse), (PULSE + width, 1, slew_of_pulse)]
-    releases = [Release(2 * NS, CLOCK_GROUPS[0], ASSERT, False),
-                Release(RELEASE_AFTER_ASSERT, CLOCK_GROUPS[1], PULSE, False),
-                Release(PULSE + width, CLOCK_GROUPS[2], STOP, True)]
+    # the first release only sets RST_B high before the assertion, so it gives no figures
+    releases = [Release(2 * NS, CLOCK_GROUPS[0], ASSERT, None),
+                Release(RELEASE_AFTER_ASSERT, CLOCK_GROUPS[1], PULSE, "release"),
+                Release(PULSE + width, CLOCK_GROUPS[2], STOP, "pulse")]
     return Schedule(level, sorted(clock), reset, releases)
 
 
@@ -239,37 +240,32 @@ def edge_of_rise(clock_rises, release: float, rise: float) -> int:
 
 
 def figures(plan: Schedule, found: dict, vdd: float) -> Result:
+    """Each figure once: the release after the assertion and the release after the pulse, at this CLK level."""
     result = Result(plan.level)
     percent = 100 / vdd
     clock_rises = sorted(value for key, value in found.items() if key.startswith("clock"))
 
-    def given(key, what):
+    def given(key, name, scale, what):
         if key in found:
-            return found[key]
-        result.unmeasured.append(f"CLK {plan.level}: {what}")
-        return None
-
-    delay = given("assertion", "RST_B did not fall after RESET_B fell")
-    if delay is not None:
-        result.figures.append((f"assert_clk_{plan.level}", delay / NS))
-    lowest = given("pulse", "no lowest level of RST_B during the pulse")
-    if lowest is not None:
-        result.figures.append(("pulse_low", lowest * percent))
-    for index, release in enumerate(plan.releases):
-        prefix = "pulse_release" if release.pulsed else "release"
-        highest = given(f"low{index}", f"no highest level of RST_B after release {index + 1}")
-        if highest is not None:
-            result.figures.append((f"{prefix}_low", highest * percent))
-        settled = given(f"high{index}", f"no level of RST_B after the second edge of release {index + 1}")
-        if settled is not None:
-            result.figures.append((f"{prefix}_high", settled * percent))
-        rise = found.get(f"rise{index}")
-        if rise is None or rise > release.end:
-            result.unmeasured.append(f"CLK {plan.level}: RST_B did not rise after release {index + 1} "
-                                     f"before {release.end / NS:g} ns")
+            result.figures.append((name, found[key] * scale))
         else:
+            result.unmeasured.append(f"{name}: {what}")
+
+    given("assertion", f"assert_clk_{plan.level}", 1 / NS, "RST_B did not fall after RESET_B fell")
+    given("pulse", f"pulse_clk_{plan.level}_lowest", percent, "no lowest level of RST_B after the pulse")
+    for index, release in enumerate(plan.releases):
+        rise = found.get(f"rise{index}")
+        if rise is not None and rise <= release.end:
             result.edges[index] = edge_of_rise(clock_rises, found[f"release{index}"], rise)
+        if release.name is None:
+            continue
+        prefix = f"{release.name}_clk_{plan.level}"
+        given(f"low{index}", f"{prefix}_before_second", percent, "no highest level of RST_B before the second edge")
+        given(f"high{index}", f"{prefix}_after_second", percent, "no level of RST_B after the second edge")
+        if index in result.edges:
             result.figures.append((f"{prefix}_edge", result.edges[index]))
+        else:
+            result.unmeasured.append(f"{prefix}_edge: RST_B did not rise before {release.end / NS:g} ns")
     return result
 
 
@@ -305,16 +301,14 @@ def main(argv=None) -> int:
         print(f"rstsync_hv bench: {error}", file=sys.stderr)
         return 1
 
-    # a figure missing from one run would pass unseen beside the other run's value under its name,
-    # so every missing figure fails the whole run
+    # each figure is printed once, so one that is missing leaves its row unmeasured, which fails it
     print(f"pulse_width = {width / NS:.6g}")
     for result in results:
         for name, value in result.figures:
             print(f"{name} = {value:.6g}")
-    notes = [note for result in results for note in result.unmeasured]
-    for note in notes:
-        print(f"rstsync_hv bench: {note}", file=sys.stderr)
-    return 1 if notes else 0
+        for note in result.unmeasured:
+            print(f"rstsync_hv bench: {note}", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":

@@ -51,7 +51,7 @@ def agree(bench_edge: int, counted: int) -> None:
 
 @pytest.fixture(scope="module")
 def edges(tmp_path_factory):
-    """The bench's edge figure of its first release and the count of the second simulation, at typ."""
+    """The bench's edge figure of its release after the assertion, CLK low, and the second simulation's count, at typ."""
     for path in (NETLIST, LOAD):
         assert path.is_file(), f"no {path.relative_to(ROOT)}: signoff extract writes it"
     folder = tmp_path_factory.mktemp("rstsync")
@@ -63,7 +63,7 @@ def edges(tmp_path_factory):
 
     # the pulse comes after the release compared here, so its width does not bear on it
     result = bench.run("low", 1 * NS, 0.05 * NS, 3.3, header, cells, folder / "bench")
-    assert 0 in result.edges, result.unmeasured
+    assert ("release_clk_low_edge", result.edges.get(1)) in result.figures, result.unmeasured
 
     count = folder / "count"
     count.mkdir()
@@ -74,7 +74,7 @@ def edges(tmp_path_factory):
     run = subprocess.run(["ngspice", "-b", "count_edges.sp"], cwd=count, capture_output=True, text=True,
                          env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return result.edges[0], count_edges((count / "waves.txt").read_text(), 3.3)
+    return result.edges[1], count_edges((count / "waves.txt").read_text(), 3.3)
 
 
 def test_edge_figure_agrees_with_a_count_on_a_free_running_clock(edges):
@@ -119,31 +119,44 @@ def found_for(plan, **changes):
     return {key: value for key, value in found.items() if value is not None}
 
 
-def test_figures_name_the_second_edge_and_give_levels_in_percent():
-    plan = bench.schedule("low", 0.3 * NS, 0.05 * NS)
-    result = bench.figures(plan, found_for(plan), 3.3)
-    assert result.unmeasured == []
-    assert result.edges == {0: 2, 1: 2, 2: 2}
-    named = dict(result.figures)
-    assert named["assert_clk_low"] == pytest.approx(0.3)
-    assert named["release_high"] == pytest.approx(99.697, abs=1e-3)
+def test_figures_are_named_by_release_and_clock_level_and_given_once():
+    for level in bench.LEVELS:
+        plan = bench.schedule(level, 0.3 * NS, 0.05 * NS)
+        result = bench.figures(plan, found_for(plan), 3.3)
+        assert result.unmeasured == []
+        assert result.edges == {0: 2, 1: 2, 2: 2}
+        names = [name for name, _ in result.figures]
+        assert len(names) == len(set(names)) == 8
+        named = dict(result.figures)
+        assert named[f"assert_clk_{level}"] == pytest.approx(0.3)
+        assert named[f"release_clk_{level}_after_second"] == pytest.approx(99.697, abs=1e-3)
+        assert named[f"pulse_clk_{level}_edge"] == 2
 
 
 def test_rise_on_the_first_or_third_edge_is_named_so():
     plan = bench.schedule("high", 0.3 * NS, 0.05 * NS)
-    first = plan.releases[0].first_edge + 0.5 * NS
-    third = plan.releases[1].second_edge + bench.PERIOD + 0.5 * NS
-    result = bench.figures(plan, found_for(plan, rise0=first, rise1=third), 3.3)
-    assert result.edges[0] == 1 and result.edges[1] == 3
+    first = plan.releases[1].first_edge + 0.5 * NS
+    third = plan.releases[2].second_edge + bench.PERIOD + 0.5 * NS
+    named = dict(bench.figures(plan, found_for(plan, rise1=first, rise2=third), 3.3).figures)
+    assert named["release_clk_high_edge"] == 1 and named["pulse_clk_high_edge"] == 3
 
 
-def test_a_missing_rise_or_one_after_the_window_is_unmeasured():
+def test_a_missing_rise_or_one_after_the_window_leaves_its_figure_out():
     plan = bench.schedule("low", 0.3 * NS, 0.05 * NS)
     late = plan.releases[1].end + 1e-12
-    result = bench.figures(plan, found_for(plan, rise0=None, rise1=late, assertion=None), 3.3)
-    assert 0 not in result.edges and 1 not in result.edges and result.edges[2] == 2
-    assert len(result.unmeasured) == 3
-    assert "assert_clk_low" not in dict(result.figures)
+    result = bench.figures(plan, found_for(plan, rise1=late, rise2=None, assertion=None, high2=None), 3.3)
+    named = dict(result.figures)
+    for name in ("release_clk_low_edge", "pulse_clk_low_edge", "assert_clk_low", "pulse_clk_low_after_second"):
+        assert name not in named
+        assert any(note.startswith(name) for note in result.unmeasured)
+    assert len(result.unmeasured) == 4 and len(named) == 4
+
+
+def test_the_release_before_the_assertion_gives_no_figure_but_its_edge():
+    plan = bench.schedule("low", 0.3 * NS, 0.05 * NS)
+    result = bench.figures(plan, found_for(plan, rise0=None, low0=99.0), 3.3)
+    assert result.unmeasured == [] and 0 not in result.edges
+    assert all(value < 10 for name, value in result.figures if name.endswith("before_second"))
 
 
 def test_a_lost_stimulus_crossing_fails_the_run():

@@ -11,7 +11,7 @@ xload4 rst n4 vdd vss inv_hv_1
 vdd vdd 0 3.3
 vss vss 0 0
 vrb rb 0 pwl(0 0 1.4n 0 1.6n 3.3)
-vclk clk 0 pulse(0 3.3 4n 0.2n 0.2n 3.8n 8n)
+vclk clk 0 pulse(0 3.3 8.5n 0.2n 0.2n 3.8n 8n)
 .control
 set num_threads=1
 set wr_singlescale
