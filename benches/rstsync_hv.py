@@ -23,9 +23,10 @@ SLEW = 0.1 * NS
 RAMP = 0.6
 # RST_B must be at its level this long after the second edge, about three slow clock-to-Q delays
 SETTLE = PERIOD / 4
-# ngspice stopped with 'timestep too small' at a ramp's first corner with a 10 ps largest step in this
-# deck; 20 ps ran at every pulse width and CLK level tried
-STEP = 20e-12
+# ngspice stops with 'timestep too small' when steps of the largest size, taken from one ramp's corner,
+# land a few zeptoseconds short of another corner a whole number of nanoseconds later, as 10 and 20 ps
+# steps did here; 19.7 ps divides no whole number of nanoseconds below 197 ns, past STOP
+STEP = 19.7e-12
 LOADS = 4
 STOP = 112 * NS
 LEVELS = ("low", "high")

@@ -256,3 +256,9 @@ def test_the_command_fails_without_ngspice(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert bench.main(["--liberty", "tests/cases/rstsync/good.lib"]) == 1
     assert "ngspice is not on the PATH" in capsys.readouterr().err
+
+
+def test_largest_step_divides_no_whole_nanosecond_of_the_run():
+    for nanoseconds in range(1, round(bench.STOP / NS) + 1):
+        steps = nanoseconds * NS / bench.STEP
+        assert abs(steps - round(steps)) > 1e-6, f"{nanoseconds} ns is {round(steps)} steps"
