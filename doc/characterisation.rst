@@ -88,9 +88,9 @@ Flip-flops
 ----------
 
 A flip-flop (kind ``flop`` in cells/library.toml, whose one ``ff`` table gives its state, clock,
-next state and active-low clear) is driven by piecewise-linear sources whose ramp times and levels are ``.param`` values, set for
-each transient with ``alterparam``. Its outputs are loaded alike, and every transient starts in
-reset.
+next state and active-low clear) is driven by piecewise-linear sources whose ramp times and levels
+are ``.param`` values, set for each transient with ``alterparam``. Its outputs are loaded alike, and
+every transient starts in reset.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +174,11 @@ written. A cell whose outputs need more than two edges to move is refused.
 Setup and hold are taken only for a data pin that the watched output's ff takes at the first edge,
 and rstsync_hv has no data pin.
 
+IQ1 has until the second edge to settle, so the recovery and removal of rstsync_hv meet: each
+recovery entry is the negative of the removal entry, within the 1 ps resolution. The first edge
+counts when RESET_B rises up to 0.56 ns after it (typ, both slews 0.4 ns), while CLK is still high.
+The Verilog model does not show this, because there an edge taken during the reset never counts.
+
 Checks of the figures
 ---------------------
 
@@ -195,3 +200,7 @@ energy. The figures it does not simulate are checked by the project's tests.
    * - FO4 delay and energy
      - tests/test_fo4.py compares the Liberty figures of doc/template.rst with a chain of extracted
        inverters, each driving four (tests/cases/fo4/inv_hv_1_chain.sp).
+
+signoff does not simulate any least pulse width, nor, because no input sequence that it allows
+shows them, the recovery, removal and RST_B energy of rstsync_hv. No test of the project simulates
+them a second time yet.
