@@ -262,6 +262,38 @@ def test_pulses_of_the_synchroniser():
     assert clear.stored == 0
 
 
+@pytest.mark.parametrize("storage, functions, inputs", [(SYNC, {"RST_B": "IQ2"}, ("CLK", "RESET_B")),
+                                                       (FLOP, {"Q": "IQ"}, ("CLK", "D", "RESET_B"))])
+def test_clear_pulse_with_the_clock_high_holds_the_clock_over_the_pulse(storage, functions, inputs):
+    cell = offline(storage, functions, inputs)
+    width = 0.3e-9
+    for clock_high in (False, True):
+        trial = cell.pulse("clear_low", width, clock_high)
+        (_, _), (down, _), (up, _) = trial.waves["RESET_B"].events
+        assert up - down == pytest.approx(width)
+        level = 0
+        for time, value in trial.waves["CLK"].events:
+            if time > down:
+                break
+            level = value
+        assert level == int(clock_high)
+        # the clock falls after the pulse before the next edge, and no edge comes during the pulse
+        assert not any(down - 1e-12 <= time <= up + 1e-12 for time, _ in trial.waves["CLK"].events)
+        assert trial.stored == 0 and trial.stop > up + 1e-9
+
+
+@pytest.mark.parametrize("least", [[0.2e-9, 0.4e-9], [0.4e-9, 0.2e-9]])
+def test_widest_pulse_takes_the_wider_grown_by_the_margin(least):
+    assert sequential.widest(least, 0.1) == pytest.approx(0.44e-9)
+    assert sequential.widest(least, 0.0) == pytest.approx(0.4e-9)
+
+
+@pytest.mark.parametrize("least, margin", [([], 0.1), ([0.2e-9], -0.01)])
+def test_widest_pulse_refuses_no_width_or_a_negative_margin(least, margin):
+    with pytest.raises(InputError):
+        sequential.widest(least, margin)
+
+
 def fake_run(slopes, high=0.0):
     """Stand-in for ngspice: output slews grow linearly with the load, the clear's by its own slope, and a
     clear with the clock high is later by high."""

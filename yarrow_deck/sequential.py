@@ -63,6 +63,13 @@ def bisect(passes, low: float, high: float, step: float, widenings: int, trials:
     return high
 
 
+def widest(least: list, margin: float) -> float:
+    """The pulse width written: the widest of the least passing widths, grown by the margin."""
+    if not least or margin < 0:
+        raise InputError(f"no least width, or a margin of {margin:g} below zero")
+    return max(least) * (1 + margin)
+
+
 def table(passes_at, rows: int, columns: int, first: tuple, span: float, step: float, widenings: int,
           trials: int, where: str) -> list:
     """A constraint table, point after point along each row; every point after the first is seeded
@@ -542,7 +549,7 @@ class Sequential:
         return end > 0.9 * self.vdd if trial.stored else end < 0.1 * self.vdd
 
     # least pulse widths
-    def pulse(self, kind: str, width: float) -> Trial:
+    def pulse(self, kind: str, width: float, clock_high: bool = False) -> Trial:
         slew = self.values["pulse_slew"] * 1e-9
         load = self.values["capacitance_load"] * 1e-12
         gap = self.spacing(load, slew)
@@ -574,15 +581,20 @@ class Sequential:
             watch = self.moves[-1][0][0]
             stored = model.seen(model.run(self.sequence)[-1])[watch]
         elif kind == "clear_low":
-            # after the pulse, the edges before the last of the setting must show every state cleared
+            # after the pulse, the edges before the last of the setting must show every state cleared; with
+            # the clock high, one more edge holding the last data comes before the pulse and the clock falls
+            # after it
             rises = [first + 2 * gap * number for number in range(len(self.setting))]
             falls = [rise + gap for rise in rises]
-            low = rises[-1] + 2 * gap
+            low = rises[-1] + (3 if clock_high else 2) * gap
             again = [low + width + gap + 2 * gap * number for number in range(len(self.setting) - 1)]
             after = list(self.setting[:len(again)])
             sequence = list(self.setting) + after
             changes = [fall + gap / 2 for fall in falls[:-1]] + ([low + width + gap / 2] if after else [])
             changes += [rise + 1.5 * gap for rise in again[:-1]]
+            if clock_high:
+                rises.append(low - gap)
+                falls.append(low + width + gap / 2)
             waves = {self.clear: Wave(slew, 0, [(release, 1), (low, 0), (low + width, 1)]),
                      **self.data_waves(sequence, changes),
                      self.clock: Wave(slow, 0, sorted([(rise, 1) for rise in rises + again]
@@ -593,7 +605,7 @@ class Sequential:
             rises = rises + again
         else:
             raise InputError(f"unknown pulse {kind}")
-        stop = rises[-1] + 4 * gap + width
+        stop = max(rises[-1], low + width if kind == "clear_low" else 0.0) + 4 * gap + width
         trial = Trial(waves, load, stop, [f"qend find v({watch}) at={stop:.6g}"], self.step())
         trial.stored = stored
         return trial
@@ -604,21 +616,26 @@ class Sequential:
         found = {}
         with self.cell.runner.session(self.cell.key, name, self.cell.deck("pulses", self.deck_sources(), [])) as session:
             for kind in PULSES:
+                # the clear pulse is taken with the clock held low and held high, and the wider one is written
+                least = []
+                for clock_high in (False, True) if kind == "clear_low" else (False,):
 
-                def passes(width, kind=kind):
-                    # a pulse narrower than its own ramps never reaches the rail
-                    if width < slew / RAMP:
-                        return False
-                    trial = self.pulse(kind, width)
-                    with self.lock:
-                        self.result.trials += 1
-                    (end,) = session.ask(trial.control("t", self.vdd, measure_names(trial.measures)), 1)["t"]
-                    return self.judge_end(trial, end)
+                    def passes(width, kind=kind, clock_high=clock_high):
+                        # a pulse narrower than its own ramps never reaches the rail
+                        if width < slew / RAMP:
+                            return False
+                        trial = self.pulse(kind, width, clock_high)
+                        with self.lock:
+                            self.result.trials += 1
+                        (end,) = session.ask(trial.control("t", self.vdd, measure_names(trial.measures)), 1)["t"]
+                        return self.judge_end(trial, end)
 
-                low = slew / RAMP
-                found[kind] = bisect(passes, low, low + self.values["first_bracket"][1] * 1e-9 * 2,
-                                     self.values["resolution"] * 1e-12, self.values["widenings"],
-                                     self.values["trials_per_point"], f"{self.where}: {kind} pulse") * 1e9
+                    low = slew / RAMP
+                    where = f"{self.where}: {kind} pulse" + (" with the clock high" if clock_high else "")
+                    least.append(bisect(passes, low, low + self.values["first_bracket"][1] * 1e-9 * 2,
+                                        self.values["resolution"] * 1e-12, self.values["widenings"],
+                                        self.values["trials_per_point"], where))
+                found[kind] = widest(least, self.values["pulse_margin"]) * 1e9
         return found
 
     # leakage, pin capacitance and clock energy
