@@ -118,8 +118,12 @@ every transient starts in reset.
 A constraint is the least value at which the capture still succeeds: Q must reach its new level,
 cross 50% no later than 10% past its settled clock-to-Q (taken with the constraint 1 ns wide of
 the edge) and end within 10% of its rail. Removal succeeds when Q stays within 10% of ground after
-the reset is released late. A pulse succeeds when Q ends at the level the pulse sets. Each value is
-bisected to 1 ps in one ngspice process in pipe mode. The first point of a table starts from a
+the reset is released late. A pulse succeeds when Q ends at the level the pulse sets. The RESET_B
+pulse is taken with CLK held low and again with CLK held high over it, and the wider is kept, because
+with CLK high the master is cleared only through its keeper: a short pulse then drops Q, which returns
+high when RESET_B rises. Every least width is grown by the pulse margin of cells/characterisation.toml
+(10%), so that a pulse of the written width clears or stores with room for a testbench whose edges
+fall elsewhere. Each value is bisected to 1 ps in one ngspice process in pipe mode. The first point of a table starts from a
 2 ns bracket, and every later point from a 20 ps bracket centred on its left neighbour's result (the
 row's first point on the point above), moved and doubled at most eight times while it holds no
 transition. A point may take 30 transients; one that needs more, a bracket that still holds no
@@ -158,8 +162,9 @@ written. A cell whose outputs need more than two edges to move is refused.
    * - CLK low pulse width
      - the low phase between the first and the second edge is the pulse, and RST_B must end high
    * - RESET_B low pulse width
-     - the pulse follows the two edges that set RST_B. RST_B must end low, and stay low through one
-       more edge, which shows that IQ1 was cleared too.
+     - the pulse follows the two edges that set RST_B, with CLK low and again with CLK high (one more
+       edge before the pulse, the fall after it). RST_B must end low, and stay low through one more
+       edge, which shows that IQ1 was cleared too.
    * - clock pin energy
      - a clock pulse after two edges have set IQ1 and IQ2, so that it moves no state
    * - internal energy

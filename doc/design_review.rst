@@ -119,8 +119,10 @@ concern are not built. Each rule below is carried in the part's pending row unti
      - high
      - Composed cells are placed and fixed first with a tap_hv against each end, and tapcell then
        taps the remaining row segments. The order is written in doc/template.rst for users.
-     - The routed block, once it holds rstsync_hv (reset synchroniser issue; pending
-       ``yarrow-deck:block:composed_cells``).
+     - The routed block places rstsync_hv first, with a tap_hv against each end
+       (flow/platform/composed_cells.tcl), and ``python3 -m yarrow_deck.block_taps`` fails the block
+       rule when a cell lies farther than the tap distance from a tap in its row. signoff's routed
+       check passes on the block in CI. The hardening deck's taps check is not built yet.
    * - R2.2
      - A Monte Carlo sample whose balance point moves by more than the 1 ps bracket bisects to one
        end, and its fit gives a tau near zero that looks like an excellent synchroniser.
