@@ -31,10 +31,10 @@ Ports
      - Metal3, on the die's edge
    * - CLK
      - input, the counter's clock
-     - Metal3, on the die's edge
+     - Metal2, on the die's edge
    * - RESET_B
      - input, the counter's reset through rstsync_hv, active low
-     - Metal3, on the die's edge
+     - Metal2, on the die's edge
    * - Q0, Q1, Q2, Q3
      - output, the counter's state
      - Metal2 or Metal3, on the die's edge
@@ -93,14 +93,20 @@ clock periods.
      - 1
      - 0 0 0 1
 
-No committed test simulates the block. The sequence above was checked once with Icarus Verilog, the
-cells' models in verilog/ and a model of rstsync_hv as the two dfrbp_hv_1 of its schematic, written
-for the purpose under build/ because rstsync_hv has no Verilog model yet. The bench released
-``RESET_B`` between clock edges, pulled it low again 5 ns after an edge for 4 ns, and released it
-again, over 14 rising edges. ``RST_B`` and every Q were low 1 ns after ``RESET_B`` fell. It ran on
-``flow/block/yarrow_block.v`` and on the routed netlist of the stand-in run (``6_final.v``, see
-Results), which was also run with the models' path delays (``-gspecify``), whose timing checks Icarus
-does not support. All three runs printed the same states.
+The testbench ``tests/cases/block/counter_bench.v`` simulates the block with Icarus Verilog and the
+cells' models in verilog/, rstsync_hv's included, on a 20 ns clock. It drives ``A`` low and then
+high and prints ``Y``. It releases ``RESET_B`` between two clock edges and counts 14 rising edges,
+then pulls ``RESET_B`` low 5 ns after an edge for 4 ns and counts four edges after the second
+release. ``RST_B`` and the four Q are printed 3 ns after every counted edge and 1 ns after
+``RESET_B`` falls. ``tests/test_block_counter.py`` runs the bench on ``flow/block/yarrow_block.v``,
+on the routed netlist (``6_final.v``, see Results), and on the routed netlist with the models' path
+delays (``-gspecify``). It compares every printed line with the expected one: the states of the
+table above, ``Y`` equal to ``A``, and ``RST_B`` and every Q low 1 ns after ``RESET_B`` falls.
+Icarus warns that it does not support timing checks and leaves the models' ``$setuphold``,
+``$recrem`` and ``$width`` out. A fourth case swaps in a model of rstsync_hv whose ``RST_B`` rises
+on the first edge, and the bench must see the change. The test fails when iverilog is missing and
+when ``make block`` has not written the routed netlist. All four cases passed on the routed block of
+Results.
 
 Constraints
 -----------
@@ -151,8 +157,8 @@ passes it to the flow as ``PLATFORM_DIR``. The flow works in ``build/block`` and
      - the project's LEF views, including ``yarrow_hv_site.lef``
    * - ``lib/yarrow_hv_typ.lib``
      - the project's typical Liberty, or the file that ``BLOCK_LIBERTY`` names
-   * - ``gds/*.gds``
-     - the cells' GDS written by ``yarrow-deck cells`` (build/gds)
+   * - ``gds/cells.gds``
+     - the library GDS written by ``yarrow-deck cells`` (build/cells.gds), each cell defined once
    * - ``sg13g2.lyt``, ``sg13g2.lyp``, ``sg13g2.map``, ``setRC.tcl``
      - copied from the flow's ihp-sg13g2 platform at run time, never committed
    * - ``config.mk``, ``make_tracks.tcl``, ``tapcell.tcl``, ``composed_cells.tcl``, ``pdn.tcl``,
@@ -162,9 +168,11 @@ passes it to the flow as ``PLATFORM_DIR``. The flow works in ``build/block`` and
 The merged GDS is streamed from the project's cell GDS and not from the kit's. The layer map
 is given to the merge as ``GDS_LAYER_MAP``, because the flow looks for map files only under its own
 platform folder. The merge reads every GDS file into one layout, and a file that carries its own
-copy of a subcell adds that copy's shapes to the cell of the same name. A composed cell whose GDS
-holds dfrbp_hv_1 and tap_hv therefore doubles every shape of those two cells in the merged GDS. The
-copies are equal, so the shapes coincide, and the stand-in run's DRC passed with them.
+copy of a subcell adds that copy's shapes to the cell of the same name. The cells' own files in
+build/gds would therefore double dfrbp_hv_1 and tap_hv, whose copies rstsync_hv's file carries, and
+the platform is given the library GDS instead. In the routed block (see Results), dfrbp_hv_1,
+tap_hv, inv_hv_1 and rstsync_hv each hold as many shapes as in the library GDS, counted once with
+KLayout.
 
 The library has no buffer, tie cell or antenna diode yet, and the flow's resizer and CTS stop
 without a buffer. The platform therefore skips tie fan-out repair, port buffering, timing-driven
@@ -313,7 +321,7 @@ tried with the installed build on the block's floorplan.
 * ``cut_rows`` cuts rows around macros only, and neither it nor ``place_tapcells`` reads placement
   blockages. A hard blockage drawn over a checkerboard position in a trial still received a tap.
   This is why the end taps are fixed instances and not blockages.
-* ``global_placement`` and ``detailed_placement`` move no fixed instance. In the stand-in run the
+* ``global_placement`` and ``detailed_placement`` move no fixed instance. In the routed block the
   final DEF has ``reset_sync`` and its taps where ``tapcell.tcl`` put them, and the placement check
   of the detailed placement step reports no violation.
 
@@ -330,9 +338,10 @@ kept, because removing the checkerboard tap would widen the gap on its other sid
 sites. It does not happen on this block, where the first row's checkerboard positions (12.48, 22.08
 and 31.68) all lie inside rstsync_hv.
 
-A trial that also named dfrbp_hv_1 in ``COMPOSED_CELLS`` placed the four flip-flops and
-``reset_sync`` in the five lowest rows, with 7 checkerboard taps, one of them against
-``ff2_tap_left``. It routed with no violation, and the tap check passed with 7.20 um at most.
+A trial that also named dfrbp_hv_1 in ``COMPOSED_CELLS``, run before rstsync_hv was drawn and with
+a LEF abstract of the same size in its place, placed the four flip-flops and ``reset_sync`` in the
+five lowest rows, with 7 checkerboard taps, one of them against ``ff2_tap_left``. It routed with no
+violation, and the tap check passed with 7.20 um at most.
 
 Taps
 ----
@@ -355,8 +364,7 @@ such a gap lies 9.60 um from each tap's edge and about 9.8 um from the tap's own
 0.16 um (ntap) or 0.185 um (ptap) inside the tap cell. That is within the 10 um of the hardening
 table, and a tapless cell of 39 sites fits in the gap.
 
-tapcell's spacing and the flip-flops' places were read from the routed block of the stand-in run
-(see Results):
+tapcell's spacing and the flip-flops' places were read from the routed block (see Results):
 
 .. code-block:: sh
 
@@ -384,19 +392,19 @@ tapcell's spacing and the flip-flops' places were read from the routed block of 
      - 2.88, 23.04, 40.32
      - first tap 20.16 into the row
      - 40, 34
-     - ff0 (8.64), ff3 (25.92)
+     - ff1 (8.64), ff2 (25.92)
    * - 20.16, N
      - inner
      - 2.88, 12.96, 33.12, 40.32
      - 20.16
      - 19, 40, 13
-     - ff2 (18.72)
+     - ff0 (17.28)
    * - 26.88, FS
      - inner
      - 2.88, 23.04, 40.32
      - first tap 20.16 into the row
      - 40, 34
-     - ff1 (8.64)
+     - ff3 (25.92)
    * - 33.60, N
      - inner
      - 2.88, 12.96, 33.12, 40.32
@@ -446,7 +454,7 @@ lies past ``TAP_DISTANCE``, when two instances of a row overlap, when a row that
 tap_hv, and when a composed cell (a master whose GDS holds a tap_hv) is not FIXED or has no tap_hv
 against either end. It exits 2 on input that it cannot use: a missing or unreadable file, an
 unplaced component, a component count that disagrees with the list, a master with no LEF SIZE or no
-GDS cell, or a component outside every row. On the stand-in run it reported:
+GDS cell, or a component outside every row. On the routed block it reported:
 
 .. list-table::
    :header-rows: 1
@@ -465,17 +473,17 @@ GDS cell, or a component outside every row. On the stand-in run it reported:
      - 3
      - 9.60
      - 13.44
-     - ``ff0``
+     - ``ff1``
    * - 20.16
      - 4
      - 9.60
      - 23.52
-     - ``ff2``
+     - ``ff0``
    * - 26.88
      - 3
      - 9.60
      - 13.44
-     - ``ff1``
+     - ``FILLER_3_19``
    * - 33.60
      - 4
      - 9.60
@@ -487,7 +495,9 @@ GDS cell, or a component outside every row. On the stand-in run it reported:
      - 27.36
      - ``inv35``
 
-The first row's five taps are the two row ends, rstsync_hv's two end taps and its own tap.
+The first row's five taps are the two row ends, rstsync_hv's two end taps and its own tap. The
+check ended with ``every cell lies within 10.08 um of a tap_hv in its row (farthest 9.60 um, ff1 in
+row ROW_1)``.
 
 The check stands in for the hardening deck's taps check on the block, which is still pending
 (``yarrow-deck:deck:hardening``), and judges less than it will:
@@ -502,26 +512,16 @@ The check stands in for the hardening deck's taps check on the block, which is s
   which is judged with the library.
 
 The routed check of signoff runs the kit's LU.a and LU.b (20 um from a diffusion to a tap of its own
-well). Both categories are in the reports of the run (``front.lyrdb`` holds LU.b and
+well). Both categories are in its reports on the routed block (``front.lyrdb`` holds LU.b and
 ``extra.lyrdb`` LU.a, under build/signoff/yarrow_hv/routed).
 
 Results
 -------
 
-rstsync_hv's layout, Liberty and Verilog model are not in the project yet, so the figures below
-come from a stand-in run. It was built with ``taskset -c 0,1,2 make block BLOCK_LIBERTY=FILE`` and a
-stand-in for rstsync_hv, made for the purpose under build/ and not committed:
-
-* a LEF abstract of 29.76 by 6.72 um, whose ``CLK`` and ``RESET_B`` are the first dfrbp_hv_1's pins
-  and whose ``RST_B`` is the second one's ``Q``, with every other pin of the two as an obstruction,
-  copied into lef/ for the run and removed after it;
-* a GDS cell of two dfrbp_hv_1 with a tap_hv between them, not wired to each other, in build/gds;
-* typical and slow Liberty files that add rstsync_hv to the project's, with the two registers of
-  its schematic and dfrbp_hv_1's arcs and checks for ``CLK``, ``RESET_B`` and ``RST_B``.
-
-The flow saw the stand-in as it will see the real cell, so the placement order, the taps and the tap
-check are as they will be. The routing, the wire lengths and the timing will change with the real
-cell. The instances were counted in the final DEF
+The figures below come from the integration build of issue 5, the routed block built with
+rstsync_hv's first views (its layout, Liberty and Verilog model). It is ``make block`` on the tree
+of commit a80cf39 with the branch of rstsync_hv's models (``issue5-models``) merged, and with the
+default ``BLOCK_LIBERTY``. The instances were counted in the final DEF
 (``build/block/results/yarrow_hv/yarrow_block/base/6_final.def``) with:
 
 .. code-block:: sh
@@ -534,10 +534,6 @@ cell. The instances were counted in the final DEF
 
    * - item
      - value
-   * - die
-     - 44.16 x 53.76 um
-   * - core
-     - 38.40 x 40.32 um, 6 rows of 80 sites
    * - rstsync_hv
      - 1, fixed
    * - dfrbp_hv_1
@@ -547,25 +543,24 @@ cell. The instances were counted in the final DEF
    * - tap_hv
      - 23 (12 at row ends, 2 against rstsync_hv, 9 from the checkerboard)
    * - fill_hv_4, fill_hv_2, fill_hv_1
-     - 16, 12, 17
+     - 19, 7, 15
    * - instances
-     - 122
+     - 118
    * - routing violations after detailed routing
-     - 0 (``DRT-0199`` in ``5_2_route.log``)
+     - 0 after the second iteration, 1 (Metal2 spacing) after the first (``DRT-0199`` in
+       ``5_2_route.log``)
    * - antenna violations
      - 0 nets, 0 pins (``ANT-0001``, ``ANT-0002``)
    * - wire length
-     - Metal2 191 um, Metal3 189 um
-   * - tap check
-     - farthest cell 9.60 um from a tap_hv of its row, against 10.08 um
+     - Metal2 226 um, Metal3 129 um, Metal4 11 um
 
-The timing was read from the routed block at the typical and the slow corner with the same
-OpenSTA commands, run as ``openroad -no_init -exit FILE`` with each of the stand-in Liberty files in
-turn. The parasitics are estimated from placement, and ``clk`` is propagated through its routed net.
+The timing was read from the routed block at the typical and the slow corner with the OpenSTA
+commands below, run as ``openroad -no_init -exit FILE``, once as shown and once with
+``lib/yarrow_hv_typ.lib``. The parasitics are estimated from placement, and ``clk`` is propagated.
 
 .. code-block:: tcl
 
-   read_liberty yarrow_hv_slow.lib
+   read_liberty lib/yarrow_hv_slow.lib
    read_db build/block/6_final.odb
    read_sdc build/block/results/yarrow_hv/yarrow_block/base/6_final.sdc
    source build/platform/yarrow_hv/setRC.tcl
@@ -585,41 +580,42 @@ turn. The parasitics are estimated from placement, and ``clk`` is propagated thr
      - typical
      - slow
    * - ``clk`` setup, flip-flop to output port (``Q0`` to ``Q3``)
-     - 17.45
-     - 17.19
+     - 17.44
+     - 17.18
    * - ``clk`` setup, flip-flop to flip-flop (``ff3`` through ``ring`` to ``ff0``)
      - 19.34
-     - 19.00
-   * - ``clk`` hold, flip-flop to flip-flop (``ff2`` to ``ff3``)
+     - 19.01
+   * - ``clk`` hold, flip-flop to flip-flop (``ff1`` to ``ff2``)
      - 0.47
      - 0.71
    * - ``clk`` recovery, ``reset_sync`` to ``ff0`` to ``ff3``
-     - 19.73
+     - 19.72
      - 19.58
    * - ``clk`` removal, ``reset_sync`` to ``ff0`` to ``ff3``
      - 0.09
      - 0.13
    * - ``vclk`` setup, ``A`` to ``Y``
-     - 13.65
-     - 12.58
+     - 13.67
+     - 12.60
 
 The skew of ``clk`` rounds to 0.00 ns at both corners. The flow's own final report
-(``6_finish.rpt``, typical corner, parasitics from global routing) gives 17.44 ns, 19.33 ns,
-0.47 ns, 19.71 ns and 0.10 ns for the five ``clk`` paths and 13.03 ns for the chain, and no slew,
-capacitance or fanout violation. The removal margin is the smallest. ``RST_B`` leaves the stand-in
-0.55 ns after the clock edge and must stay low for 0.46 ns (typical) at each flip-flop, and no
-clock tree bounds the skew that would eat into it (see Clock).
+(``6_finish.rpt``, typical corner, parasitics from global routing) gives 17.44 ns, 19.32 ns,
+0.48 ns, 19.71 ns and 0.10 ns for the five ``clk`` paths and 13.06 ns for the chain, and no slew,
+capacitance or fanout violation. The removal margin is the smallest. ``RST_B`` rises 0.55 ns after
+the clock edge at the typical corner and 0.82 ns at the slow one, against a removal time of 0.46 ns
+and 0.69 ns at the flip-flops, and no clock tree bounds the skew that would eat into the margin (see
+Clock).
 
-The whole flow took 64 s to 102 s in three runs from an empty ``build/block``, pinned to three of
-the 8-core machine's cores (``taskset -c 0,1,2``), which other jobs shared. The flow printed 29 s to
-44 s for its 20 tool runs, most of it in global and detailed routing (14 s to 19 s each). The rest
-goes to the flow's make and Python set-up around every step, which does not scale with cores. The
-three runs wrote the same databases (``OR_SEED`` is fixed at 7). The tap check took under 1 s.
+``make block`` printed 294 s for the flow, in one run from an empty ``build/block``, pinned to three
+of the machine's 8 cores and sharing them with other jobs. The flow's table of its own tool runs
+adds up to 230 s, of which global routing took 116 s and detailed routing 108 s. Pin access took
+nearly all of each (116 s and 105 s, with about as much CPU time), and every other step took
+under 5 s. The rest lies between the tool runs, about 3 s around each step. The tap check was not
+timed.
 
-``signoff run signoff/yarrow_hv.toml --only routed -v`` on the stand-in run took 12 s to 17 s
-(three runs). Each of
-dfrbp_hv_1, inv_hv_1, tap_hv, fill_hv_1, fill_hv_2 and fill_hv_4 is used as now drawn, and the
-kit's KLayout deck finds no violation. LVS stops with an error, because rstsync_hv is not in
-``library.cells`` yet, so the check fails until rstsync_hv joins the library. The figure
-``routed_instances`` is 122. The check does not judge the block's timing, antennas or metal
-density.
+signoff's full run (``signoff run signoff/yarrow_hv.toml``) in the same build passed the routed
+check on this block, 9 of 9 items. Each of dfrbp_hv_1, inv_hv_1, rstsync_hv, tap_hv, fill_hv_1,
+fill_hv_2 and fill_hv_4 is used as now drawn, the kit's KLayout deck finds no violation, and LVS
+matches 278 devices. The figure ``routed_instances`` equals the instance count above. Run alone
+(``--only routed -v``) on copies of the block, pinned to three cores, the check took 15 s. It does
+not judge the block's timing, antennas or metal density.
