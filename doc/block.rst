@@ -613,7 +613,7 @@ nearly all of each (116 s and 105 s, with about as much CPU time), and every oth
 under 5 s. The rest lies between the tool runs, about 3 s around each step. The tap check was not
 timed.
 
-signoff's full run (``signoff run signoff/yarrow_hv.toml``) in the same build passed the routed
+The full signoff run (``signoff run signoff/yarrow_hv.toml``) in the same build passed the routed
 check on this block, 9 of 9 items. Each of dfrbp_hv_1, inv_hv_1, rstsync_hv, tap_hv, fill_hv_1,
 fill_hv_2 and fill_hv_4 is used as now drawn, the kit's KLayout deck finds no violation, and LVS
 matches 278 devices. The figure ``routed_instances`` equals the instance count above. Run alone
