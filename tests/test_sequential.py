@@ -91,8 +91,8 @@ def test_wave_refuses_overlapping_ramps_and_too_many():
     with pytest.raises(InputError, match="overlap"):
         sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1), (1.05e-9, 0)]), 3.3, 5e-9)
     events = [(k * 1e-9, k % 2) for k in range(1, sequential.EVENTS + 2)]
-    assert len(sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, events[:-1]), 3.3, 10e-9)) == 14
-    with pytest.raises(InputError, match="more than 6 ramps"):
+    assert len(sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, events[:-1]), 3.3, 10e-9)) == 18
+    with pytest.raises(InputError, match="more than 8 ramps"):
         sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, events), 3.3, 10e-9)
     lines = sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
     assert "alterparam clk_t1=9.5e-10" in lines and "alterparam clk_v1=3.3" in lines
@@ -280,6 +280,7 @@ def test_clear_pulse_with_the_clock_high_holds_the_clock_over_the_pulse(storage,
         # the clock falls after the pulse before the next edge, and no edge comes during the pulse
         assert not any(down - 1e-12 <= time <= up + 1e-12 for time, _ in trial.waves["CLK"].events)
         assert trial.stored == 0 and trial.stop > up + 1e-9
+        assert trial.control("t", 3.3, sequential.measure_names(trial.measures))
 
 
 @pytest.mark.parametrize("least", [[0.2e-9, 0.4e-9], [0.4e-9, 0.2e-9]])

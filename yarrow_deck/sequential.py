@@ -10,7 +10,7 @@ from yarrow_deck.errors import CheckFailed, InputError
 RAMP = 0.6
 # slew of the ramps that set a state but are not measured
 QUIET = 0.2e-9
-EVENTS = 6
+EVENTS = 8
 # clock edges after the release within which every output must have moved
 DEPTH = 2
 SETUP_HOLD = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
