@@ -29,11 +29,11 @@ module dfrbp_hv_1 (CLK, D, RESET_B, Q, Q_N);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
     $recrem(posedge RESET_B, posedge CLK, -0.308359, 0.553867);
     // width: min_pulse_width_high of CLK
-    $width(posedge CLK, 0.207357);
+    $width(posedge CLK, 0.228092);
     // width: min_pulse_width_low of CLK
-    $width(negedge CLK, 0.202474);
+    $width(negedge CLK, 0.222721);
     // width: min_pulse_width_low of RESET_B
-    $width(negedge RESET_B, 0.188802);
+    $width(negedge RESET_B, 0.406413);
   endspecify
 endmodule
 `endcelldefine

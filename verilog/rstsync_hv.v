@@ -23,11 +23,11 @@ module rstsync_hv (CLK, RESET_B, RST_B);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
     $recrem(posedge RESET_B, posedge CLK, -0.558828, 0.559805);
     // width: min_pulse_width_high of CLK
-    $width(posedge CLK, 0.213216);
+    $width(posedge CLK, 0.234538);
     // width: min_pulse_width_low of CLK
-    $width(negedge CLK, 0.158529);
+    $width(negedge CLK, 0.174382);
     // width: min_pulse_width_low of RESET_B
-    $width(negedge RESET_B, 0.193685);
+    $width(negedge RESET_B, 0.412858);
   endspecify
 endmodule
 `endcelldefine
