@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -136,7 +137,8 @@ def synchroniser(tmp_path_factory):
 
 
 def pulse_slew() -> float:
-    return characterise.settings(SETTINGS)["pulse_slew"] * NS
+    with SETTINGS.open("rb") as file:
+        return float(tomllib.load(file)["pulse_slew"]["value"]) * NS
 
 
 # stimuli
