@@ -73,6 +73,7 @@ def test_settings_load():
     ("[trials_per_point]\nvalue = 30", "[trials_per_point]\nvalue = 2", "out of range"),
     ("[widenings]\nvalue = 8", "[widenings]\nvalue = -1", "out of range"),
     ("[pulse_margin]\nvalue = 0.1", "[pulse_margin]\nvalue = -0.001", "out of range"),
+    ("[edge_margin]\nvalue = 0.1", "[edge_margin]\nvalue = -0.001", "out of range"),
 ])
 def test_settings_refused(tmp_path, old, new, message):
     with pytest.raises(InputError, match=message):

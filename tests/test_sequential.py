@@ -289,6 +289,13 @@ def test_widest_pulse_takes_the_wider_grown_by_the_margin(least):
     assert sequential.widest(least, 0.0) == pytest.approx(0.4e-9)
 
 
+@pytest.mark.parametrize("value, moved", [(-0.5e-9, -0.45e-9), (0.5e-9, 0.55e-9), (0.0, 0.0)])
+def test_deeper_constraint_moves_to_the_safe_side(value, moved):
+    assert sequential.deeper(value, 0.1) == pytest.approx(moved)
+    with pytest.raises(InputError):
+        sequential.deeper(value, -0.01)
+
+
 @pytest.mark.parametrize("least, margin", [([], 0.1), ([0.2e-9], -0.01)])
 def test_widest_pulse_refuses_no_width_or_a_negative_margin(least, margin):
     with pytest.raises(InputError):

@@ -63,6 +63,14 @@ def bisect(passes, low: float, high: float, step: float, widenings: int, trials:
     return high
 
 
+def deeper(value: float, margin: float) -> float:
+    """A recovery or removal of an output two edges deep, moved away from its edge by the margin of its
+    distance, because the first stage's lateness never reaches the output to widen the window."""
+    if margin < 0:
+        raise InputError(f"a margin of {margin:g} below zero")
+    return value + margin * abs(value)
+
+
 def widest(least: list, margin: float) -> float:
     """The pulse width written: the widest of the least passing widths, grown by the margin."""
     if not least or margin < 0:
@@ -543,6 +551,8 @@ class Sequential:
                           self.values["neighbour_bracket"] * 1e-12, self.values["resolution"] * 1e-12,
                           self.values["widenings"], self.values["trials_per_point"], f"{self.where}: {kind}")
         self.result.settled[kind] = settled
+        if kind in ("recovery", "removal") and len(self.setting) > 1:
+            found = [[deeper(value, self.values["edge_margin"]) for value in row] for row in found]
         return [[value * 1e9 for value in row] for row in found]
 
     def judge_end(self, trial: Trial, end: float) -> bool:
