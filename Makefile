@@ -70,9 +70,10 @@ BLOCK_SOURCES := $(wildcard flow/block/*) $(wildcard flow/platform/*) $(wildcard
 
 # tapcell spaces inner-row taps by twice its distance, rounded down to whole tap widths, so the
 # distance is the least that leaves the widest tapless cell room between two taps
-BLOCK_TEMPLATE := from yarrow_deck import rules, template; \
+BLOCK_TEMPLATE := from pathlib import Path; from yarrow_deck import cells, rules, template; \
 	t = template.derive(rules.load("rules/sg13g2_hv.toml")); \
-	print(f"TAP_DISTANCE={t.tapcell_distance() / 1000:g} RAIL_WIDTH={t.rail / 1000:g}")
+	composed = ",".join(c.name for c in cells.library(Path("cells/library.toml")) if c.kind == "composed"); \
+	print(f"TAP_DISTANCE={t.tapcell_distance() / 1000:g} RAIL_WIDTH={t.rail / 1000:g} COMPOSED_CELLS={composed}")
 
 block: build/block/6_final.gds
 

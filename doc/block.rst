@@ -268,11 +268,10 @@ A composed cell is wider than any gap that tapcell leaves between two taps. rsts
 (29.76 um), two dfrbp_hv_1 with a tap_hv between them, against 40 sites for the widest gap. Raising
 tapcell's distance until it fits would leave tapless cells past the tap distance (second review of
 the plan, case 1). The composed cells are therefore placed and fixed before tapcell, each with a
-tap_hv against both ends, and tapcell taps the rest of each row. ``COMPOSED_CELLS`` in the
-platform's ``config.mk`` names them (rstsync_hv, sync2_hv and sync3_hv), and the netlist's
-instances are found by their master, so a block may hold any number of each. The list must hold
-every cell of kind ``composed`` in cells/library.toml. A composed cell left out of it is placed like
-any other cell, and the tap check (see Taps) then fails because the cell is not fixed.
+tap_hv against both ends, and tapcell taps the rest of each row. The Makefile hands the flow every
+cell of kind ``composed`` in cells/library.toml as ``COMPOSED_CELLS`` (rstsync_hv today), and the
+netlist's instances are found by their master, so a block may hold any number of each. A composed
+cell that is not placed first is caught by the tap check (see Taps), because it is not fixed.
 
 The platform's tapcell step (``tapcell.tcl``) runs in this order:
 
@@ -338,9 +337,9 @@ kept, because removing the checkerboard tap would widen the gap on its other sid
 sites. It does not happen on this block, where the first row's checkerboard positions (12.48, 22.08
 and 31.68) all lie inside rstsync_hv.
 
-A trial that also named dfrbp_hv_1 in ``COMPOSED_CELLS``, run before rstsync_hv was drawn and with
-a LEF abstract of the same size in its place, placed the four flip-flops and ``reset_sync`` in the
-five lowest rows, with 7 checkerboard taps, one of them against ``ff2_tap_left``. It routed with no
+A trial that also named dfrbp_hv_1 in ``COMPOSED_CELLS`` (then a list in the platform's
+``config.mk``), run before rstsync_hv was drawn and with a LEF abstract of the same size in its
+place, placed the four flip-flops and ``reset_sync`` in the five lowest rows, with 7 checkerboard taps, one of them against ``ff2_tap_left``. It routed with no
 violation, and the tap check passed with 7.20 um at most.
 
 Taps

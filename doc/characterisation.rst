@@ -179,10 +179,13 @@ written. A cell whose outputs need more than two edges to move is refused.
 Setup and hold are taken only for a data pin that the watched output's ff takes at the first edge,
 and rstsync_hv has no data pin.
 
-IQ1 has until the second edge to settle, so the recovery and removal of rstsync_hv meet: each
-recovery entry is the negative of the removal entry, within the 1 ps resolution. The first edge
-counts when RESET_B rises up to 0.56 ns after it (typ, both slews 0.4 ns), while CLK is still high.
-The Verilog model does not show this, because there an edge taken during the reset never counts.
+IQ1 has until the second edge to settle, so the boundaries of recovery and removal of rstsync_hv
+meet: the first edge counts when RESET_B rises up to 0.56 ns after it (typ, both slews 0.4 ns),
+while CLK is still high, and does not count when RESET_B rises later. The pushout of the flip-flop's
+recovery never reaches RST_B, so each entry of both tables is moved from its boundary to the safe
+side by the edge margin of cells/characterisation.toml (10% of its distance from the edge), which
+leaves a window between the two. The Verilog model does not show the early count, because there an
+edge taken during the reset never counts.
 
 Checks of the figures
 ---------------------
@@ -205,7 +208,16 @@ energy. The figures it does not simulate are checked by the project's tests.
    * - FO4 delay and energy
      - tests/test_fo4.py compares the Liberty figures of doc/template.rst with a chain of extracted
        inverters, each driving four (tests/cases/fo4/inv_hv_1_chain.sp).
+   * - least pulse widths, recovery and removal of rstsync_hv, RST_B energy
+     - tests/test_second_simulation.py, at typ in decks of its own on the extracted netlists: a RESET_B
+       pulse of the Liberty width clears dfrbp_hv_1 and rstsync_hv with CLK held low and held high,
+       and half of it leaves them set with CLK high; a CLK high or low pulse of the Liberty width
+       stores D in dfrbp_hv_1 and half of it does not; RESET_B released at the recovery entry of
+       rstsync_hv lets the first edge count and at twice it does not, and released at the removal
+       entry the edge does not count and at half it does; the rise_power of RST_B lies within 2% of
+       the supply energy of the edge that raises it, and the edge that only sets IQ1 lies outside.
 
 signoff does not simulate any least pulse width, nor, because no input sequence that it allows
-shows them, the recovery, removal and RST_B energy of rstsync_hv. No test of the project simulates
-them a second time yet.
+shows them, the recovery, removal and RST_B energy of rstsync_hv. The test above is the second
+simulation of each, at one point. The clock pulse widths of rstsync_hv are not simulated a second
+time.

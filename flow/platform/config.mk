@@ -9,7 +9,6 @@ export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)
 
 export PLACE_SITE = yarrow_hv_site
 export TAP_CELL_NAME = tap_hv
-export COMPOSED_CELLS = rstsync_hv sync2_hv sync3_hv
 export FILL_CELLS = fill_hv_4 fill_hv_2 fill_hv_1
 export DONT_USE_CELLS = tap_hv fill_hv_1 fill_hv_2 fill_hv_4
 
