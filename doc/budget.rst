@@ -9,17 +9,20 @@ time of pytest and of the signoff run inside it.
 Measured
 --------
 
-The run below was made on a fresh clone of main at the commit that added the flip-flop's
-sequential characterisation and the Johnson counter, with an empty HOME, on a machine with 8 cores
-pinned to two of them:
+The run below was made on a fresh clone of main at the commit that wrote rstsync_hv's datasheet
+from its first spec run (2542cb1), with an empty HOME, on a machine with 8 cores pinned to two of
+them:
 
 .. code-block:: sh
 
-   HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+   HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run
 
-``make`` prints the time of signoff extract, the characterisation and the routed block, and ``make
-test`` that of pytest and the signoff run. An 8-core run of the same commit was not made. The
-earlier 8-core figures (1 min 50 s in all, before the flip-flop) no longer stand for the whole run.
+Another characterisation ran on six of the other cores for most of the run, so the figures are
+higher than those of an idle machine: dfrbp_hv_1 took 548 s of ngspice time at typ against 397 s
+in the run before rstsync_hv (commit 8a767da). The commits after this run add
+tests/test_second_simulation.py (about 50 s on two cores) and no ngspice run to the
+characterisation.
+An 8-core run was not made.
 
 .. list-table::
    :header-rows: 1
@@ -29,36 +32,35 @@ earlier 8-core figures (1 min 50 s in all, before the flip-flop) no longer stand
      - measured, 2 cores
    * - install (apt, pip)
      - 2 min
-     - 7 s
+     - under 10 s
    * - cells, LEF, rows, library GDS, with the in-cell router
      - 1 min
-     - about 2 s (the router 0.32 s for dfrbp_hv_1)
+     - about 3 s (the router 0.57 s for dfrbp_hv_1 and 0.74 s for rstsync_hv)
    * - signoff extract, all cells
      - 2 min
-     - 2 s
+     - 3 s
    * - characterisation, two corners
      - 12 min
-     - 6 min 45 s (405 s)
+     - 22 min 44 s (1364 s)
    * - routed block
      - 5 min
-     - 72 s
+     - 3 min 30 s (210 s)
    * - own tests (pytest)
      - 6 min
-     - 28 s
+     - 52 s
    * - Monte Carlo in CI
      - 4 min
      - not built yet
    * - signoff run, whole
      - 24 min
-     - 92 s
+     - 3 min 20 s (200 s)
    * - total (``real`` of the run)
      - 56 min
-     - 10 min 7 s
+     - 30 min 43 s (1843 s)
 
-The characteriser ran 36 ngspice processes, 18 at each corner: six for inv_hv_1 and twelve for
-dfrbp_hv_1 (pin capacitance, leakage and clock energy; three max_capacitance rounds; the clock and
-clear tables; six constraint tables; the pulse widths), and none for tap_hv and the fill cells,
-which hold no transistor.
+The characterisation is over its budget of 12 minutes and the run as a whole within its 56. The
+characteriser ran 52 ngspice processes, 26 at each corner: six for inv_hv_1, twelve for dfrbp_hv_1
+and eight for rstsync_hv, and none for tap_hv and the fill cells.
 
 .. list-table::
    :header-rows: 1
@@ -66,28 +68,46 @@ which hold no transistor.
    * - cell and corner
      - ngspice runs
      - ngspice time, 2 cores
+     - constraint and pulse transients
    * - inv_hv_1, typ
      - 6
-     - 6.5 s
+     - 8.5 s
+     -
    * - inv_hv_1, slow
      - 6
-     - 7.1 s
+     - 11.2 s
+     -
    * - dfrbp_hv_1, typ
      - 12
-     - 396.8 s
+     - 547.9 s
+     - 695
    * - dfrbp_hv_1, slow
      - 12
-     - 386.4 s
+     - 508.5 s
+     - 735
+   * - rstsync_hv, typ
+     - 8
+     - 794.6 s
+     - 283
+   * - rstsync_hv, slow
+     - 8
+     - 829.4 s
+     - 283
 
 The ngspice time is the sum over the runs of a cell and corner, so with two workers the step took
-about half of its 797 s. At typ the six constraint tables took 95 to 120 transients each in their
-one process (counted in the run's logs; the characteriser now prints the total for each corner), and
-the delay tables of the flip-flop, whose transients hold three clock edges, are the longest runs.
-On 8 cores the step took 145 s (``make lib``, 36 runs on 8 workers, before the commit measured
-here). When the step runs over, the counts are cut first: the constraint tables' grid, then the
-delay tables' seven points.
+about half of its 2700 s. rstsync_hv's runs are the longest, because every stimulus first releases
+the reset and takes the two edges that set RST_B, on a netlist twice the flip-flop's. When the step
+runs over, the counts are cut first: the constraint tables' grid, then the delay tables' seven
+points.
+
+The routed block took 72 s before rstsync_hv and 210 s with it. The detailed router's pin access
+takes most of the difference: on the block's placed database it took 81 s of CPU with rstsync_hv's
+LEF as written, 26 s with the cell's obstructions removed, and the same 81 s with the Metal1 and Via1
+of its CLK and RESET_B pins moved to its obstructions (``pin_access`` in ``openroad``, runs made
+once and not committed). The cause inside the router was not found.
 
 The apt packages (make, patch) were already present on the measuring machine, so their install took
 0 s. On a machine without them ``apt-get update`` and the install add their download time. The signoff
-run is dominated by the arcs check, the kit's DRC on every cell and on the routed block, and the
-abutment array. Each later issue adds its steps to this table with the same command.
+run is dominated by the arcs check, the logic check, the spec testbench, the kit's DRC on every cell
+and on the routed block, and the abutment array. Each later issue adds its steps to this table with
+the same command.

@@ -220,4 +220,7 @@ energy. The figures it does not simulate are checked by the project's tests.
 signoff does not simulate any least pulse width, nor, because no input sequence that it allows
 shows them, the recovery, removal and RST_B energy of rstsync_hv. The test above is the second
 simulation of each, at one point. The clock pulse widths of rstsync_hv are not simulated a second
-time.
+time. The test's decks take a 10 ps step, and at that step the least widths and the recovery
+boundary moved by up to 3.4 ps against the 50 ps step of the characteriser's pulse and constraint
+runs. Entries at their bare boundary then failed by up to 3 ps, which is why the pulse widths carry
+the pulse margin and rstsync_hv's recovery and removal the edge margin.
