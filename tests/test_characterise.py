@@ -335,3 +335,19 @@ def test_liberty_of_two_ffs_refuses_a_pin_it_does_not_know(tmp_path):
     figures.directions["EN"] = "INPUT"
     with pytest.raises(InputError, match="pin EN is not the clock, clear, data or an output"):
         liberty.text(characterise.corners(LIMITS)[0], values, [figures], "cells")
+
+
+def test_run_of_one_cell_leaves_the_other_models_alone(tmp_path):
+    verilog_dir = tmp_path / "verilog"
+    verilog_dir.mkdir()
+    for path in (ROOT / "build/verilog").glob("*.v"):
+        shutil.copy(path, verilog_dir)
+    before = (verilog_dir / "dfrbp_hv_1.v").read_text()
+    status = characterise.main(["--out", str(tmp_path), "--workers", "2", "--extracted", str(ROOT / "build/extracted"),
+                                "--lef", str(ROOT / "build/lef"), "--library", str(ROOT / "cells/library.toml"),
+                                "--settings", str(SETTINGS), "--limits", str(ROOT / "signoff/yarrow_hv.limits.toml"),
+                                "--cdl", str(ROOT / "cdl"), "inv_hv_1"])
+    assert status == 0
+    assert (verilog_dir / "dfrbp_hv_1.v").read_text() == before
+    assert "specify" in (verilog_dir / "inv_hv_1.v").read_text()
+    assert "cell (dfrbp_hv_1)" not in (tmp_path / "lib/yarrow_hv_typ.lib").read_text()

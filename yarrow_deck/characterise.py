@@ -637,10 +637,12 @@ def _main(args) -> int:
     values = settings(Path(args.settings))
     found_corners = corners(Path(args.limits))
     specs = cell_list.library(Path(args.library))
+    left_out = []
     if args.cells:
         unknown = sorted(set(args.cells) - {spec.name for spec in specs})
         if unknown:
             raise InputError(f"{unknown[0]} is not in {args.library}")
+        left_out = [spec.name for spec in specs if spec.name not in args.cells]
         specs = [spec for spec in specs if spec.name in args.cells]
     if args.workers < 1:
         raise InputError("--workers must be at least 1")
@@ -673,7 +675,8 @@ def _main(args) -> int:
     if typical is None:
         raise InputError(f"{args.limits}: no corner of process tt for the specify blocks")
     if not failed:
-        counts = verilog.add_specify(out / "verilog", out / "lib" / f"yarrow_hv_{typical.name}.lib")
+        # models of cells left out of a partial run keep their specify blocks as they are
+        counts = verilog.add_specify(out / "verilog", out / "lib" / f"yarrow_hv_{typical.name}.lib", left_out)
         print(f"specify blocks from yarrow_hv_{typical.name}.lib: "
               + ", ".join(f"{name} {count}" for name, count in sorted(counts.items())))
 
