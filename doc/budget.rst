@@ -9,20 +9,18 @@ time of pytest and of the signoff run inside it.
 Measured
 --------
 
-The run below was made on a fresh clone of main at the commit that wrote rstsync_hv's datasheet
-from its first spec run (2542cb1), with an empty HOME, on a machine with 8 cores pinned to two of
+The run below was made on a fresh clone of main at the commit that recorded the budget of the
+reset synchroniser issue (f6de5eb), with an empty HOME, on a machine with 8 cores pinned to two of
 them:
 
 .. code-block:: sh
 
-   HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run
+   HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
-Another characterisation ran on six of the other cores for most of the run, so the figures are
-higher than those of an idle machine: dfrbp_hv_1 took 548 s of ngspice time at typ against 397 s
-in the run before rstsync_hv (commit 8a767da). The commits after this run add
-tests/test_second_simulation.py (about 50 s on two cores) and no ngspice run to the
-characterisation.
-An 8-core run was not made.
+The characterisation ran with the rest of the machine idle. From the routed block on, another CI
+run shared the machine on two other cores. An earlier run of 2542cb1 on two cores, while a
+characterisation ran on six other cores, took 1843 s with a characterisation of 1364 s, so the load
+moved these figures by little. An 8-core run was not made.
 
 .. list-table::
    :header-rows: 1
@@ -35,28 +33,28 @@ An 8-core run was not made.
      - under 10 s
    * - cells, LEF, rows, library GDS, with the in-cell router
      - 1 min
-     - about 3 s (the router 0.57 s for dfrbp_hv_1 and 0.74 s for rstsync_hv)
+     - about 3 s
    * - signoff extract, all cells
      - 2 min
-     - 3 s
+     - 4 s
    * - characterisation, two corners
      - 12 min
-     - 22 min 44 s (1364 s)
+     - 22 min 19 s (1339 s)
    * - routed block
      - 5 min
-     - 3 min 30 s (210 s)
+     - 3 min 50 s (230 s)
    * - own tests (pytest)
      - 6 min
-     - 52 s
+     - 85 s (575 tests)
    * - Monte Carlo in CI
      - 4 min
      - not built yet
    * - signoff run, whole
      - 24 min
-     - 3 min 20 s (200 s)
+     - 2 min 51 s (171 s)
    * - total (``real`` of the run)
      - 56 min
-     - 30 min 43 s (1843 s)
+     - 30 min 44 s (1844 s)
 
 The characterisation is over its budget of 12 minutes and the run as a whole within its 56. The
 characteriser ran 52 ngspice processes, 26 at each corner: six for inv_hv_1, twelve for dfrbp_hv_1
@@ -71,36 +69,36 @@ and eight for rstsync_hv, and none for tap_hv and the fill cells.
      - constraint and pulse transients
    * - inv_hv_1, typ
      - 6
-     - 8.5 s
+     - 10.1 s
      -
    * - inv_hv_1, slow
      - 6
-     - 11.2 s
+     - 8.3 s
      -
    * - dfrbp_hv_1, typ
      - 12
-     - 547.9 s
+     - 534.8 s
      - 695
    * - dfrbp_hv_1, slow
      - 12
-     - 508.5 s
+     - 609.9 s
      - 735
    * - rstsync_hv, typ
      - 8
-     - 794.6 s
+     - 797.0 s
      - 283
    * - rstsync_hv, slow
      - 8
-     - 829.4 s
+     - 675.9 s
      - 283
 
 The ngspice time is the sum over the runs of a cell and corner, so with two workers the step took
-about half of its 2700 s. rstsync_hv's runs are the longest, because every stimulus first releases
+about half of its 2636 s. rstsync_hv's runs are the longest, because every stimulus first releases
 the reset and takes the two edges that set RST_B, on a netlist twice the flip-flop's. When the step
 runs over, the counts are cut first: the constraint tables' grid, then the delay tables' seven
 points.
 
-The routed block took 72 s before rstsync_hv and 210 s with it. The detailed router's pin access
+The routed block took 72 s before rstsync_hv and 230 s with it. The detailed router's pin access
 takes most of the difference: on the block's placed database it took 81 s of CPU with rstsync_hv's
 LEF as written, 26 s with the cell's obstructions removed, and the same 81 s with the Metal1 and Via1
 of its CLK and RESET_B pins moved to its obstructions (``pin_access`` in ``openroad``, runs made
