@@ -1,7 +1,9 @@
 import argparse
+import math
 import sys
 from bisect import bisect_left
 from dataclasses import dataclass
+from numbers import Real
 
 from yarrow_deck import liberty
 from yarrow_deck.errors import CheckFailed, InputError
@@ -29,6 +31,32 @@ class Fo4:
         return (self.rise + self.fall) / 2
 
 
+def _number(group: liberty.Group, name: str) -> float:
+    """A positive number that the group must hold."""
+    text = group.value(name)
+    if text is None:
+        raise InputError(f"{group.where}: {group.kind} {group.name} has no {name}")
+    where = f"{group.path}, line {group.attributes[name][0].line}: {name} of {group.kind} {group.name}"
+    if not liberty.NUMBER.fullmatch(text.strip()):
+        raise InputError(f"{where} is {text!r}, not a number")
+    if float(text) <= 0:
+        raise InputError(f"{where} is {text}, not positive")
+    return float(text)
+
+
+def agrees(value: float, reference: float, bound: float) -> bool:
+    """Whether value lies within bound (0.12 for 12%) of reference, as a share of reference."""
+    # raise rather than return False, so that a check of disagreement can't pass on a broken number
+    for name, number in (("value", value), ("reference", reference), ("bound", bound)):
+        if not isinstance(number, Real) or not math.isfinite(number):
+            raise CheckFailed(f"the {name} {number!r} is not a finite number")
+    if reference <= 0:
+        raise CheckFailed(f"the reference {reference!r} is not positive")
+    if bound <= 0:
+        raise CheckFailed(f"the bound {bound!r} is not positive")
+    return abs(value - reference) <= bound * reference
+
+
 def _segment(axis, value):
     """The two grid points around value, or the last two on either side for extrapolation."""
     if len(axis) < 2:
@@ -54,7 +82,7 @@ def lookup(table: liberty.Table, slew: float, load: float, axes=DELAY_AXES) -> f
 def fo4(path, cell_name: str, input_pin: str = "A", output_pin: str = "Y") -> Fo4:
     """An inverter driving four of itself, its input slews equal to its own output slews."""
     library = liberty.read(path)
-    voltage = float(library.value("nom_voltage"))
+    voltage = _number(library, "nom_voltage")
     cells = liberty.cells(library)
     if cell_name not in cells:
         raise InputError(f"{path}: no cell {cell_name}")
@@ -62,7 +90,7 @@ def fo4(path, cell_name: str, input_pin: str = "A", output_pin: str = "Y") -> Fo
     for name in (input_pin, output_pin):
         if name not in pins:
             raise InputError(f"{path}: {cell_name} has no pin {name}")
-    capacitance = float(pins[input_pin].value("capacitance"))
+    capacitance = _number(pins[input_pin], "capacitance")
     arcs = [timing for timing in liberty.timings(pins[output_pin]) if timing.related_pins == (input_pin,)]
     if len(arcs) != 1 or arcs[0].sense != "negative_unate":
         raise InputError(f"{path}: {cell_name} needs one negative_unate arc from {input_pin} to {output_pin}")
@@ -136,7 +164,7 @@ def flop(path, cell_name: str, inverter: str, clock: str = "CLK", data: str = "D
         return max(lookup(liberty.table(group, kind), slew, slew, CONSTRAINT_AXES)
                    for kind in ("rise_constraint", "fall_constraint"))
 
-    return Flop(cell_name, float(cells[cell_name].value("area")), slew, point.load,
+    return Flop(cell_name, _number(cells[cell_name], "area"), slew, point.load,
                 lookup(liberty.table(edge, "cell_rise"), slew, point.load),
                 lookup(liberty.table(edge, "cell_fall"), slew, point.load), worst(setup), worst(hold))
 
