@@ -103,6 +103,25 @@ def layers(result, net):
     return sorted({shape[0] for shape in result.shapes if shape[5] == net})
 
 
+def metal2_area(plan):
+    return round(plan.rules.um("metal2_area") * 1e6)
+
+
+def assert_metal2_area(result, least):
+    for shape in result.shapes:
+        if shape[0] == "Metal2":
+            assert (shape[3] - shape[1]) * (shape[4] - shape[2]) >= least, shape
+
+
+def assert_drops_apart(plan, result):
+    vias = [((shape[1] + shape[3]) // 2, (shape[2] + shape[4]) // 2, shape[5])
+            for shape in result.shapes if shape[0] == "Via1"]
+    for x, y, net in vias:
+        for other_x, other_y, other in vias:
+            if other != net and other_x == x:
+                assert abs(other_y - y) > plan.track_y, (x, y, net, other_y, other)
+
+
 # cases
 
 def two_pads_on_a_track():
@@ -158,6 +177,23 @@ def adjacent_drops():
     fixed += [bar(1900, track(8) - 80, 2300, track(8) + 80, "Q"), pad(2160, track(12), "Q")]
     reserved = [(x, y) for x in (240, 720, 1680, 2160) for y in (track(5), track(10))]
     return 2400, fixed, reserved
+
+
+def drops_at_one_site(rising="P", falling="Q"):
+    # walls on tracks 5 and 10 are crossed on Metal2 only, and the straight way of each net drops on
+    # the 1.20 column, one net on track 7 and the other on track 8
+    fixed = rails(2400) + [bar(0, 1960, 2400, 2240, "C"), bar(0, 4060, 2400, 4340, "D")]
+    fixed += [pad(1200, track(3), rising), bar(100, track(7) - 80, 2300, track(7) + 80, rising)]
+    fixed += [bar(100, track(8) - 80, 2300, track(8) + 80, falling), pad(1200, track(12), falling)]
+    return 2400, fixed, []
+
+
+def turn_between_tracks():
+    # B's strap parts the row, C keeps the left pad off track 7 and D keeps the right pad off track 6,
+    # so Metal2 along a track turns through one track on a site column
+    fixed = rails(2400) + [strap(1200, 600, 6100, "B"), pad(240, track(6), "A"), pad(2160, track(7), "A"),
+                           bar(0, 2850, 940, 3300, "C"), bar(1460, 2100, 2400, 2610, "D")]
+    return 2400, fixed, []
 
 
 def run(plan, case, name="case"):
@@ -241,6 +277,58 @@ def test_adjacent_drops_are_separated_or_refused(plan):
     for low, high in zip(landings, landings[1:]):
         assert low[5] == high[5] or high[2] - low[4] >= 210
     assert_clean(case[1], result)
+
+
+class Unclaimed(route.Router):
+    # deliberate test bug: the adjacency is hidden while _near runs, so the via claim finds no crossing
+    # to claim on the next tracks. The spacing pairs do not read the adjacency.
+    def _near(self):
+        adjacency, self.adjacency = self.adjacency, {}
+        try:
+            return super()._near()
+        finally:
+            self.adjacency = adjacency
+
+
+class Unpaired(route.Router):
+    # deliberate test bug: vias and Metal2 on one site column are paired only where they share a
+    # crossing, so nothing keeps two nets from dropping on the next tracks there
+    def _near(self):
+        def column(edge):
+            (layer, x0, _), (other, x1, _) = edge
+            return x0 if x0 == x1 and route.METAL2 in (layer, other) else None
+
+        return {edge: tuple(other for other in found
+                            if column(edge) is None or column(edge) != column(other) or set(edge) & set(other))
+                for edge, found in super()._near().items()}
+
+
+@pytest.mark.parametrize("names", [("P", "Q"), ("Q", "P")])
+def test_drops_at_one_site_keep_a_track_apart(plan, names):
+    width, fixed, reserved = drops_at_one_site(*names)
+    result = route.route("drops", plan, width, fixed, reserved)
+    assert_clean(fixed, result)
+    assert_drops_apart(plan, result)
+
+
+@pytest.mark.parametrize("names", [("P", "Q"), ("Q", "P")])
+def test_drops_at_one_site_short_when_next_tracks_are_not_paired(plan, names, monkeypatch):
+    monkeypatch.setattr(route, "Router", Unpaired)
+    width, fixed, reserved = drops_at_one_site(*names)
+    with pytest.raises(CheckFailed, match=r"drops: Metal\d spacing short between nets P and Q"):
+        route.route("drops", plan, width, fixed, reserved)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the via claim adds no pair that the spacing test lacks: landings on the next track at one site lie "
+    "0.13 apart, under M1.b and Mn.b, and Metal2 leaving that crossing comes within 0.175 of the landing, "
+    "under Mn.b, so the drops stay apart with the claim removed"))
+@pytest.mark.parametrize("names", [("P", "Q"), ("Q", "P")])
+def test_drops_at_one_site_short_without_the_via_claim(plan, names, monkeypatch):
+    monkeypatch.setattr(route, "Router", Unclaimed)
+    width, fixed, reserved = drops_at_one_site(*names)
+    with pytest.raises(CheckFailed, match="drops: .*nets P and Q"):
+        route.route("drops", plan, width, fixed, reserved)
 
 
 def test_a_path_leaves_no_notch_against_its_own_metal(plan, monkeypatch):
@@ -396,3 +484,23 @@ def test_metal2_along_a_track_keeps_its_spacing(plan, gap, passes):
     else:
         with pytest.raises(CheckFailed, match="Metal2 spacing short between nets A and B"):
             route.route("short", plan, 2400, fixed, [], across=True)
+
+
+# metal2 area
+
+def test_a_one_track_metal2_piece_keeps_its_area(plan):
+    width, fixed, reserved = turn_between_tracks()
+    result = route.route("turn", plan, width, fixed, reserved, across=True)
+    assert_clean(fixed, result)
+    assert_metal2_area(result, metal2_area(plan))
+
+
+def test_the_turn_needs_the_area_extension(plan, monkeypatch):
+    # deliberate test bug: the sizes carry no Metal2 area, so _draw extends no segment. end2 is kept as
+    # derived from the real area, so the clearances are unchanged.
+    real = route.sizes
+    monkeypatch.setattr(route, "sizes", lambda template: dataclasses.replace(real(template), area2=0))
+    width, fixed, reserved = turn_between_tracks()
+    result = route.route("turn", plan, width, fixed, reserved, across=True)
+    with pytest.raises(AssertionError, match="'Metal2'"):
+        assert_metal2_area(result, metal2_area(plan))
