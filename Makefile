@@ -50,7 +50,9 @@ spec-values:
 	$(PYTHON) -m yarrow_deck.datasheet --take-spec build/signoff/yarrow_hv
 
 test: build/.lib build/block/6_final.gds
-	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)
+	rm -f build/second_simulation.txt
+	@$(call timed,$(PYTHON) -m pytest -q -rx tests,pytest)
+	@echo "second simulations, ngspice time by corner:" && cat build/second_simulation.txt
 	@$(call timed,signoff run $(CONFIG),signoff run)
 
 # schematic sweep behind the inverter's pmos width (doc/template.rst)

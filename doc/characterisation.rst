@@ -207,20 +207,63 @@ energy. The figures it does not simulate are checked by the project's tests.
        names.
    * - FO4 delay and energy
      - tests/test_fo4.py compares the Liberty figures of doc/template.rst with a chain of extracted
-       inverters, each driving four (tests/cases/fo4/inv_hv_1_chain.sp).
+       inverters, each driving four (tests/cases/fo4/inv_hv_1_chain.sp), the delays within 12% and
+       the energy within 5%. A Liberty written by the test, whose rising tables are twice the
+       falling ones and then half of them, holds the derivation to a hand calculation, so that an
+       edge taken for the other fails.
    * - least pulse widths, recovery and removal of rstsync_hv, RST_B energy
-     - tests/test_second_simulation.py, at typ in decks of its own on the extracted netlists: a RESET_B
-       pulse of the Liberty width clears dfrbp_hv_1 and rstsync_hv with CLK held low and held high,
-       and half of it leaves them set with CLK high; a CLK high or low pulse of the Liberty width
-       stores D in dfrbp_hv_1 and half of it does not; RESET_B released at the recovery entry of
-       rstsync_hv lets the first edge count and at twice it does not, and released at the removal
-       entry the edge does not count and at half it does; the rise_power of RST_B lies within 2% of
-       the supply energy of the edge that raises it, and the edge that only sets IQ1 lies outside.
+     - tests/test_second_simulation.py, at typ and at slow, in decks of its own on the extracted
+       netlists (see below).
 
-signoff does not simulate any least pulse width, nor, because no input sequence that it allows
-shows them, the recovery, removal and RST_B energy of rstsync_hv. The test above is the second
-simulation of each, at one point. The clock pulse widths of rstsync_hv are not simulated a second
-time. The test's decks take a 10 ps step, and at that step the least widths and the recovery
-boundary moved by up to 3.4 ps against the 50 ps step of the characteriser's pulse and constraint
-runs. Entries at their bare boundary then failed by up to 3 ps, which is why the pulse widths carry
-the pulse margin and rstsync_hv's recovery and removal the edge margin.
+signoff's arcs check notes that it simulates no least pulse width, and that no input sequence it
+allows shows the recovery, removal and RST_B energy of rstsync_hv. tests/test_second_simulation.py
+is the second simulation of each of these, at both corners of the limits file, and fails when a
+Liberty holds a least pulse width that it has no bench for. A width or constraint is judged as
+signoff judges the setup and hold that it simulates. The cell must work at the Liberty value in
+every state of the bench, and at least one state must fail at the disturbed point, which lies 30% of
+the value's distance from the clock edge on the unsafe side. A positive width or constraint is thus
+disturbed at 0.7 times its value and a negative one at 1.3 times. A value whose shift would be under
+20 ps, two time steps of the decks, fails as too near the edge to be judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - works when
+     - states
+   * - RESET_B low width, dfrbp_hv_1
+     - Q falls from a stored 1 and stays low
+     - CLK held low, CLK held high
+   * - RESET_B low width, rstsync_hv
+     - RST_B falls from 1, stays low through the next edge and rises on the second
+     - CLK held low, CLK held high
+   * - CLK high width, dfrbp_hv_1
+     - one high pulse stores D = 1
+     - one
+   * - CLK low width, dfrbp_hv_1
+     - one low pulse after D has fallen stores 0
+     - one
+   * - CLK high width, rstsync_hv
+     - after the release, two high pulses raise RST_B
+     - one
+   * - CLK low width, rstsync_hv
+     - after the release and a first edge, one low pulse before the second edge raises RST_B
+     - one
+   * - recovery of RESET_B, rstsync_hv
+     - the release before the first edge (after it, for a negative value) lets that edge count,
+       so RST_B rises on the second
+     - one, at the slews of the table's middle point
+   * - removal of RESET_B, rstsync_hv
+     - the release after the first edge keeps that edge from counting, so RST_B rises on the third
+     - one, at the slews of the table's middle point
+
+With CLK held low over the clear pulse only the slaves are cleared, in about half the time, so at the
+disturbed width only the state with CLK high fails. The rise_power entry of RST_B at the fifth slew
+and sixth load must lie within 2% of the supply energy of the edge that raises RST_B, less the
+load's CV2 and the quiet current, and the energy of the edge that sets IQ1 alone must lie outside
+that bound.
+
+The decks take a 10 ps step, and at that step the least widths and the recovery boundary moved by up
+to 3.4 ps against the 50 ps step of the characteriser's pulse and constraint runs. Entries at their
+bare boundary then failed by up to 3 ps, which is why the pulse widths carry the pulse margin and
+rstsync_hv's recovery and removal the edge margin.

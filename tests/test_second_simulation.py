@@ -1,21 +1,27 @@
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
+from collections import defaultdict
+from numbers import Real
 from pathlib import Path
 
 import pytest
 
-from yarrow_deck import characterise, liberty
-from yarrow_deck.errors import InputError
+from yarrow_deck import characterise, fo4, liberty
+from yarrow_deck.errors import CheckFailed, InputError
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBERTY = ROOT / "lib/yarrow_hv_typ.lib"
+LIBRARY = str(ROOT / "lib/yarrow_hv_{corner}.lib")
 EXTRACTED = ROOT / "build/extracted"
 LIMITS = ROOT / "signoff/yarrow_hv.limits.toml"
 SETTINGS = ROOT / "cells/characterisation.toml"
+TIMES = ROOT / "build/second_simulation.txt"
+CORNERS = ("typ", "slow")
 NS = 1e-9
 # a straight ramp spends 60% of its time between 20% and 80% of vdd
 SPAN = 0.6
@@ -24,26 +30,64 @@ SPAN = 0.6
 STEP = 10e-12
 LOAD = 5e-15
 ENERGY_BOUND = 0.02
+# a constraint or width is disturbed this share of its distance from the edge short of its value
+SHORT = 0.3
+# a shift of under two time steps is not told apart from the step's own error
+LEAST_SHIFT = 2 * STEP
+
+# every least pulse width of the library, none of which signoff's arcs check simulates
+WIDTHS = [
+    ("dfrbp_hv_1", "RESET_B", "low"),
+    ("dfrbp_hv_1", "CLK", "high"),
+    ("dfrbp_hv_1", "CLK", "low"),
+    ("rstsync_hv", "RESET_B", "low"),
+    ("rstsync_hv", "CLK", "high"),
+    ("rstsync_hv", "CLK", "low"),
+]
+
+seconds = defaultdict(float)
+runs = defaultdict(int)
 
 
-# liberty figures of the typical corner
+# judging
 
-def cell_pins(name: str) -> dict:
-    assert LIBERTY.is_file(), f"no {LIBERTY}"
-    cells = liberty.cells(liberty.read(LIBERTY))
-    assert name in cells, f"{LIBERTY} has no cell {name}"
+def disturbed(value: float) -> float:
+    """The point SHORT of value's distance from the edge to the unsafe side, where larger is safer."""
+    if not isinstance(value, Real) or isinstance(value, bool) or not math.isfinite(value):
+        raise AssertionError(f"{value!r} is not a finite number")
+    shift = SHORT * abs(value)
+    assert shift >= LEAST_SHIFT, (f"{value / NS:.6g} ns lies too near the edge to be disturbed: a shift of "
+                                  f"{shift / NS:.6g} ns is under {LEAST_SHIFT / NS:g} ns")
+    return value - shift
+
+
+def judge(name: str, at_value: dict, short: dict) -> None:
+    """The cell works at the value in every state, and at least one state is disturbed short of it."""
+    assert at_value and short, f"{name}: no state judged"
+    failing = [state for state, works in at_value.items() if not works]
+    assert not failing, f"{name}: fails at the Liberty value with {', '.join(failing)}"
+    assert not all(short.values()), f"{name}: still works {SHORT:.0%} short of the Liberty value in every state"
+
+
+# liberty figures
+
+def cell_pins(corner: str, name: str) -> dict:
+    path = Path(LIBRARY.format(corner=corner))
+    assert path.is_file(), f"no {path}"
+    cells = liberty.cells(liberty.read(path))
+    assert name in cells, f"{path} has no cell {name}"
     return liberty.pins(cells[name])
 
 
-def pulse_width(cell: str, pin: str, level: str) -> float:
-    text = cell_pins(cell)[pin].value(f"min_pulse_width_{level}")
+def pulse_width(corner: str, cell: str, pin: str, level: str) -> float:
+    text = cell_pins(corner, cell)[pin].value(f"min_pulse_width_{level}")
     assert text is not None, f"{cell} {pin} has no min_pulse_width_{level}"
     return float(text) * NS
 
 
-def constraint(kind: str):
+def constraint(corner: str, kind: str):
     """recovery_rising or removal_rising of RESET_B against CLK in rstsync_hv."""
-    found = [timing for timing in liberty.timings(cell_pins("rstsync_hv")["RESET_B"])
+    found = [timing for timing in liberty.timings(cell_pins(corner, "rstsync_hv")["RESET_B"])
              if timing.related_pins == ("CLK",) and timing.type == kind]
     assert len(found) == 1, f"rstsync_hv RESET_B: {len(found)} {kind} groups related to CLK"
     table = liberty.table(found[0].group, "rise_constraint")
@@ -51,9 +95,9 @@ def constraint(kind: str):
     return table
 
 
-def rise_energy():
+def rise_energy(corner: str):
     """rise_power of RST_B related to CLK in rstsync_hv."""
-    found = [group for group in cell_pins("rstsync_hv")["RST_B"].subgroups("internal_power")
+    found = [group for group in cell_pins(corner, "rstsync_hv")["RST_B"].subgroups("internal_power")
              if group.value("related_pin") == "CLK"]
     assert len(found) == 1, f"rstsync_hv RST_B: {len(found)} internal_power groups related to CLK"
     table = liberty.table(found[0], "rise_power")
@@ -63,9 +107,9 @@ def rise_energy():
 
 # benches
 
-def typical():
-    found = [corner for corner in characterise.corners(LIMITS) if corner.name == "typ"]
-    assert len(found) == 1, f"{LIMITS} has no single typ corner"
+def limits_corner(name: str):
+    found = [corner for corner in characterise.corners(LIMITS) if corner.name == name]
+    assert len(found) == 1, f"{LIMITS} has no single {name} corner"
     return found[0]
 
 
@@ -73,10 +117,10 @@ def ramps(node: str, start: int, events: list, slew: float, vdd: float) -> str:
     """A source that starts at a level and ramps at each (50% crossing, level) event."""
     ramp = slew / SPAN
     points = [(0.0, start * vdd)]
-    for time, level in events:
-        assert time - ramp / 2 > points[-1][0], f"{node}: ramps overlap at {time / NS:g} ns"
-        points += [(time - ramp / 2, points[-1][1]), (time + ramp / 2, level * vdd)]
-    return f"v_{node} {node} 0 pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    for moment, level in events:
+        assert moment - ramp / 2 > points[-1][0], f"{node}: ramps overlap at {moment / NS:g} ns"
+        points += [(moment - ramp / 2, points[-1][1]), (moment + ramp / 2, level * vdd)]
+    return f"v_{node} {node} 0 pwl(" + " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points) + ")"
 
 
 def subckt_ports(path: Path, name: str) -> list:
@@ -88,14 +132,15 @@ def subckt_ports(path: Path, name: str) -> list:
 
 
 class Bench:
-    """Decks of one extracted cell at typ, each run by ngspice in batch on one thread in its own folder."""
+    """Decks of one extracted cell at one corner, each run by ngspice in batch on one thread in its own
+    folder."""
 
-    def __init__(self, folder: Path, cell: str):
+    def __init__(self, folder: Path, cell: str, corner: str):
         self.netlist = EXTRACTED / f"{cell}.spice"
         assert self.netlist.is_file(), f"no {self.netlist}: signoff extract writes it"
         self.cell = cell
         self.ports = subckt_ports(self.netlist, cell)
-        self.corner = typical()
+        self.corner = limits_corner(corner)
         self.vdd = self.corner.vdd
         self.folder = folder
         self.kit = characterise.Runner(folder / "kit", 1, 1)
@@ -113,8 +158,11 @@ class Bench:
         folder.mkdir()
         shutil.copy(self.kit.models / ".spiceinit", folder / ".spiceinit")
         (folder / "deck.sp").write_text("\n".join(lines))
+        start = time.monotonic()
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+        seconds[self.corner.name] += time.monotonic() - start
+        runs[self.corner.name] += 1
         output = result.stdout + result.stderr
         assert result.returncode == 0, f"{name}: ngspice exited {result.returncode}\n{output[-2000:]}"
         bad = [line for line in output.splitlines() if re.search(r"\berror\b|\bfailed\b", line, re.I)]
@@ -126,14 +174,28 @@ class Bench:
         return {key: float(value) for key, value in values.items()}
 
 
-@pytest.fixture(scope="module")
-def flop(tmp_path_factory):
-    return Bench(tmp_path_factory.mktemp("dfrbp_hv_1"), "dfrbp_hv_1")
+@pytest.fixture(scope="module", autouse=True)
+def ngspice_time():
+    yield
+    if runs:
+        TIMES.parent.mkdir(exist_ok=True)
+        TIMES.write_text("".join(f"{corner} {runs[corner]} runs {seconds[corner]:.1f} s\n"
+                                 for corner in CORNERS if corner in runs))
+
+
+@pytest.fixture(scope="module", params=CORNERS)
+def corner(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def synchroniser(tmp_path_factory):
-    return Bench(tmp_path_factory.mktemp("rstsync_hv"), "rstsync_hv")
+def flop(tmp_path_factory, corner):
+    return Bench(tmp_path_factory.mktemp(f"dfrbp_hv_1_{corner}"), "dfrbp_hv_1", corner)
+
+
+@pytest.fixture(scope="module")
+def synchroniser(tmp_path_factory, corner):
+    return Bench(tmp_path_factory.mktemp(f"rstsync_hv_{corner}"), "rstsync_hv", corner)
 
 
 def pulse_slew() -> float:
@@ -141,10 +203,10 @@ def pulse_slew() -> float:
         return float(tomllib.load(file)["pulse_slew"]["value"]) * NS
 
 
-# stimuli
+# pulse stimuli, each giving whether the cell did what the pulse is for
 
-def clear_flop(bench: Bench, name: str, width: float, clock_high: bool) -> dict:
-    """dfrbp_hv_1 stores 1, then RESET_B is low for width with CLK held."""
+def clear_flop(bench: Bench, name: str, width: float, clock_high: bool) -> bool:
+    """dfrbp_hv_1 stores 1, then RESET_B is low for width with CLK held: Q must fall and stay low."""
     vdd, slew = bench.vdd, pulse_slew()
     fall = 6 * NS
     rise = fall + width
@@ -152,14 +214,16 @@ def clear_flop(bench: Bench, name: str, width: float, clock_high: bool) -> dict:
     clock = [(2 * NS, 1)] + ([] if clock_high else [(4 * NS, 0)])
     sources = [ramps("RESET_B", 0, [(1 * NS, 1), (fall, 0), (rise, 1)], slew, vdd),
                ramps("CLK", 0, clock, slew, vdd), ramps("D", 1, [], slew, vdd), *bench.outputs()]
-    return bench.run(name, sources, stop, {
+    found = bench.run(name, sources, stop, {
         "before": f"find v(Q) at={fall - 0.3 * NS:.6g}",
-        "highest": f"max v(Q) from={rise + 1 * NS:.6g} to={stop:.6g}",
-        "end": f"find v(Q) at={stop:.6g}"})
+        "highest": f"max v(Q) from={rise + 1 * NS:.6g} to={stop:.6g}"})
+    assert found["before"] > 0.9 * vdd, f"{name}: Q at {found['before']:.3g} V before the pulse"
+    return found["highest"] < 0.1 * vdd
 
 
-def clear_synchroniser(bench: Bench, name: str, width: float, clock_high: bool) -> dict:
-    """rstsync_hv is set by two edges, RESET_B is low for width with CLK held, and two more edges follow."""
+def clear_synchroniser(bench: Bench, name: str, width: float, clock_high: bool) -> bool:
+    """rstsync_hv is set by two edges, RESET_B is low for width with CLK held, and two more edges follow:
+    RST_B must stay low until the second of them and then rise."""
     vdd, slew = bench.vdd, pulse_slew()
     fall = 8 * NS
     rise = fall + width
@@ -170,33 +234,77 @@ def clear_synchroniser(bench: Bench, name: str, width: float, clock_high: bool) 
     clock += [(first, 1), (first + 1.5 * NS, 0), (second, 1)]
     sources = [ramps("RESET_B", 0, [(1 * NS, 1), (fall, 0), (rise, 1)], slew, vdd),
                ramps("CLK", 0, clock, slew, vdd), *bench.outputs()]
-    return bench.run(name, sources, stop, {
+    found = bench.run(name, sources, stop, {
         "before": f"find v(RST_B) at={fall - 0.3 * NS:.6g}",
         "highest": f"max v(RST_B) from={rise + 1 * NS:.6g} to={second - 0.2 * NS:.6g}",
-        "first": f"find v(RST_B) at={second - 0.2 * NS:.6g}",
         "end": f"find v(RST_B) at={stop:.6g}"})
+    assert found["before"] > 0.9 * vdd, f"{name}: RST_B at {found['before']:.3g} V before the pulse"
+    return found["highest"] < 0.1 * vdd and found["end"] > 0.9 * vdd
 
 
-def clock_high(bench: Bench, name: str, width: float) -> dict:
-    """dfrbp_hv_1 out of reset with D high, and one CLK high pulse of width."""
+def flop_clock_high(bench: Bench, name: str, width: float, _state=None) -> bool:
+    """dfrbp_hv_1 out of reset with D high, and one CLK high pulse of width: Q must store 1."""
     vdd, slew = bench.vdd, pulse_slew()
     edge = 3 * NS
     stop = edge + width + 5 * NS
     sources = [ramps("RESET_B", 0, [(1 * NS, 1)], slew, vdd), ramps("D", 1, [], slew, vdd),
                ramps("CLK", 0, [(edge, 1), (edge + width, 0)], slew, vdd), *bench.outputs()]
-    return bench.run(name, sources, stop, {"before": f"find v(Q) at={edge - 0.1 * NS:.6g}",
-                                           "end": f"find v(Q) at={stop:.6g}"})
+    found = bench.run(name, sources, stop, {"before": f"find v(Q) at={edge - 0.1 * NS:.6g}",
+                                            "end": f"find v(Q) at={stop:.6g}"})
+    assert found["before"] < 0.1 * vdd, f"{name}: Q at {found['before']:.3g} V before the pulse"
+    return found["end"] > 0.9 * vdd
 
 
-def clock_low(bench: Bench, name: str, width: float) -> dict:
-    """dfrbp_hv_1 stores 1, D falls while CLK is high, and CLK is low for width."""
+def flop_clock_low(bench: Bench, name: str, width: float, _state=None) -> bool:
+    """dfrbp_hv_1 stores 1, D falls while CLK is high, and CLK is low for width: Q must store 0."""
     vdd, slew = bench.vdd, pulse_slew()
     fall = 5 * NS
     stop = fall + width + 5 * NS
     sources = [ramps("RESET_B", 0, [(1 * NS, 1)], slew, vdd), ramps("D", 1, [(3.5 * NS, 0)], slew, vdd),
                ramps("CLK", 0, [(2 * NS, 1), (fall, 0), (fall + width, 1)], slew, vdd), *bench.outputs()]
-    return bench.run(name, sources, stop, {"before": f"find v(Q) at={fall - 0.1 * NS:.6g}",
-                                           "end": f"find v(Q) at={stop:.6g}"})
+    found = bench.run(name, sources, stop, {"before": f"find v(Q) at={fall - 0.1 * NS:.6g}",
+                                            "end": f"find v(Q) at={stop:.6g}"})
+    assert found["before"] > 0.9 * vdd, f"{name}: Q at {found['before']:.3g} V before the pulse"
+    return found["end"] < 0.1 * vdd
+
+
+def synchroniser_clock_high(bench: Bench, name: str, width: float, _state=None) -> bool:
+    """rstsync_hv out of reset, and two CLK high pulses of width: RST_B must rise on the second."""
+    vdd, slew = bench.vdd, pulse_slew()
+    edges = [3 * NS, 6 * NS]
+    stop = edges[-1] + width + 4 * NS
+    clock = sorted([(edge, 1) for edge in edges] + [(edge + width, 0) for edge in edges])
+    sources = [ramps("RESET_B", 0, [(1 * NS, 1)], slew, vdd), ramps("CLK", 0, clock, slew, vdd),
+               *bench.outputs()]
+    found = bench.run(name, sources, stop, {"before": f"find v(RST_B) at={edges[0] - 0.1 * NS:.6g}",
+                                            "end": f"find v(RST_B) at={stop:.6g}"})
+    assert found["before"] < 0.1 * vdd, f"{name}: RST_B at {found['before']:.3g} V before the first edge"
+    return found["end"] > 0.9 * vdd
+
+
+def synchroniser_clock_low(bench: Bench, name: str, width: float, _state=None) -> bool:
+    """rstsync_hv out of reset, a first edge, and CLK low for width before the second: RST_B must rise."""
+    vdd, slew = bench.vdd, pulse_slew()
+    first, fall = 3 * NS, 5 * NS
+    stop = fall + width + 4 * NS
+    sources = [ramps("RESET_B", 0, [(1 * NS, 1)], slew, vdd),
+               ramps("CLK", 0, [(first, 1), (fall, 0), (fall + width, 1)], slew, vdd), *bench.outputs()]
+    found = bench.run(name, sources, stop, {"before": f"find v(RST_B) at={fall - 0.1 * NS:.6g}",
+                                            "end": f"find v(RST_B) at={stop:.6g}"})
+    assert found["before"] < 0.1 * vdd, f"{name}: RST_B at {found['before']:.3g} V before the low pulse"
+    return found["end"] > 0.9 * vdd
+
+
+# a clear pulse is judged with CLK held low and held high over it, because with CLK high the master is
+# cleared only through its weak keeper and the Liberty width is the wider of the two
+PULSES = {
+    ("dfrbp_hv_1", "RESET_B", "low"): (clear_flop, {"clock_low": False, "clock_high": True}),
+    ("dfrbp_hv_1", "CLK", "high"): (flop_clock_high, {"single": None}),
+    ("dfrbp_hv_1", "CLK", "low"): (flop_clock_low, {"single": None}),
+    ("rstsync_hv", "RESET_B", "low"): (clear_synchroniser, {"clock_low": False, "clock_high": True}),
+    ("rstsync_hv", "CLK", "high"): (synchroniser_clock_high, {"single": None}),
+    ("rstsync_hv", "CLK", "low"): (synchroniser_clock_low, {"single": None}),
+}
 
 
 def release(bench: Bench, name: str, after: float, reset_slew: float, clock_slew: float) -> int:
@@ -209,7 +317,7 @@ def release(bench: Bench, name: str, after: float, reset_slew: float, clock_slew
     sources = [ramps("RESET_B", 0, [(edges[0] + after, 1)], reset_slew, vdd),
                ramps("CLK", 0, clock, clock_slew, vdd), *bench.outputs()]
     samples = {"second": edges[1] - 0.4 * NS, "third": edges[2] - 0.4 * NS, "end": stop}
-    found = bench.run(name, sources, stop, {key: f"find v(RST_B) at={time:.6g}" for key, time in samples.items()})
+    found = bench.run(name, sources, stop, {key: f"find v(RST_B) at={moment:.6g}" for key, moment in samples.items()})
     levels = [found[key] for key in samples]
     assert all(min(level, vdd - level) < 0.1 * vdd for level in levels), f"{name}: RST_B at {levels} V"
     highs = [level > vdd / 2 for level in levels]
@@ -237,81 +345,64 @@ def edge_energy(bench: Bench, name: str, slew: float, load: float) -> dict:
     return {**found, "first_window": fall - first, "window": stop - edge + ramp / 2}
 
 
-# least pulse widths of RESET_B
+# least pulse widths
 
-@pytest.mark.parametrize("high", [False, True], ids=["clock_low", "clock_high"])
-def test_reset_pulse_of_the_liberty_width_clears_the_flop(flop, high):
-    vdd = flop.vdd
-    found = clear_flop(flop, f"clear_{int(high)}", pulse_width("dfrbp_hv_1", "RESET_B", "low"), high)
-    assert found["before"] > 0.9 * vdd
-    assert found["highest"] < 0.1 * vdd, f"Q comes back to {found['highest']:.3g} V"
-
-
-@pytest.mark.parametrize("high", [False, True], ids=["clock_low", "clock_high"])
-def test_reset_pulse_of_the_liberty_width_clears_the_synchroniser(synchroniser, high):
-    vdd = synchroniser.vdd
-    found = clear_synchroniser(synchroniser, f"clear_{int(high)}", pulse_width("rstsync_hv", "RESET_B", "low"),
-                               high)
-    assert found["before"] > 0.9 * vdd
-    assert found["highest"] < 0.1 * vdd, f"RST_B comes back to {found['highest']:.3g} V before the second edge"
-    assert found["end"] > 0.9 * vdd
+def least_widths(corner: str) -> set:
+    """(cell, pin, level) of every min_pulse_width in the corner's Liberty."""
+    path = Path(LIBRARY.format(corner=corner))
+    assert path.is_file(), f"no {path}"
+    found = set()
+    for name, cell in liberty.cells(liberty.read(path)).items():
+        for pin_name, pin in liberty.pins(cell).items():
+            found |= {(name, pin_name, level) for level in ("high", "low")
+                      if pin.value(f"min_pulse_width_{level}") is not None}
+    return found
 
 
-# with CLK high the master holds the stored 1 and the slave passes it on, so the pulse must also flip the
-# master through its weak keeper; with CLK low it clears the slave alone, in about half the time
-def test_half_reset_pulse_leaves_the_flop_set_with_the_clock_high(flop):
-    vdd = flop.vdd
-    found = clear_flop(flop, "half", pulse_width("dfrbp_hv_1", "RESET_B", "low") / 2, True)
-    assert found["before"] > 0.9 * vdd
-    assert found["end"] > 0.9 * vdd
+def test_every_least_pulse_width_has_a_bench(corner):
+    found = least_widths(corner)
+    assert found == set(WIDTHS), f"widths without a bench {sorted(found - set(WIDTHS))}, " \
+                                 f"benches without a width {sorted(set(WIDTHS) - found)}"
 
 
-def test_half_reset_pulse_leaves_the_synchroniser_set_with_the_clock_high(synchroniser):
-    vdd = synchroniser.vdd
-    found = clear_synchroniser(synchroniser, "half", pulse_width("rstsync_hv", "RESET_B", "low") / 2, True)
-    assert found["before"] > 0.9 * vdd
-    assert found["first"] > 0.9 * vdd
-
-
-# least pulse widths of CLK
-
-@pytest.mark.parametrize("share, stored", [(1, 1), (0.5, 0)], ids=["liberty", "half"])
-def test_clock_high_pulse_stores_d(flop, share, stored):
-    vdd = flop.vdd
-    found = clock_high(flop, f"high_{share}", pulse_width("dfrbp_hv_1", "CLK", "high") * share)
-    assert found["before"] < 0.1 * vdd
-    assert abs(found["end"] - stored * vdd) < 0.1 * vdd, f"Q ends at {found['end']:.3g} V"
-
-
-@pytest.mark.parametrize("share, stored", [(1, 0), (0.5, 1)], ids=["liberty", "half"])
-def test_clock_low_pulse_stores_d(flop, share, stored):
-    vdd = flop.vdd
-    found = clock_low(flop, f"low_{share}", pulse_width("dfrbp_hv_1", "CLK", "low") * share)
-    assert found["before"] > 0.9 * vdd
-    assert abs(found["end"] - stored * vdd) < 0.1 * vdd, f"Q ends at {found['end']:.3g} V"
+@pytest.mark.parametrize("cell, pin, level", WIDTHS, ids=["-".join(item) for item in WIDTHS])
+def test_least_pulse_width(request, corner, cell, pin, level):
+    """The cell does what the pulse is for at the Liberty width in every state, and fails in at least one
+    state 30% short of it."""
+    bench = request.getfixturevalue("flop" if cell == "dfrbp_hv_1" else "synchroniser")
+    stimulus, states = PULSES[(cell, pin, level)]
+    width = pulse_width(corner, cell, pin, level)
+    short = disturbed(width)
+    at_value = {state: stimulus(bench, f"{pin}_{level}_{state}_value", width, held)
+                for state, held in states.items()}
+    at_short = {state: stimulus(bench, f"{pin}_{level}_{state}_short", short, held)
+                for state, held in states.items()}
+    judge(f"{cell} {pin} {level} at {corner} ({width / NS:.4g} ns, short {short / NS:.4g} ns)", at_value, at_short)
 
 
 # recovery and removal of RESET_B at the specify point
 
-@pytest.mark.parametrize("kind, share, edge", [
-    ("recovery_rising", 1, 2), ("recovery_rising", 2, 3), ("removal_rising", 1, 3), ("removal_rising", 0.5, 2),
-], ids=["recovery", "twice_recovery", "removal", "half_removal"])
-def test_release_against_the_clock(synchroniser, kind, share, edge):
-    """RST_B rises on the second edge when the first one counts, and on the third when it does not."""
-    table = constraint(kind)
+@pytest.mark.parametrize("kind", ["recovery_rising", "removal_rising"], ids=["recovery", "removal"])
+def test_release_against_the_clock(synchroniser, corner, kind):
+    """RST_B rises on the second edge when the first one counts, and on the third when it does not.
+    Recovery is the least time from the release to the edge, removal from the edge to the release."""
+    table = constraint(corner, kind)
     value = table.values[1][1] * NS
-    # recovery is the least time from the release to the edge, removal from the edge to the release
-    after = -value * share if kind == "recovery_rising" else value * share
-    found = release(synchroniser, f"{kind}_{share}", after, table.index_1[1] * NS, table.index_2[1] * NS)
-    assert found == edge, f"RESET_B released {after / NS:.6g} ns after the first edge: RST_B rises on edge {found}"
+    slews = table.index_1[1] * NS, table.index_2[1] * NS
+    works = 2 if kind == "recovery_rising" else 3
+    sign = -1 if kind == "recovery_rising" else 1
+    found = release(synchroniser, f"{kind}_value", sign * value, *slews)
+    short = release(synchroniser, f"{kind}_short", sign * disturbed(value), *slews)
+    judge(f"rstsync_hv {kind} at {corner} ({value / NS:.4g} ns)", {"edge": found == works},
+          {"edge": short == works})
 
 
 # internal energy of RST_B
 
-def test_rise_energy_of_rst_b(synchroniser):
+def test_rise_energy_of_rst_b(synchroniser, corner):
     """values[4][5] of rise_power, the energy from VDD of the edge that raises RST_B, less C vdd squared and the
     quiet current over its window."""
-    table = rise_energy()
+    table = rise_energy(corner)
     slew, load = table.index_1[4] * NS, table.index_2[5] * 1e-12
     entry = table.values[4][5]
     vdd = synchroniser.vdd
@@ -320,47 +411,100 @@ def test_rise_energy_of_rst_b(synchroniser):
     quiet = -found["quiet"] * vdd
     energy = (-found["charge"] * vdd - load * vdd * vdd - quiet * found["window"]) * 1e12
     first = (-found["first"] * vdd - quiet * found["first_window"]) * 1e12
-    assert energy == pytest.approx(entry, rel=ENERGY_BOUND), f"second simulation {energy:.4g} pJ"
+    assert fo4.agrees(entry, energy, ENERGY_BOUND), f"Liberty {entry:.4g} pJ, second simulation {energy:.4g} pJ"
     # the edge that sets IQ1 alone lies outside the bound, so a figure of the wrong edge fails
-    assert abs(first - entry) > ENERGY_BOUND * entry
+    assert not fo4.agrees(first, entry, ENERGY_BOUND), f"Liberty {entry:.4g} pJ, first edge {first:.4g} pJ"
+
+
+# the judging rules
+
+def test_disturbed_point_of_a_positive_and_a_negative_value():
+    assert disturbed(0.2 * NS) == pytest.approx(0.14 * NS)
+    assert disturbed(-0.5 * NS) == pytest.approx(-0.65 * NS)
+
+
+def test_disturbed_point_just_past_the_least_shift():
+    edge = LEAST_SHIFT / SHORT
+    assert disturbed(edge * 1.001) == pytest.approx(edge * 1.001 * (1 - SHORT))
+    assert disturbed(-edge * 1.001) == pytest.approx(-edge * 1.001 * (1 + SHORT))
+    for value in (edge * 0.999, -edge * 0.999, 0.0):
+        with pytest.raises(AssertionError, match="too near the edge"):
+            disturbed(value)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, None, "0.2e-9"])
+def test_disturbed_point_refuses_a_broken_number(value):
+    with pytest.raises(AssertionError, match="not a finite number"):
+        disturbed(value)
+
+
+@pytest.mark.parametrize("short", [{"clock_low": True, "clock_high": False}, {"clock_low": False, "clock_high": True}],
+                         ids=["high_disturbed", "low_disturbed"])
+def test_one_disturbed_state_is_enough_in_either_order(short):
+    judge("case", {"clock_low": True, "clock_high": True}, short)
+
+
+@pytest.mark.parametrize("at_value", [{"clock_low": True, "clock_high": False},
+                                      {"clock_low": False, "clock_high": True}], ids=["high_fails", "low_fails"])
+def test_one_failing_state_at_the_value_fails_in_either_order(at_value):
+    with pytest.raises(AssertionError, match="fails at the Liberty value"):
+        judge("case", at_value, {"clock_low": False, "clock_high": False})
+
+
+def test_working_in_every_state_short_of_the_value_fails():
+    with pytest.raises(AssertionError, match="still works"):
+        judge("case", {"edge": True}, {"edge": True})
+    with pytest.raises(AssertionError, match="no state"):
+        judge("case", {}, {})
 
 
 # missing and garbled inputs
 
 def test_a_missing_liberty_netlist_or_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(sys.modules[__name__], "LIBERTY", tmp_path / "none.lib")
-    with pytest.raises(AssertionError, match="none.lib"):
-        pulse_width("dfrbp_hv_1", "RESET_B", "low")
+    monkeypatch.setattr(sys.modules[__name__], "LIBRARY", str(tmp_path / "none_{corner}.lib"))
+    with pytest.raises(AssertionError, match="none_typ.lib"):
+        pulse_width("typ", "dfrbp_hv_1", "RESET_B", "low")
     monkeypatch.undo()
     monkeypatch.setattr(sys.modules[__name__], "EXTRACTED", tmp_path)
     with pytest.raises(AssertionError, match="signoff extract"):
-        Bench(tmp_path / "runs", "dfrbp_hv_1")
+        Bench(tmp_path / "runs", "dfrbp_hv_1", "typ")
     monkeypatch.undo()
+    with pytest.raises(AssertionError, match="no single nokit corner"):
+        Bench(tmp_path / "runs", "dfrbp_hv_1", "nokit")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(InputError, match="ngspice"):
-        Bench(tmp_path / "runs", "dfrbp_hv_1")
+        Bench(tmp_path / "runs", "dfrbp_hv_1", "typ")
 
 
-def test_a_garbled_liberty_or_a_missing_figure_fails(tmp_path, monkeypatch):
-    text = LIBERTY.read_text()
-    garbled = tmp_path / "garbled.lib"
-    garbled.write_text(text.replace("min_pulse_width_low : ", "min_pulse_width_low  ", 1))
-    monkeypatch.setattr(sys.modules[__name__], "LIBERTY", garbled)
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_a_garbled_liberty_or_a_missing_figure_fails(tmp_path, monkeypatch, corner_name):
+    text = Path(LIBRARY.format(corner=corner_name)).read_text()
+    (tmp_path / f"garbled_{corner_name}.lib").write_text(
+        text.replace("min_pulse_width_low : ", "min_pulse_width_low  ", 1))
+    monkeypatch.setattr(sys.modules[__name__], "LIBRARY", str(tmp_path / "garbled_{corner}.lib"))
     with pytest.raises(InputError):
-        pulse_width("dfrbp_hv_1", "RESET_B", "low")
-    missing = tmp_path / "missing.lib"
-    missing.write_text(re.sub(r"\n\s*min_pulse_width_high : [^;]*;", "", text))
-    monkeypatch.setattr(sys.modules[__name__], "LIBERTY", missing)
+        pulse_width(corner_name, "dfrbp_hv_1", "RESET_B", "low")
+    (tmp_path / f"missing_{corner_name}.lib").write_text(re.sub(r"\n\s*min_pulse_width_high : [^;]*;", "", text))
+    monkeypatch.setattr(sys.modules[__name__], "LIBRARY", str(tmp_path / "missing_{corner}.lib"))
     with pytest.raises(AssertionError, match="no min_pulse_width_high"):
-        pulse_width("dfrbp_hv_1", "CLK", "high")
+        pulse_width(corner_name, "dfrbp_hv_1", "CLK", "high")
+    assert ("dfrbp_hv_1", "CLK", "high") not in least_widths(corner_name)
 
 
-def test_a_failed_measure_fails_the_run(flop):
-    vdd = flop.vdd
+def test_a_failed_measure_fails_the_run(tmp_path):
+    bench = Bench(tmp_path, "dfrbp_hv_1", "typ")
+    vdd = bench.vdd
     sources = [ramps("RESET_B", 0, [], 0.1 * NS, vdd), ramps("CLK", 0, [], 0.1 * NS, vdd),
-               ramps("D", 0, [], 0.1 * NS, vdd), *flop.outputs()]
+               ramps("D", 0, [], 0.1 * NS, vdd), *bench.outputs()]
     with pytest.raises(AssertionError, match="failed"):
-        flop.run("unmeasured", sources, 1 * NS, {"late": "find v(Q) at=5n"})
+        bench.run("unmeasured", sources, 1 * NS, {"late": "find v(Q) at=5n"})
+
+
+def test_a_broken_energy_figure_fails():
+    with pytest.raises(CheckFailed):
+        fo4.agrees(1.0, math.nan, ENERGY_BOUND)
+    assert not fo4.agrees(1.0 * (1 + ENERGY_BOUND * 1.01), 1.0, ENERGY_BOUND)
+    assert fo4.agrees(1.0 * (1 - ENERGY_BOUND * 0.99), 1.0, ENERGY_BOUND)
 
 
 def test_ramps_cross_half_vdd_at_their_events_and_refuse_to_overlap():
