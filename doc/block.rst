@@ -498,8 +498,9 @@ The first row's five taps are the two row ends, rstsync_hv's two end taps and it
 check ended with ``every cell lies within 10.08 um of a tap_hv in its row (farthest 9.60 um, ff1 in
 row ROW_1)``.
 
-The check stands in for the hardening deck's taps check on the block, which is still pending
-(``yarrow-deck:deck:hardening``), and judges less than it will:
+The check is one of tapcell's placement, not of the hardening rule. It stands in for the hardening
+deck's taps check on the block, and judges less than that check will, so the gap stands in
+signoff/pending (``yarrow-deck:block:tap_distance``) until the deck judges the block:
 
 * It measures cell outlines, not Activ.
 * Its bound is the distance handed to tapcell (10.08 um) from a cell's outline to a tap's, not the

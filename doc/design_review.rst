@@ -120,9 +120,13 @@ concern are not built. Each rule below is carried in the part's pending row unti
      - Composed cells are placed and fixed first with a tap_hv against each end, and tapcell then
        taps the remaining row segments. The order is written in doc/template.rst for users.
      - The routed block places rstsync_hv first, with a tap_hv against each end
-       (flow/platform/composed_cells.tcl), and ``python3 -m yarrow_deck.block_taps`` fails the block
-       rule when a cell lies farther than the tap distance from a tap in its row. signoff's routed
-       check passes on the block in CI. The hardening deck's taps check is not built yet.
+       (flow/platform/composed_cells.tcl). ``python3 -m yarrow_deck.block_taps`` fails the block when
+       a composed cell is not fixed or has no tap_hv against either end, and when a cell's outline
+       lies farther than tapcell's distance (10.08 um) from a tap_hv outline in its own row. It does
+       not measure transistor Activ, nor taps of the neighbouring rows, against the 10 um of the rule
+       table, so the tap distance of the block stands in signoff/pending
+       (``yarrow-deck:block:tap_distance``) until the hardening deck's taps check judges it. signoff's
+       routed check passes on the block in CI.
    * - R2.2
      - A Monte Carlo sample whose balance point moves by more than the 1 ps bracket bisects to one
        end, and its fit gives a tau near zero that looks like an excellent synchroniser.
@@ -203,7 +207,12 @@ Findings of the review of the in-cell router
        Metal1 as well, dfrbp_hv_1 did not route (MB and RESET_B still shared an edge after 20
        rounds).
      - tests/test_route.py (two nets forced onto one Metal2 column exit 1 naming both; planted
-       shorts at 0.17 and 0.175 fail and 0.18 passes).
+       shorts at 0.17 and 0.175 fail and 0.18 passes; two nets whose shortest ways drop at one site
+       on tracks 7 and 8 are routed apart in both orders, and short under a test-side router that
+       pairs nothing on the next tracks of a column). With the 0.20 by 0.29 landings of IR5 the claim
+       adds no pair: landings on the next track lie 0.13 apart, under M1.b and Mn.b, so the spacing
+       test already keeps the drops apart. The case routed with the claim removed gives the same
+       shapes, and is kept as an expected failure.
    * - IR5
      - A Metal2 wire with half-width ends passes Mn.c but fails M2.c1, which only sg13g2_maximal.drc
        states, and a one-track Metal2 segment is under M2.d.
@@ -212,5 +221,9 @@ Findings of the review of the in-cell router
        value found in both must agree. Metal2 landings are 0.20 by 0.29, and segments are lengthened
        to keep M2.d.
      - tests/test_rules.py (M2.c1 and M2.d read from the kit's deck, a garbled M2.c1 line fails
-       naming the line); tests/test_route.py (every routed Metal2 segment keeps M2.d); signoff drc on
-       dfrbp_hv_1 in CI.
+       naming the line); tests/test_route.py (every routed Metal2 segment keeps M2.d; a turn from
+       track 6 to track 7 leaves a one-track piece that keeps M2.d only with the extension, and is
+       0.142 um2 with it removed by a test-side patch); signoff drc on dfrbp_hv_1 in CI. A route
+       whose only Metal2 is a one-track piece cannot be drawn, because its landings on the next
+       tracks lie 0.13 apart, under M1.b. Such a piece always joins other Metal2 of its net, whose
+       merged shape keeps M2.d without the extension.
