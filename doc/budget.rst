@@ -98,6 +98,39 @@ the reset and takes the two edges that set RST_B, on a netlist twice the flip-fl
 runs over, the counts are cut first: the constraint tables' grid, then the delay tables' seven
 points.
 
+Second simulations
+------------------
+
+tests/test_second_simulation.py simulates again, at typ and at slow, every least pulse width and the
+recovery, removal and RST_B energy of rstsync_hv (doc/characterisation.rst). Its decks run one after
+another on one thread each, inside the pytest step, and ``make test`` prints their ngspice time from
+build/second_simulation.txt. The figures below come from a fresh clone of commit 40cf611, run as
+above with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``. The typical count includes one run
+whose measure fails on purpose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ngspice runs
+     - ngspice time, 2 cores
+   * - typ
+     - 22
+     - 26.4 s
+   * - slow
+     - 21
+     - 25.1 s
+
+That run took 960 s in all: the build 763 s, with a characterisation of 624 s, and ``make test``
+192 s, with pytest 87 s (630 passed, 2 expected failures) and the signoff run 105 s. Its
+characterisation made the same 52 ngspice runs and the same constraint and pulse transients as the
+run of f6de5eb, in 1193 s of ngspice time against 2636 s. No other run of this project shared the
+machine. The cause of the difference was not looked into, and the table above keeps the run of
+f6de5eb, the slower of the two.
+
+Other steps
+-----------
+
 The routed block took 72 s before rstsync_hv and 230 s with it. The detailed router's pin access
 takes most of the difference: on the block's placed database it took 81 s of CPU with rstsync_hv's
 LEF as written, 26 s with the cell's obstructions removed, and the same 81 s with the Metal1 and Via1

@@ -35,16 +35,6 @@ SHORT = 0.3
 # a shift of under two time steps is not told apart from the step's own error
 LEAST_SHIFT = 2 * STEP
 
-# every least pulse width of the library, none of which signoff's arcs check simulates
-WIDTHS = [
-    ("dfrbp_hv_1", "RESET_B", "low"),
-    ("dfrbp_hv_1", "CLK", "high"),
-    ("dfrbp_hv_1", "CLK", "low"),
-    ("rstsync_hv", "RESET_B", "low"),
-    ("rstsync_hv", "CLK", "high"),
-    ("rstsync_hv", "CLK", "low"),
-]
-
 seconds = defaultdict(float)
 runs = defaultdict(int)
 
@@ -295,8 +285,9 @@ def synchroniser_clock_low(bench: Bench, name: str, width: float, _state=None) -
     return found["end"] > 0.9 * vdd
 
 
-# a clear pulse is judged with CLK held low and held high over it, because with CLK high the master is
-# cleared only through its weak keeper and the Liberty width is the wider of the two
+# every least pulse width of the library, none of which signoff's arcs check simulates. A clear pulse
+# is judged with CLK held low and held high over it, because with CLK high the master is cleared only
+# through its weak keeper and the Liberty width is the wider of the two.
 PULSES = {
     ("dfrbp_hv_1", "RESET_B", "low"): (clear_flop, {"clock_low": False, "clock_high": True}),
     ("dfrbp_hv_1", "CLK", "high"): (flop_clock_high, {"single": None}),
@@ -305,6 +296,7 @@ PULSES = {
     ("rstsync_hv", "CLK", "high"): (synchroniser_clock_high, {"single": None}),
     ("rstsync_hv", "CLK", "low"): (synchroniser_clock_low, {"single": None}),
 }
+WIDTHS = list(PULSES)
 
 
 def release(bench: Bench, name: str, after: float, reset_slew: float, clock_slew: float) -> int:
