@@ -169,12 +169,12 @@ def test_fo4_command_exit_codes(capsys):
 
 @pytest.mark.parametrize("old, new, flop, message", [
     ("  nom_voltage : 1.0;\n", "", False, "library linear has no nom_voltage"),
-    ("  nom_voltage : 1.0;", "  nom_voltage : 1.0V;", False, "nom_voltage of library linear is '1.0V', not a number"),
-    ("  nom_voltage : 1.0;", "  nom_voltage : nan;", False, "nom_voltage of library linear is 'nan', not a number"),
+    ("  nom_voltage : 1.0;", "  nom_voltage : 1.0V;", False, "nom_voltage is '1.0V', not a number"),
+    ("  nom_voltage : 1.0;", "  nom_voltage : nan;", False, "nom_voltage is 'nan', not a number"),
     ("      capacitance : 0.002;\n", "", False, "pin A has no capacitance"),
-    ("      capacitance : 0.002;", "      capacitance : abc;", False, "capacitance of pin A is 'abc', not a number"),
+    ("      capacitance : 0.002;", "      capacitance : abc;", False, "capacitance is 'abc', not a number"),
     ("    area : 42.0;\n", "", True, "cell dff has no area"),
-    ("    area : 42.0;", "    area : 42..0;", True, "area of cell dff is '42..0', not a number"),
+    ("    area : 42.0;", "    area : 42..0;", True, "area is '42..0', not a number"),
     ("  nom_voltage : 1.0;", "  nom_voltage : 0;", False, "nom_voltage of library linear is 0, not positive"),
     ("      capacitance : 0.002;", "      capacitance : -0.002;", False,
      "capacitance of pin A is -0.002, not positive"),

@@ -141,23 +141,6 @@ def lef_size(lef_dir: Path, name: str) -> tuple:
 
 # liberty
 
-def _number(group: liberty.Group, name: str):
-    found = group.attributes.get(name)
-    if not found:
-        return None
-    text = group.value(name)
-    if not liberty.NUMBER.fullmatch(text):
-        raise InputError(f"{group.path}, line {found[0].line}: {name} is {text!r}, not a number")
-    return float(text)
-
-
-def _required(group: liberty.Group, name: str) -> float:
-    value = _number(group, name)
-    if value is None:
-        raise InputError(f"{group.where}: {group.kind} {group.name} has no {name}")
-    return value
-
-
 def open_library(path: Path, corner) -> dict:
     library = liberty.read(path)
     for name, expected in UNITS.items():
@@ -167,7 +150,7 @@ def open_library(path: Path, corner) -> dict:
     if load_unit is None or [item.lower() for item in load_unit.values] != ["1", "pf"]:
         raise InputError(f"{path}: capacitive_load_unit must be (1, pf)")
     for name, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
-        value = _required(library, name)
+        value = liberty.required(library, name)
         if abs(value - expected) > 1e-9:
             raise InputError(f"{path}: {name} is {value:g}, but corner {corner.name} has {expected:g}")
     return liberty.cells(library)
@@ -219,10 +202,10 @@ def pin_rows(cell: liberty.Group) -> list:
     rows = []
     for name, pin, direction in _pins(cell):
         if direction != "output":
-            rows.append((f"{name}, capacitance", f"{figure(_required(pin, 'capacitance') * 1e3)} fF"))
-            rows.append((f"{name}, max_transition", f"{figure(_required(pin, 'max_transition') * 1e3)} ps"))
+            rows.append((f"{name}, capacitance", f"{figure(liberty.required(pin, 'capacitance') * 1e3)} fF"))
+            rows.append((f"{name}, max_transition", f"{figure(liberty.required(pin, 'max_transition') * 1e3)} ps"))
         if direction != "input":
-            rows.append((f"{name}, max_capacitance", f"{figure(_required(pin, 'max_capacitance') * 1e3)} fF"))
+            rows.append((f"{name}, max_capacitance", f"{figure(liberty.required(pin, 'max_capacitance') * 1e3)} fF"))
     return rows
 
 
@@ -230,8 +213,8 @@ def leakage_rows(cell: liberty.Group) -> list:
     rows = []
     for group in cell.subgroups("leakage_power"):
         when = group.value("when")
-        rows.append((f"when {when}" if when else "every state", f"{figure(_required(group, 'value'))} pW"))
-    rows.append(("mean (cell_leakage_power)", f"{figure(_required(cell, 'cell_leakage_power'))} pW"))
+        rows.append((f"when {when}" if when else "every state", f"{figure(liberty.required(group, 'value'))} pW"))
+    rows.append(("mean (cell_leakage_power)", f"{figure(liberty.required(cell, 'cell_leakage_power'))} pW"))
     return rows
 
 
@@ -300,7 +283,7 @@ def pulse_rows(cell: liberty.Group) -> list:
     rows = []
     for name, pin, _ in _pins(cell):
         for attribute, level in PULSES:
-            value = _number(pin, attribute)
+            value = liberty.number(pin, attribute)
             if value is not None:
                 rows.append((f"{name} {level} ({attribute})", f"{figure(value * 1e3)} ps"))
     return rows

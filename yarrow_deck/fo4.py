@@ -31,17 +31,12 @@ class Fo4:
         return (self.rise + self.fall) / 2
 
 
-def _number(group: liberty.Group, name: str) -> float:
-    """A positive number that the group must hold."""
-    text = group.value(name)
-    if text is None:
-        raise InputError(f"{group.where}: {group.kind} {group.name} has no {name}")
-    where = f"{group.path}, line {group.attributes[name][0].line}: {name} of {group.kind} {group.name}"
-    if not liberty.NUMBER.fullmatch(text.strip()):
-        raise InputError(f"{where} is {text!r}, not a number")
-    if float(text) <= 0:
-        raise InputError(f"{where} is {text}, not positive")
-    return float(text)
+def _positive(group: liberty.Group, name: str) -> float:
+    value = liberty.required(group, name)
+    if value <= 0:
+        line = group.attributes[name][0].line
+        raise InputError(f"{group.path}, line {line}: {name} of {group.kind} {group.name} is {value:g}, not positive")
+    return value
 
 
 def agrees(value: float, reference: float, bound: float) -> bool:
@@ -82,7 +77,7 @@ def lookup(table: liberty.Table, slew: float, load: float, axes=DELAY_AXES) -> f
 def fo4(path, cell_name: str, input_pin: str = "A", output_pin: str = "Y") -> Fo4:
     """An inverter driving four of itself, its input slews equal to its own output slews."""
     library = liberty.read(path)
-    voltage = _number(library, "nom_voltage")
+    voltage = _positive(library, "nom_voltage")
     cells = liberty.cells(library)
     if cell_name not in cells:
         raise InputError(f"{path}: no cell {cell_name}")
@@ -90,7 +85,7 @@ def fo4(path, cell_name: str, input_pin: str = "A", output_pin: str = "Y") -> Fo
     for name in (input_pin, output_pin):
         if name not in pins:
             raise InputError(f"{path}: {cell_name} has no pin {name}")
-    capacitance = _number(pins[input_pin], "capacitance")
+    capacitance = _positive(pins[input_pin], "capacitance")
     arcs = [timing for timing in liberty.timings(pins[output_pin]) if timing.related_pins == (input_pin,)]
     if len(arcs) != 1 or arcs[0].sense != "negative_unate":
         raise InputError(f"{path}: {cell_name} needs one negative_unate arc from {input_pin} to {output_pin}")
@@ -164,7 +159,7 @@ def flop(path, cell_name: str, inverter: str, clock: str = "CLK", data: str = "D
         return max(lookup(liberty.table(group, kind), slew, slew, CONSTRAINT_AXES)
                    for kind in ("rise_constraint", "fall_constraint"))
 
-    return Flop(cell_name, _number(cells[cell_name], "area"), slew, point.load,
+    return Flop(cell_name, _positive(cells[cell_name], "area"), slew, point.load,
                 lookup(liberty.table(edge, "cell_rise"), slew, point.load),
                 lookup(liberty.table(edge, "cell_fall"), slew, point.load), worst(setup), worst(hold))
 

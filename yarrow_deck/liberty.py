@@ -89,6 +89,24 @@ class Table:
 
 # reader
 
+def number(group: Group, name: str):
+    """A number attribute of the group, or None when the group has none."""
+    found = group.attributes.get(name)
+    if not found:
+        return None
+    text = group.value(name)
+    if not NUMBER.fullmatch(text):
+        raise InputError(f"{group.path}, line {found[0].line}: {name} is {text!r}, not a number")
+    return float(text)
+
+
+def required(group: Group, name: str) -> float:
+    value = number(group, name)
+    if value is None:
+        raise InputError(f"{group.where}: {group.kind} {group.name} has no {name}")
+    return value
+
+
 def _tokens(text: str, path):
     tokens = []
     line = 1
