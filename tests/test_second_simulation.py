@@ -61,11 +61,15 @@ def judge(name: str, at_value: dict, short: dict) -> None:
 
 # liberty figures
 
-def cell_pins(corner: str, name: str) -> dict:
+def library_cells(corner: str) -> dict:
     path = Path(LIBRARY.format(corner=corner))
     assert path.is_file(), f"no {path}"
-    cells = liberty.cells(liberty.read(path))
-    assert name in cells, f"{path} has no cell {name}"
+    return liberty.cells(liberty.read(path))
+
+
+def cell_pins(corner: str, name: str) -> dict:
+    cells = library_cells(corner)
+    assert name in cells, f"{LIBRARY.format(corner=corner)} has no cell {name}"
     return liberty.pins(cells[name])
 
 
@@ -341,10 +345,8 @@ def edge_energy(bench: Bench, name: str, slew: float, load: float) -> dict:
 
 def least_widths(corner: str) -> set:
     """(cell, pin, level) of every min_pulse_width in the corner's Liberty."""
-    path = Path(LIBRARY.format(corner=corner))
-    assert path.is_file(), f"no {path}"
     found = set()
-    for name, cell in liberty.cells(liberty.read(path)).items():
+    for name, cell in library_cells(corner).items():
         for pin_name, pin in liberty.pins(cell).items():
             found |= {(name, pin_name, level) for level in ("high", "low")
                       if pin.value(f"min_pulse_width_{level}") is not None}
