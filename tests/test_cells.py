@@ -87,7 +87,7 @@ def run(*args):
     return subprocess.run([sys.executable, "-m", "yarrow_deck", *args], cwd=ROOT, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("command", ["drc", "lvs", "qa", "mc"])
+@pytest.mark.parametrize("command", ["lvs", "qa", "mc"])
 def test_commands_not_built_exit_2(command):
     result = run(command)
     assert result.returncode == 2

@@ -4,7 +4,6 @@ import sys
 from yarrow_deck.errors import CheckFailed, InputError
 
 LATER = {
-    "drc": "the hardening deck",
     "lvs": "the LVS command",
     "qa": "the QA command",
     "mc": "the Monte Carlo command",
@@ -33,6 +32,12 @@ def main(argv=None) -> int:
     cells.add_argument("--out", default="build")
     cells.add_argument("--library", default="cells/library.toml")
     cells.add_argument("--cdl", default="cdl")
+    drc = commands.add_parser("drc", help="run a hardening deck on each top cell of a GDS")
+    drc.add_argument("gds", metavar="GDS")
+    drc.add_argument("--deck", required=True, choices=["hardening"])
+    drc.add_argument("--report", required=True, metavar="JSON", help="JSON report; the marker database goes beside it")
+    drc.add_argument("--pairs", default="pairs/dice_sync.toml", metavar="FILE")
+    drc.add_argument("--rules", default="rules/sg13g2_hv.toml", metavar="FILE")
     for name in LATER:
         later = commands.add_parser(name, help=f"{LATER[name]} (not built yet)")
         later.add_argument("rest", nargs=argparse.REMAINDER)
@@ -41,6 +46,10 @@ def main(argv=None) -> int:
     try:
         if args.command == "cells":
             return _cells(args)
+        if args.command == "drc":
+            from yarrow_deck import hardening
+
+            return hardening.main(args)
         print(f"yarrow-deck {args.command}: not built yet ({LATER[args.command]})", file=sys.stderr)
         return 2
     except InputError as error:
