@@ -1,13 +1,16 @@
 PYTHON ?= python3
 CONFIG := signoff/yarrow_hv.toml
-SOURCES := rules/sg13g2_hv.toml $(wildcard cells/*.toml) $(wildcard cdl/*.cdl) $(wildcard yarrow_deck/*.py)
+DECK_SOURCES := decks/hardening.drc yarrow_deck/hardening.py pairs/dice_sync.toml rules/sg13g2_hv.toml
+SOURCES := rules/sg13g2_hv.toml $(wildcard cells/*.toml) $(wildcard cdl/*.cdl) \
+	$(filter-out $(DECK_SOURCES) yarrow_deck/spacing.py,$(wildcard yarrow_deck/*.py))
 
-.PHONY: all install cells extract lib views test sizing clean
+.PHONY: all install cells extract lib views test sizing clean hardening
+.DELETE_ON_ERROR:
 
 # a step with its wall time
 timed = start=$$(date +%s); $(1); status=$$?; echo "$(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-all: lib block
+all: lib block hardening
 
 install: build/.installed
 
@@ -49,7 +52,13 @@ datasheets:
 spec-values:
 	$(PYTHON) -m yarrow_deck.datasheet --take-spec build/signoff/yarrow_hv
 
-test: build/.lib build/block/6_final.gds
+# the hardening deck on the check rows; the routed block is judged where it is made
+hardening: build/hard_rows.json
+
+build/hard_rows.json: build/.cells $(DECK_SOURCES)
+	@$(call timed,$(PYTHON) -m yarrow_deck drc build/rows.gds --deck hardening --report $@,hardening deck on the check rows)
+
+test: build/.lib build/block/6_final.gds build/hard_rows.json
 	rm -f build/second_simulation.txt
 	@$(call timed,$(PYTHON) -m pytest -q -rx tests,pytest)
 	@echo "second simulations, ngspice time by corner:" && cat build/second_simulation.txt
@@ -93,9 +102,7 @@ build/block/6_final.gds: build/.cells $(BLOCK_SOURCES)
 		DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk PLATFORM_DIR=$(CURDIR)/$(BLOCK_PLATFORM) \
 		WORK_HOME=$(CURDIR)/build/block NUM_CORES=$$(nproc) OR_SEED=7 $$values && \
 	echo "routed block: $$(( $$(date +%s) - start )) s"
-	values=$$($(PYTHON) -c '$(BLOCK_TEMPLATE)') && eval "$$values" && \
-	$(PYTHON) -m yarrow_deck.block_taps $(BLOCK_RESULTS)/6_final.def --gds $(BLOCK_RESULTS)/6_final.gds \
-		--lef $(BLOCK_PLATFORM)/lef/*.lef --distance $$TAP_DISTANCE
+	$(PYTHON) -m yarrow_deck drc $(BLOCK_RESULTS)/6_final.gds --deck hardening --report build/block/hardening.json
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 clean:

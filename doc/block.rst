@@ -271,7 +271,8 @@ the plan, case 1). The composed cells are therefore placed and fixed before tapc
 tap_hv against both ends, and tapcell taps the rest of each row. The Makefile hands the flow every
 cell of kind ``composed`` in cells/library.toml as ``COMPOSED_CELLS`` (rstsync_hv today), and the
 netlist's instances are found by their master, so a block may hold any number of each. A composed
-cell that is not placed first is caught by the tap check (see Taps), because it is not fixed.
+cell that is not placed first is left to the hardening deck's taps check on the block (see Taps),
+which judges the distances of whatever placement the flow made.
 
 The platform's tapcell step (``tapcell.tcl``) runs in this order:
 
@@ -430,86 +431,22 @@ the end taps an inner FS row would start with 20.16 um untapped.
 
 dfrbp_hv_1 is 30 sites wide, under the tapless cap, so it fits in the 40-site and 34-site gaps of
 the inner rows and in no gap of the first and last rows. The taps are fixed before placement and no
-gap is wider than 40 sites, so every placement keeps each of its Activ within the bound above. A
-KLayout measurement on the block before rstsync_hv joined it, run once and not committed, put the
-farthest Activ of any flip-flop 9.79 um from the nearest tap Activ of its own kind in its own row
-(an nmos Activ to a ptap), and 5.83 um away when the taps of the neighbouring rows that share its
-well or the substrate count too.
+gap is wider than 40 sites, so every placement keeps each of its Activ within the bound above.
 
-After the flow, ``make block`` runs the tap check on the final DEF before it copies the block to
-``build/block``:
+After the flow, ``make block`` runs the hardening deck's taps check (doc/hardening.rst) on the final
+GDS before it copies the block to ``build/block``, and a failure stops the build:
 
 .. code-block:: sh
 
-   python3 -m yarrow_deck.block_taps build/block/results/yarrow_hv/yarrow_block/base/6_final.def \
-       --gds build/block/results/yarrow_hv/yarrow_block/base/6_final.gds \
-       --lef build/platform/yarrow_hv/lef/*.lef --distance 10.08
+   yarrow-deck drc build/block/results/yarrow_hv/yarrow_block/base/6_final.gds --deck hardening \
+       --report build/block/hardening.json
 
-For every row it reports the point of any cell other than tap_hv, fill cells included, that lies
-farthest from the nearest tap_hv of the same row, measured along the row between the LEF outlines,
-with the cell that holds it. A tap_hv inside a cell of the block's GDS (rstsync_hv's own) counts as
-a tap, and the parts of the cell on either side of it count as cells. The check exits 1 when a cell
-lies past ``TAP_DISTANCE``, when two instances of a row overlap, when a row that holds cells has no
-tap_hv, and when a composed cell (a master whose GDS holds a tap_hv) is not FIXED or has no tap_hv
-against either end. It exits 2 on input that it cannot use: a missing or unreadable file, an
-unplaced component, a component count that disagrees with the list, a master with no LEF SIZE or no
-GDS cell, or a component outside every row. On the routed block it reported:
-
-.. list-table::
-   :header-rows: 1
-
-   * - row (y)
-     - taps
-     - farthest (um)
-     - at x
-     - cell
-   * - 6.72
-     - 5
-     - 7.20
-     - 29.76
-     - ``reset_sync``
-   * - 13.44
-     - 3
-     - 9.60
-     - 13.44
-     - ``ff1``
-   * - 20.16
-     - 4
-     - 9.60
-     - 23.52
-     - ``ff0``
-   * - 26.88
-     - 3
-     - 9.60
-     - 13.44
-     - ``FILLER_3_19``
-   * - 33.60
-     - 4
-     - 9.60
-     - 23.52
-     - ``inv31``
-   * - 40.32
-     - 5
-     - 4.32
-     - 27.36
-     - ``inv35``
-
-The first row's five taps are the two row ends, rstsync_hv's two end taps and its own tap. The
-check ended with ``every cell lies within 10.08 um of a tap_hv in its row (farthest 9.60 um, ff1 in
-row ROW_1)``.
-
-The check is one of tapcell's placement, not of the hardening rule. It stands in for the hardening
-deck's taps check on the block, and judges less than that check will, so the gap stands in
-signoff/pending (``yarrow-deck:block:tap_distance``) until the deck judges the block:
-
-* It measures cell outlines, not Activ.
-* Its bound is the distance handed to tapcell (10.08 um) from a cell's outline to a tap's, not the
-  10 um of the hardening table from a diffusion to a tap's own Activ. A gap of 41 or 42 sites
-  passes the check, although an Activ in its middle may lie up to 10.27 um from a tap's Activ.
-* It counts only taps in the same row, not the taps of the neighbouring rows that share a well or
-  the substrate, and it does not tell ntap from ptap.
-* It reads the taps inside a composed cell from the GDS and does not check the cell's own drawing,
-  which is judged with the library.
+It measures every transistor diffusion of the block, from its farthest point to the tap Activ of
+its own well, against the 10 um of the hardening table. Taps of the neighbouring rows count, because
+two rows that share a VDD rail share one NWell polygon and every ptap lies in the substrate. In a
+``make`` run of this tree (report build/block/hardening.json) it judged 140 diffusions (67 nmos, 73 pmos) and passed, with the farthest
+7.56 um from a tap: a pmos diffusion whose bounding box starts at (11.00, 14.06). tapcell's distance
+therefore stays at 10.08 um.
 
 The routed check of signoff runs the kit's LU.a and LU.b (20 um from a diffusion to a tap of its own
 well). Both categories are in its reports on the routed block (``front.lyrdb`` holds LU.b and

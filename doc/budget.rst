@@ -137,6 +137,11 @@ LEF as written, 26 s with the cell's obstructions removed, and the same 81 s wit
 of its CLK and RESET_B pins moved to its obstructions (``pin_access`` in ``openroad``, runs made
 once and not committed). The cause inside the router was not found.
 
+The hardening deck (doc/hardening.rst) adds two steps to ``make``: the check rows take 8.0 s and the
+routed block 5.9 s on 8 cores with nothing else running. tests/test_hardening.py adds about 35 s to
+pytest on 8 cores, most of it the deck on the 30 cases, one klayout process for each. Neither was
+measured on two cores.
+
 The apt packages (make, patch) were already present on the measuring machine, so their install took
 0 s. On a machine without them ``apt-get update`` and the install add their download time. The signoff
 run is dominated by the arcs check, the logic check, the spec testbench, the kit's DRC on every cell

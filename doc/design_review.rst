@@ -54,15 +54,17 @@ Findings of the first review
        14.0 um from the tap passed a 10 um limit.
      - medium
      - Activ outside the same-well taps grown by the limit is flagged, so the farthest point counts.
-     - Cases with far ends at 9.999 um and 10.001 um, with the hardening deck (pending
-       ``yarrow-deck:deck:hardening``).
+     - The cases tap_strip_9995 and tap_strip_10005 (near end 5.0 um, far end 9.995 um passes and
+       10.005 um fails) and tap_pmos_9995 and tap_pmos_10005, in tests/test_hardening.py through the
+       deck and through yarrow_deck/spacing.py.
    * - DR6
      - The "tap removed" fault deleted a tap from tap_hv, but build/cells.gds holds no rows and
        tap_hv no transistors, so the deck passed.
      - medium
      - ``yarrow-deck cells`` writes build/rows.gds, on which the taps check runs.
-     - build/rows.gds is written now. The fault entry comes with the hardening deck (pending
-       ``yarrow-deck:fault:tap_removed``).
+     - The ``[[fault]]`` entry tap_removed in signoff/yarrow_hv.toml: the clean copy's deck run on
+       build/rows.gds exits 0 and the patched one exits 1 with ``yarrow_hv_rows taps``, in signoff's
+       faults check in CI.
    * - DR7
      - Tapless sequential cells were too wide for every Activ to lie within the tap distance, and
        tapcell's gaps are narrower than these cells.
@@ -120,13 +122,11 @@ concern are not built. Each rule below is carried in the part's pending row unti
      - Composed cells are placed and fixed first with a tap_hv against each end, and tapcell then
        taps the remaining row segments. The order is written in doc/template.rst for users.
      - The routed block places rstsync_hv first, with a tap_hv against each end
-       (flow/platform/composed_cells.tcl). ``python3 -m yarrow_deck.block_taps`` fails the block when
-       a composed cell is not fixed or has no tap_hv against either end, and when a cell's outline
-       lies farther than tapcell's distance (10.08 um) from a tap_hv outline in its own row. It does
-       not measure transistor Activ, nor taps of the neighbouring rows, against the 10 um of the rule
-       table, so the tap distance of the block stands in signoff/pending
-       (``yarrow-deck:block:tap_distance``) until the hardening deck's taps check judges it. signoff's
-       routed check passes on the block in CI.
+       (flow/platform/composed_cells.tcl). ``make block`` runs the hardening deck's taps check on the
+       routed block's GDS, which fails the build when any transistor Activ lies farther than 10 um
+       from a tap of its own well, across rows (doc/hardening.rst). It judges the distances of the
+       placement that the flow made, so whether a composed cell is fixed is no longer checked on its
+       own. signoff's routed check passes on the block in CI.
    * - R2.2
      - A Monte Carlo sample whose balance point moves by more than the 1 ps bracket bisects to one
        end, and its fit gives a tau near zero that looks like an excellent synchroniser.
@@ -142,8 +142,9 @@ concern are not built. Each rule below is carried in the part's pending row unti
      - high
      - GatPoly joins the traced layers in the deck and in spacing.py, with source and drain
        diffusion cut at the gates.
-     - A case in tests/cases whose closest drain is joined only through poly, with the hardening deck
-       (pending).
+     - The case pair_poly_jumper (a drain 1.0 um away reaches its label only through a GatPoly
+       jumper, fails) in tests/test_hardening.py through the deck and through yarrow_deck/spacing.py,
+       and tests/test_spacing.py, which fails against a tracer without the GatPoly join.
    * - R2.4
      - ``yarrow-deck lvs`` judged build/rows.gds whatever GDS it was given, and qa repeated the LEF
        verdict of the last signoff report after the LEF had changed, so both could pass files they

@@ -134,9 +134,8 @@ in its tapcell step. After ``cut_rows``, every instance of a master that ``COMPO
 placed in its own row, from the lowest row up, centred and rounded down to whole sites, with a
 tap_hv against each end, and all three are fixed. ``place_endcaps`` and ``place_tapcells`` then tap
 the rest of each row, and the placers leave the fixed instances alone. A block that keeps its own
-tapcell script must keep this order. After the flow, ``python3 -m yarrow_deck.block_taps`` checks
-that every cell lies within the tap distance of a tap_hv in its row and that each composed cell is
-fixed between two taps. The order was first run on the project's routed block (Routed block,
+tapcell script must keep this order. After the flow, the hardening deck's taps check
+(doc/hardening.rst) judges every transistor diffusion of the block against the tap distance. The order was first run on the project's routed block (Routed block,
 section Composed cells).
 
 Composed cells

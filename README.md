@@ -7,14 +7,15 @@ are read from the kit's own DRC run scripts, and is checked by the kit's decks t
 
 The row template is described in [doc/template.rst](doc/template.rst), the characteriser in
 [doc/characterisation.rst](doc/characterisation.rst), the routed block in [doc/block.rst](doc/block.rst),
-the review findings and their coverage in [doc/design_review.rst](doc/design_review.rst), and the CI
+the hardening deck in [doc/hardening.rst](doc/hardening.rst), the review findings and their coverage
+in [doc/design_review.rst](doc/design_review.rst), and the CI
 time budget in [doc/budget.rst](doc/budget.rst).
 
 ## Set-up
 
 Two commands do all the set-up on a machine with the tools below:
 
-    make          # installs the Python packages, builds the cells and views, extracts and characterises them, and routes the block
+    make          # installs the Python packages, builds the cells and views, extracts and characterises them, routes the block, and runs the hardening deck on the check rows and the block
     make test     # the project's tests, then signoff run signoff/yarrow_hv.toml
 
 `make test` fails when signoff says FAIL or ERROR. `.ci/run` installs the apt and Python packages
@@ -28,7 +29,7 @@ and calls `make test`.
 | IHP SG13G2 kit | in `$PDK_ROOT/ihp-sg13g2`: DRC rule files, layer definitions, technology LEF, ngspice models |
 | KLayout, Magic, Netgen, ngspice | run by signoff, by the characteriser and by the project's tests |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) | places and routes the block flow/block (`make block`) |
-| Python 3.11 with gdstk, networkx, klayout, pytest | the generator and its tests (installed by `make`) |
+| Python 3.11 with gdstk, networkx, klayout, numpy, pytest | the generator, the deck's driver and their tests (installed by `make`) |
 
 ## Commands
 
@@ -39,7 +40,9 @@ and calls `make test`.
 | `python3 -m yarrow_deck.verilog --liberty LIBERTY DIR` | the specify step alone; `--uncharacterised CELL` leaves a cell that the Liberty does not hold yet |
 | `python3 -m yarrow_deck.fo4 LIBERTY CELL ...` | the fanout-of-four delay and switching energy of inverters from their Liberty |
 | `python3 -m yarrow_deck.datasheet` | writes every cell's datasheet tables to doc/cells/tables from lib/, lef/ and the committed spec values, if any (`make datasheets`). `--check` compares them without writing, and `--take-spec build/signoff/yarrow_hv` copies a PASS or OPEN run's spec values to doc/cells/spec (`make spec-values`) |
-| `yarrow-deck drc`, `lvs`, `qa`, `mc` | not built yet: exit 2 |
+| `yarrow-deck drc GDS --deck hardening --report JSON [--pairs FILE] [--rules FILE]` | runs the hardening deck decks/hardening.drc (pairs, rings, taps) once for each top cell of the GDS, and writes the JSON report and the marker database (.lyrdb) beside it (doc/hardening.rst) |
+| `python3 -m yarrow_deck.spacing GDS --cell NAME [--pairs FILE]` | the pair and farthest tap distances of one cell, computed apart from the deck with gdstk and numpy |
+| `yarrow-deck lvs`, `qa`, `mc` | not built yet: exit 2 |
 
 Every command exits 0 when all that it judged passed, 1 when something failed and 2 when it could not
 run. The committed views in lef/, lib/ and verilog/ are copies of build/lef, build/lib and
@@ -62,8 +65,10 @@ check, bench and fault not built yet, stands in signoff/pending with its reason.
 
 | path | contents |
 |---|---|
-| yarrow_deck/ | the Python package: kit files, rule table, template, Euler ordering, drawing, in-cell router, LEF, Liberty and Verilog writers, characteriser |
+| yarrow_deck/ | the Python package: kit files, rule table, template, Euler ordering, drawing, in-cell router, LEF, Liberty and Verilog writers, characteriser, the hardening deck's driver and the independent spacing calculation |
 | rules/ | the rule table |
+| decks/ | the hardening deck (KLayout Ruby DRC) |
+| pairs/ | the redundant pairs of the DICE cells, for the deck's pairs check |
 | cells/ | the cell list, per-cell column orders (cells/CELL.toml) and the characterisation grid; a composed cell's parts come from its schematic |
 | cdl/ | schematics, written apart from the layout |
 | lef/, lib/, verilog/ | generated views, committed |
@@ -71,4 +76,4 @@ check, bench and fault not built yet, stands in signoff/pending with its reason.
 | benches/ | SPICE benches |
 | signoff/ | yarrow_hv.toml, the locked limits file and the pending list |
 | tests/ | pytest; tests/cases for inputs the project writes, tests/fixtures for files from elsewhere, tests/faults for planted faults |
-| doc/ | template, characterisation, routed block, cell datasheets (doc/cells), design review and budget |
+| doc/ | template, characterisation, routed block, hardening deck, cell datasheets (doc/cells), design review and budget |
