@@ -89,13 +89,17 @@ def test_table_seeds_each_point_from_its_neighbour_in_both_directions(direction)
 # stimulus
 def test_wave_refuses_overlapping_ramps_and_too_many():
     with pytest.raises(InputError, match="overlap"):
-        sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1), (1.05e-9, 0)]), 3.3, 5e-9)
+        sequential.wave_points("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1), (1.05e-9, 0)]), 3.3, 5e-9)
     events = [(k * 1e-9, k % 2) for k in range(1, sequential.EVENTS + 2)]
-    assert len(sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, events[:-1]), 3.3, 10e-9)) == 18
+    points = sequential.wave_points("CLK", sequential.Wave(0.06e-9, 0, events[:-1]), 3.3, 10e-9)
+    assert len(points) == 2 + 4 * sequential.EVENTS
     with pytest.raises(InputError, match="more than 8 ramps"):
-        sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, events), 3.3, 10e-9)
-    lines = sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
-    assert "alterparam clk_t1=9.5e-10" in lines and "alterparam clk_v1=3.3" in lines
+        sequential.wave_points("CLK", sequential.Wave(0.06e-9, 0, events), 3.3, 10e-9)
+    points = sequential.wave_points("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
+    assert points[:6] == pytest.approx([0.0, 0.0, 9.5e-10, 0.0, 1.05e-9, 3.3], abs=1e-18)
+    assert all(time > 5e-9 for time in points[6::2])
+    (line,) = sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
+    assert line.startswith("alter @v_clk[pwl] = [ 0.0 0.0 9.5e-10 0.0 ")
 
 
 # a second simulation of the flip-flop
@@ -147,7 +151,8 @@ def test_ten_picosecond_step_agrees_with_a_twentieth_of_the_slew(tmp_path):
         for step in (values["max_step"] * PS, 25 * PS / 20):
             trial = flop.edges(25 * PS, 0.006e-12)
             trial.step = step
-            found = session.ask(trial.control("t", flop.vdd, sequential.measure_names(trial.measures)), 1)["t"]
+            found = session.ask(trial.control("t", flop.vdd, sequential.measure_names(trial.measures), flop.outputs),
+                                1)["t"]
             figures = flop.edge_figures(trial, found, 0.0)
             delays.append([figures[key] for key in figures if key[0] != "energy"])
     for (coarse_delay, coarse_slew), (fine_delay, fine_slew) in zip(*delays):
@@ -280,7 +285,7 @@ def test_clear_pulse_with_the_clock_high_holds_the_clock_over_the_pulse(storage,
         # the clock falls after the pulse before the next edge, and no edge comes during the pulse
         assert not any(down - 1e-12 <= time <= up + 1e-12 for time, _ in trial.waves["CLK"].events)
         assert trial.stored == 0 and trial.stop > up + 1e-9
-        assert trial.control("t", 3.3, sequential.measure_names(trial.measures))
+        assert trial.control("t", 3.3, sequential.measure_names(trial.measures), ["RST_B"])
 
 
 @pytest.mark.parametrize("least", [[0.2e-9, 0.4e-9], [0.4e-9, 0.2e-9]])

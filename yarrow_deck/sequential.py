@@ -106,6 +106,13 @@ class Wave:
 
 
 def source_lines(pins) -> list:
+    """A PWL source for each input, each trial sets its points with alter."""
+    return [f"v_{pin} {pin} 0 pwl(0 0)" for pin in pins]
+
+
+def param_sources(pins) -> list:
+    """PWL sources whose points are parameters, for the leakage operating points, which are taken
+    after a reset that re-reads the parameters."""
     lines = []
     for pin in pins:
         # ngspice keeps the netlist's names in lower case, and alterparam from a pipe is not folded
@@ -120,8 +127,18 @@ def source_lines(pins) -> list:
     return lines
 
 
-def wave_params(pin: str, wave: Wave, vdd: float, stop: float) -> list:
-    """alterparam lines that set a source to a wave; unused ramps wait past the stop time."""
+def param_levels(pin: str, level: int, vdd: float) -> list:
+    """alterparam lines that hold a parameter source at one level."""
+    name = pin.lower()
+    return [f"alterparam {name}_v{k}={level * vdd:.6g}" for k in range(EVENTS + 1)]
+
+
+def _number(value: float) -> float:
+    return float(f"{value:.6g}")
+
+
+def wave_points(pin: str, wave: Wave, vdd: float, stop: float) -> list:
+    """The PWL points of a wave; unused ramps wait past the stop time."""
     ramp = wave.slew / RAMP
     levels = [wave.start] + [level for _, level in wave.events]
     times = [time - ramp / 2 for time, _ in wave.events]
@@ -133,11 +150,19 @@ def wave_params(pin: str, wave: Wave, vdd: float, stop: float) -> list:
     while len(times) < EVENTS:
         times.append(stop + (len(times) + 1) * (ramp + 1e-9))
         levels.append(levels[-1])
-    name = pin.lower()
-    lines = [f"alterparam {name}_r={ramp:.6g}"]
-    lines += [f"alterparam {name}_v{k}={level * vdd:.6g}" for k, level in enumerate(levels)]
-    lines += [f"alterparam {name}_t{k}={time:.6g}" for k, time in enumerate(times, 1)]
-    return lines
+    ramp = _number(ramp)
+    values = [_number(level * vdd) for level in levels]
+    points = [0.0, values[0]]
+    for k, time in enumerate(times, 1):
+        time = _number(time)
+        points += [time, values[k - 1], time + ramp, values[k]]
+    return points
+
+
+def wave_params(pin: str, wave: Wave, vdd: float, stop: float) -> list:
+    """The alter line that sets a source to a wave, with no reset of the circuit."""
+    points = " ".join(repr(value) for value in wave_points(pin, wave, vdd, stop))
+    return [f"alter @v_{pin.lower()}[pwl] = [ {points} ]"]
 
 
 @dataclass
@@ -152,12 +177,12 @@ class Trial:
     moves: list = field(default_factory=list)
     ends: dict = field(default_factory=dict)
 
-    def control(self, label: str, vdd: float, names: list) -> list:
+    def control(self, label: str, vdd: float, names: list, ports) -> list:
         lines = []
         for pin, wave in self.waves.items():
             lines += wave_params(pin, wave, vdd, self.stop)
-        lines += [f"alterparam load={self.load:.6g}", "reset",
-                  f"tran 1p {self.stop + 2 * self.step:.6g} 0 {self.step:.6g}"]
+        lines += [f"alter c_{port.lower()} = {self.load:.6g}" for port in ports]
+        lines += [f"tran 1p {self.stop + 2 * self.step:.6g} 0 {self.step:.6g}"]
         lines += [f"meas tran {text}" for text in self.measures]
         lines += [f"echo \"yd {label} {' '.join(f'$&{name}' for name in names)}\"", "destroy all"]
         return lines
@@ -319,16 +344,16 @@ class Sequential:
         expected = 0.3e-9 + 8e3 * load if self.fit is None else self.fit[0] + self.fit[1] * load
         return 0.5e-9 + max(slews) / RAMP + 4 * expected
 
-    def run(self, name: str, trials: dict, control=(), expected: int = 0) -> dict:
+    def run(self, name: str, trials: dict, control=(), expected: int = 0, sources=None) -> dict:
         control = list(control)
         for label, trial in trials.items():
-            control += trial.control(label, self.vdd, measure_names(trial.measures))
+            control += trial.control(label, self.vdd, measure_names(trial.measures), self.outputs)
+        sources = sources or self.deck_sources()
         return self.cell.runner.run(self.cell.key, f"{self.cell.spec.name}.{self.cell.corner.name}.{name}",
-                                    self.cell.deck(name, self.deck_sources(), control), len(trials) + expected)
+                                    self.cell.deck(name, sources, control), len(trials) + expected)
 
     def deck_sources(self) -> list:
-        return source_lines(self.pins) + [".param load=1e-15"] + [f"c_{port} {port} 0 {{load}}"
-                                                                  for port in self.outputs]
+        return source_lines(self.pins) + [f"c_{port} {port} 0 1e-15" for port in self.outputs]
 
     def levels(self, output: str, edge: str, tag: str, after: float) -> list:
         """when measures of an output edge at 50%, 20% and 80% of vdd, after a given time."""
@@ -532,7 +557,7 @@ class Sequential:
                 with self.lock:
                     self.result.trials += 1
                 names = measure_names(trial.measures)
-                return session.ask(trial.control("t", self.vdd, names), 1)["t"]
+                return session.ask(trial.control("t", self.vdd, names, self.outputs), 1)["t"]
 
             def passes_at(i, j, value):
                 pin_slew, clock_slew = slews[i], slews[j]
@@ -637,7 +662,8 @@ class Sequential:
                         trial = self.pulse(kind, width, clock_high)
                         with self.lock:
                             self.result.trials += 1
-                        (end,) = session.ask(trial.control("t", self.vdd, measure_names(trial.measures)), 1)["t"]
+                        control = trial.control("t", self.vdd, measure_names(trial.measures), self.outputs)
+                        (end,) = session.ask(control, 1)["t"]
                         return self.judge_end(trial, end)
 
                     low = slew / RAMP
@@ -660,8 +686,9 @@ class Sequential:
         # leakage at the operating point of each input state, as for the combinational cells
         leak_control = []
         for number, levels in enumerate(states):
+            # a fresh operating point for each state, so that none starts from the last one's solution
             for pin, level in zip(self.pins, levels):
-                leak_control += wave_params(pin, Wave(slow, level, []), self.vdd, 1e-9)
+                leak_control += param_levels(pin, level, self.vdd)
             leak_control += ["reset", "op", f"echo \"yd leak{number} $&i(vvdd)\"", "destroy all"]
         ramp = slew / RAMP
         first = release + gap
@@ -703,7 +730,8 @@ class Sequential:
             trial.times = {"first": first, "second": second, "stop": stop, "ramp": ramp}
             trial.ends = held
             trials[f"clock{number}"] = trial
-        results = self.run("static", trials, leak_control, len(states))
+        sources = param_sources(self.pins) + [f"c_{port} {port} 0 1e-15" for port in self.outputs]
+        results = self.run("static", trials, leak_control, len(states), sources=sources)
 
         figures = self.cell.figures
         for number, levels in enumerate(states):
