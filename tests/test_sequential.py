@@ -3,11 +3,12 @@ import re
 import shutil
 import subprocess
 from pathlib import Path
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
 
-from yarrow_deck import characterise, cells, sequential
+from yarrow_deck import characterise, cells, liberty, sequential
 from yarrow_deck.errors import CheckFailed, InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -355,3 +356,58 @@ def test_clear_entry_is_the_slower_of_clock_low_and_high_in_both_orders(high):
     clock_delay, _ = sync.result.delays[("clock", "RST_B", "rise")][0][0]
     clear_delay, _ = sync.result.delays[("clear", "RST_B", "fall")][0][0]
     assert clear_delay - clock_delay == pytest.approx(max(high, 0) * 1e9, abs=1e-3)
+
+
+# early stop of the constraint transients
+def flop_at_typ(tmp_path):
+    values = characterise.settings(ROOT / "cells/characterisation.toml")
+    corner = characterise.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
+    spec = next(item for item in cells.library(ROOT / "cells/library.toml") if item.name == "dfrbp_hv_1")
+    runner = characterise.Runner(tmp_path / "runs", 1, 4)
+    cell = characterise.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
+    return sequential.Sequential(cell), runner, cell
+
+
+def committed_constraint(kind):
+    timing_type, table = {"setup_rise": ("setup_rising", "rise_constraint"),
+                          "hold_fall": ("hold_rising", "fall_constraint")}[kind]
+    flop = liberty.cells(liberty.read(ROOT / "lib/yarrow_hv_typ.lib"))["dfrbp_hv_1"]
+    timing = next(item for item in liberty.timings(liberty.pins(flop)["D"]) if item.type == timing_type)
+    return liberty.table(timing.group, table).values[0][0] * 1e-9
+
+
+@pytest.mark.parametrize("kind", ["setup_rise", "hold_fall"])
+def test_early_stop_gives_the_verdict_of_the_full_window(tmp_path, kind):
+    flop, runner, cell = flop_at_typ(tmp_path)
+    slew = flop.values["constraint_slews"][0] * 1e-9
+    boundary = committed_constraint(kind)
+    with runner.session(cell.key, "early", cell.deck("early", flop.deck_sources(), [])) as session:
+
+        def ask(trial):
+            names = sequential.measure_names(trial.measures)
+            return session.ask(trial.control("t", flop.vdd, names, flop.outputs), 1)["t"]
+
+        generous = flop.constraint(kind, 1e-9, slew, slew)
+        time, _ = ask(generous)
+        settled = time - generous.times["edge"]
+        verdicts = []
+        for shift in (-3 * PS, 3 * PS):
+            early = flop.constraint(kind, boundary + shift, slew, slew, settled)
+            full = replace(early, stop=early.stop + 3e-9, tail=2,
+                           measures=early.measures + [f"qend find v(Q) at={early.stop + 3e-9:.6g}"])
+            check, end = ask(full)
+            rail = end > 0.9 * flop.vdd if full.stored else end < 0.1 * flop.vdd
+            verdict = flop.judge(early, ask(early))
+            assert verdict == (flop.judge(early, [check]) and rail)
+            verdicts.append(verdict)
+    assert verdicts == [False, True]
+
+
+def test_a_transient_that_ends_before_its_check_fails(tmp_path):
+    flop, runner, cell = flop_at_typ(tmp_path)
+    slew = flop.values["constraint_slews"][0] * 1e-9
+    with runner.session(cell.key, "short", cell.deck("short", flop.deck_sources(), [])) as session:
+        trial = flop.constraint("setup_rise", 0.2e-9, slew, slew, 0.3e-9)
+        short = replace(trial, stop=trial.times["edge"])
+        with pytest.raises(CheckFailed, match="qcheck"):
+            session.ask(short.control("t", flop.vdd, sequential.measure_names(short.measures), flop.outputs), 1)

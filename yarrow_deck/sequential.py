@@ -176,13 +176,14 @@ class Trial:
     stored: int | None = None
     moves: list = field(default_factory=list)
     ends: dict = field(default_factory=dict)
+    tail: int = 2
 
     def control(self, label: str, vdd: float, names: list, ports) -> list:
         lines = []
         for pin, wave in self.waves.items():
             lines += wave_params(pin, wave, vdd, self.stop)
         lines += [f"alter c_{port.lower()} = {self.load:.6g}" for port in ports]
-        lines += [f"tran 1p {self.stop + 2 * self.step:.6g} 0 {self.step:.6g}"]
+        lines += [f"tran 1p {self.stop + self.tail * self.step:.6g} 0 {self.step:.6g}"]
         lines += [f"meas tran {text}" for text in self.measures]
         lines += [f"echo \"yd {label} {' '.join(f'$&{name}' for name in names)}\"", "destroy all"]
         return lines
@@ -528,9 +529,13 @@ class Sequential:
             measures = [f"tq when v({watch})={half:.6g} {'rise' if stored else 'fall'}=1 td={edge - clock_ramp:.6g}",
                         f"qend find v({watch}) at={stop:.6g}"]
         else:
+            # judged at the check alone, so the transient ends one step after it
             check = edge + (1 + self.values["pushout"]) * settled
-            measures = [f"qcheck find v({watch}) at={check:.6g}", f"qend find v({watch}) at={stop:.6g}"]
+            stop = float(f"{check:.6g}")
+            measures = [f"qcheck find v({watch}) at={stop:.6g}"]
         trial = Trial(waves, load, stop, measures, self.step())
+        if settled is not None:
+            trial.tail = 1
         trial.times = {"edge": edge}
         trial.stored = stored
         if stored is None:
@@ -541,10 +546,8 @@ class Sequential:
         if trial.stored is None:
             rest = trial.ends[self.watch]
             return values[0] > 0.9 * self.vdd if rest else values[0] < 0.1 * self.vdd
-        check, end = values
-        if trial.stored:
-            return check > self.vdd / 2 and end > 0.9 * self.vdd
-        return check < self.vdd / 2 and end < 0.1 * self.vdd
+        (check,) = values
+        return check > self.vdd / 2 if trial.stored else check < self.vdd / 2
 
     def constraint_table(self, kind: str) -> list:
         slews = [slew * 1e-9 for slew in self.values["constraint_slews"]]
