@@ -87,6 +87,35 @@ def test_table_seeds_each_point_from_its_neighbour_in_both_directions(direction)
     assert calls.count((0, 0)) > max(later)
 
 
+@pytest.mark.parametrize("left, above", [(130, 170), (170, 130)])
+def test_plane_through_three_neighbours_centres_the_bracket(left, above):
+    values = [[100 * PS, above * PS], [left * PS, None]]
+    assert sequential.centre(values, 1, 1) == pytest.approx((left + above - 100) * PS)
+    assert sequential.centre([[left * PS, None]], 0, 1) == left * PS
+    assert sequential.centre([[above * PS, left * PS], [None]], 1, 0) == above * PS
+
+
+def test_a_plane_seed_saves_trials_on_a_tilted_table_and_widens_when_wrong():
+    """A boundary of 15 ps a column, 40 ps a row and 30 ps more at the far corner, so the far corner
+    lies past the plane's 20 ps bracket and must widen."""
+    def at(i, j):
+        return (100 + 15 * j + 40 * i + (30 if (i, j) == (2, 2) else 0)) * PS
+
+    calls = []
+
+    def passes_at(i, j, value):
+        calls.append((i, j))
+        return value >= at(i, j)
+
+    found = sequential.table(passes_at, 3, 3, (-1e-9, 1e-9), 20 * PS, PS, 4, 30, "case")
+    for i in range(3):
+        for j in range(3):
+            assert at(i, j) <= found[i][j] <= at(i, j) + PS
+    # the plane puts (1, 1) on its boundary, which the left neighbour alone misses by 40 ps
+    assert calls.count((1, 1)) <= calls.count((0, 1))
+    assert calls.count((2, 2)) > calls.count((1, 1))
+
+
 # stimulus
 def test_wave_refuses_overlapping_ramps_and_too_many():
     with pytest.raises(InputError, match="overlap"):

@@ -78,17 +78,25 @@ def widest(least: list, margin: float) -> float:
     return max(least) * (1 + margin)
 
 
+def centre(values: list, i: int, j: int) -> float:
+    """The seed of point (i, j): the plane through the three solved neighbours where they exist, else
+    the left neighbour, or for the first of a row the point above."""
+    if i and j:
+        return values[i][j - 1] + values[i - 1][j] - values[i - 1][j - 1]
+    return values[i][j - 1] if j else values[i - 1][0]
+
+
 def table(passes_at, rows: int, columns: int, first: tuple, span: float, step: float, widenings: int,
           trials: int, where: str) -> list:
     """A constraint table, point after point along each row; every point after the first is seeded
-    from its left neighbour (the row's first from the point above) with a bracket of span."""
+    with a bracket of span about its centre."""
     values = [[None] * columns for _ in range(rows)]
     for i in range(rows):
         for j in range(columns):
             if i == 0 and j == 0:
                 low, high = first
             else:
-                seed = values[i][j - 1] if j else values[i - 1][0]
+                seed = centre(values, i, j)
                 low, high = seed - span / 2, seed + span / 2
             values[i][j] = bisect(lambda value: passes_at(i, j, value), low, high, step, widenings, trials,
                                   f"{where} [{i}][{j}]")
