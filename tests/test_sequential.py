@@ -340,13 +340,16 @@ def test_widest_pulse_refuses_no_width_or_a_negative_margin(least, margin):
 def fake_run(slopes, high=0.0):
     """Stand-in for ngspice: output slews grow linearly with the load, the clear's by its own slope, and a
     clear with the clock high is later by high."""
-    def run(name, trials, control=(), expected=0):
+    def run(name, trials, control=(), expected=0, state=None):
         results = {}
         for label, trial in trials.items():
             found = []
             for text in trial.measures:
                 name = text.split()[0]
-                if name.startswith("end"):
+                if name.startswith("start"):
+                    # the stored state of the synchroniser holds RST_B high
+                    found.append(3.3)
+                elif name.startswith("end"):
                     port = text.split("v(")[1].split(")")[0]
                     found.append(trial.ends[port] * 3.3)
                 elif " when " in text:
@@ -354,7 +357,8 @@ def fake_run(slopes, high=0.0):
                     slew = 0.05e-9 + slope * trial.load
                     sign = 1 if "rise=1" in text else -1
                     middle = float(text.split("td=")[1]) + 1e-9
-                    if name.startswith("c") and trial.waves["CLK"].events[-1][1] == 1:
+                    clock = trial.waves["CLK"]
+                    if name.startswith("c") and (clock.events[-1][1] if clock.events else clock.start) == 1:
                         middle += high
                     found.append(middle + {"50": 0, "20": -sign, "80": sign}[name[-2:]] * slew / 2)
                 else:
@@ -379,6 +383,7 @@ def test_clear_entry_is_the_slower_of_clock_low_and_high_in_both_orders(high):
     sync.cell.figures.leakage = [("CLK&RESET_B", 1.0)]
     sync.fit = (0.05e-9, 4e3)
     sync.run = fake_run({"clock": 4e3, "clear": 4e3}, high)
+    sync.nodes = lambda: ["rst_b", "x1.iq1"]
     sync.delay_tables([0.005, 0.01])
     assert set(sync.result.delays) == {("clock", "RST_B", "rise"), ("clock", "energy", "RST_B", "rise"),
                                        ("clear", "RST_B", "fall")}
@@ -440,3 +445,71 @@ def test_a_transient_that_ends_before_its_check_fails(tmp_path):
         short = replace(trial, stop=trial.times["edge"])
         with pytest.raises(CheckFailed, match="qcheck"):
             session.ask(short.control("t", flop.vdd, sequential.measure_names(short.measures), flop.outputs), 1)
+
+
+# clear tables started from the stored state
+def cell_at_typ(tmp_path, name):
+    values = characterise.settings(ROOT / "cells/characterisation.toml")
+    corner = characterise.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
+    spec = next(item for item in cells.library(ROOT / "cells/library.toml") if item.name == name)
+    runner = characterise.Runner(tmp_path / "runs", 1, 10)
+    cell = characterise.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
+    return sequential.Sequential(cell)
+
+
+def stored_state(flop, high):
+    reference = flop.clear_edge(0.025e-9, 0.006e-12, high)
+    ramp = reference.waves[flop.clear].slew / sequential.RAMP
+    return flop.stored_state(reference, reference.times["clear"] - ramp, "stored")
+
+
+@pytest.mark.parametrize("name", ["dfrbp_hv_1", "rstsync_hv"])
+@pytest.mark.parametrize("high", [False, True])
+def test_stored_state_clear_agrees_with_a_clocked_one(tmp_path, name, high):
+    flop = cell_at_typ(tmp_path, name)
+    slew, load = 0.1e-9, 0.02e-12
+    clocked = flop.clear_edge(slew, load, high)
+    expected = flop.clear_figures(clocked, flop.run("clocked", {"c": clocked})["c"])
+    stored = flop.stored_clear(slew, load, high)
+    found = flop.clear_figures(stored, flop.run("from_state", {"s": stored}, state=stored_state(flop, high))["s"])
+    assert found.keys() == expected.keys()
+    for key in expected:
+        for mine, theirs in zip(found[key], expected[key]):
+            assert abs(mine - theirs) <= 1e-3 and abs(mine - theirs) <= 0.01 * abs(theirs), key
+
+
+def test_a_nodeset_on_the_outputs_alone_loses_the_state(tmp_path):
+    flop = cell_at_typ(tmp_path, "dfrbp_hv_1")
+    state = stored_state(flop, False)
+    outputs = {node: volts for node, volts in state.items() if "." not in node}
+    assert outputs and len(outputs) < len(state)
+    stored = flop.stored_clear(0.1e-9, 0.02e-12)
+    with pytest.raises(CheckFailed, match="stored state was lost|cq"):
+        flop.clear_figures(stored, flop.run("outputs_only", {"s": stored}, state=outputs)["s"])
+
+
+@pytest.mark.parametrize("node", ["x1.sa", "x1.ma"])
+def test_a_nodeset_short_of_one_net_is_caught_or_still_agrees(tmp_path, node):
+    flop = cell_at_typ(tmp_path, "dfrbp_hv_1")
+    state = stored_state(flop, False)
+    del state[node]
+    slew, load = 0.1e-9, 0.02e-12
+    clocked = flop.clear_edge(slew, load)
+    expected = flop.clear_figures(clocked, flop.run("clocked", {"c": clocked})["c"])
+    stored = flop.stored_clear(slew, load)
+    try:
+        found = flop.clear_figures(stored, flop.run("short", {"s": stored}, state=state)["s"])
+    except CheckFailed:
+        return
+    for key in expected:
+        assert found[key][0] == pytest.approx(expected[key][0], abs=1e-3, rel=0.01)
+
+
+def test_nets_of_a_subcircuit(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt other A Y VDD VSS\nX0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n"
+                       ".subckt cell A Y VDD VSS\nX0 n1 A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                       "X1 Y n1 VDD VDD sg13_hv_pmos w=1u l=0.4u\nC0 n1 Y 1f\n.ends\n")
+    assert sequential.subckt_nets(netlist, "cell") == {"n1", "A", "VSS", "Y", "VDD"}
+    with pytest.raises(InputError, match="no devices"):
+        sequential.subckt_nets(netlist, "nokit_cell")

@@ -2,7 +2,7 @@ import itertools
 import math
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from yarrow_deck import verilog
 from yarrow_deck.errors import CheckFailed, InputError
@@ -171,6 +171,31 @@ def wave_params(pin: str, wave: Wave, vdd: float, stop: float) -> list:
     """The alter line that sets a source to a wave, with no reset of the circuit."""
     points = " ".join(repr(value) for value in wave_points(pin, wave, vdd, stop))
     return [f"alter @v_{pin.lower()}[pwl] = [ {points} ]"]
+
+
+def nodeset_lines(state: dict) -> list:
+    return [f".nodeset v({node})={volts:.6g}" for node, volts in state.items()]
+
+
+def subckt_nets(path, name: str) -> set:
+    """Nets of the devices in a flat subcircuit (MOS, capacitor and resistor lines)."""
+    nets, inside = set(), False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] == "x":
+            nets.update(words[1:5])
+        elif inside and head[0] in "cr":
+            nets.update(words[1:3])
+    if not nets:
+        raise InputError(f"{path}: no devices in .subckt {name}")
+    return nets
 
 
 @dataclass
@@ -353,16 +378,30 @@ class Sequential:
         expected = 0.3e-9 + 8e3 * load if self.fit is None else self.fit[0] + self.fit[1] * load
         return 0.5e-9 + max(slews) / RAMP + 4 * expected
 
-    def run(self, name: str, trials: dict, control=(), expected: int = 0, sources=None) -> dict:
+    def run(self, name: str, trials: dict, control=(), expected: int = 0, state=None, sources=None) -> dict:
         control = list(control)
         for label, trial in trials.items():
             control += trial.control(label, self.vdd, measure_names(trial.measures), self.outputs)
-        sources = sources or self.deck_sources()
+        sources = (sources or self.deck_sources()) + nodeset_lines(state or {})
         return self.cell.runner.run(self.cell.key, f"{self.cell.spec.name}.{self.cell.corner.name}.{name}",
                                     self.cell.deck(name, sources, control), len(trials) + expected)
 
     def deck_sources(self) -> list:
         return source_lines(self.pins) + [f"c_{port} {port} 0 1e-15" for port in self.outputs]
+
+    def nodes(self) -> list:
+        """Every net of the extracted cell that no source drives, as ngspice names it from the bench."""
+        inside = subckt_nets(self.cell.netlist, self.cell.spec.name)
+        return [port.lower() for port in self.outputs] + sorted(
+            f"x1.{net.lower()}" for net in inside - set(self.cell.ports))
+
+    def stored_state(self, trial: Trial, at: float, name: str) -> dict:
+        """The voltage of every undriven net at a time of a clocked trial, for a later start by .nodeset."""
+        nodes = self.nodes()
+        probe = replace(trial, measures=trial.measures + [f"n{number} find v({node}) at={at:.6g}"
+                                                          for number, node in enumerate(nodes)])
+        found = dict(zip(measure_names(probe.measures), self.run(name, {"s": probe})["s"]))
+        return {node: found[f"n{number}"] for number, node in enumerate(nodes)}
 
     def levels(self, output: str, edge: str, tag: str, after: float) -> list:
         """when measures of an output edge at 50%, 20% and 80% of vdd, after a given time."""
@@ -465,8 +504,37 @@ class Sequential:
         trial.ends = self.model.seen(self.model.run(())[0])
         return trial
 
+    def stored_clear(self, clear_slew: float, load: float, clock_high: bool = False) -> Trial:
+        """The clear from the state that the setting stores, started there by .nodeset."""
+        gap = self.spacing(load, clear_slew)
+        ramp = clear_slew / RAMP
+        clear = 0.2e-9 + ramp
+        stop = clear + gap
+        waves = {self.clear: Wave(clear_slew, 1, [(clear, 0)]), **self.data_waves(self.setting[-1:], []),
+                 self.clock: Wave(QUIET, int(clock_high), [])}
+        measures = []
+        for port, edge in self.cleared:
+            measures += self.levels(port, edge, f"c{port.lower()}{edge[0]}", clear - ramp)
+        trial = Trial(waves, load, stop, measures, self.step(True))
+        measures += self.ends(trial)
+        measures += [f"start{number} find v({port}) at={clear - ramp:.6g}" for number, port in enumerate(self.outputs)]
+        trial.times = {"clear": clear}
+        trial.moves = [self.cleared]
+        trial.ends = self.model.seen(self.model.run(())[0])
+        return trial
+
+    def check_start(self, trial: Trial, found: dict) -> None:
+        stored = self.model.seen(self.model.run(self.setting)[-1])
+        levels = [found[f"start{number}"] for number in range(len(self.outputs))]
+        wrong = [port for port, level in zip(self.outputs, levels) if abs(level - stored[port] * self.vdd) > 0.1 * self.vdd]
+        if wrong:
+            raise CheckFailed(f"{self.where}: the stored state was lost before the clear ("
+                              + ", ".join(f"{port} {level:.3g} V" for port, level in zip(self.outputs, levels)) + ")")
+
     def clear_figures(self, trial: Trial, values: list) -> dict:
         found = dict(zip(measure_names(trial.measures), values))
+        if "start0" in found:
+            self.check_start(trial, found)
         self.check_ends(trial, found, "after the clear")
         clear = trial.times["clear"]
         figures = {}
@@ -816,11 +884,18 @@ class Sequential:
         leakage = sum(power for _, power in self.cell.figures.leakage) / len(self.cell.figures.leakage) * 1e-12
         edges = {f"p{i}_{j}": self.edges(slew, load * 1e-12) for i, slew in enumerate(slews)
                  for j, load in enumerate(loads)}
-        # the clear is taken with the clock low and high, and each entry is the slower
-        clears = {f"p{i}_{j}_{high}": self.clear_edge(slew, load * 1e-12, bool(high)) for i, slew in enumerate(slews)
-                  for j, load in enumerate(loads) for high in (0, 1)}
+        # the clear is taken with the clock low and high, each from the stored state of a clocked run,
+        # and each entry is the slower
+        clears, clear_results = {}, {}
+        for high in (0, 1):
+            reference = self.clear_edge(slews[0], loads[0] * 1e-12, bool(high))
+            ramp = reference.waves[self.clear].slew / RAMP
+            state = self.stored_state(reference, reference.times["clear"] - ramp, f"stored_{high}")
+            trials = {f"p{i}_{j}_{high}": self.stored_clear(slew, load * 1e-12, bool(high))
+                      for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+            clears.update(trials)
+            clear_results.update(self.run(f"clear_to_outputs_{high}", trials, state=state))
         edge_results = self.run("clock_to_outputs", edges)
-        clear_results = self.run("clear_to_outputs", clears)
         delays = {}
         for i in range(len(slews)):
             for j in range(len(loads)):
