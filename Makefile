@@ -33,7 +33,7 @@ build/.extracted: build/.cells $(CONFIG)
 # liberty at every corner, and the verilog specify blocks from the typical one
 lib: build/.lib
 
-build/.lib: build/.extracted cells/characterisation.toml signoff/yarrow_hv.limits.toml
+build/.lib: build/.extracted cells/characterisation.toml signoff/yarrow_hv.limits.toml $(wildcard yarrow_deck/characterise/*.py)
 	@$(call timed,$(PYTHON) -m yarrow_deck.characterise,characterisation)
 	touch $@
 

@@ -70,8 +70,11 @@ The grid, driver and limits are in cells/characterisation.toml, each with its re
      - energy drawn from VDD from the start of the input ramp to the end of the transient, less the
        load's C vdd squared on a rising output and less the mean leakage over the same time
 
-Each delay table is one ngspice process that steps through its 49 points in a ``.control`` loop with
-``alterparam`` and ``reset``, so the models are loaded once a table. A point's transient runs for the
+Each delay table is one ngspice process that steps through its 49 points in a ``.control`` loop. Each
+point sets the points of its piecewise-linear sources and its load with ``alter``, so the models are
+loaded and the netlist expanded once a table. The leakage operating points are the exception: each
+sets its input levels as parameters and takes a ``reset``, so that none starts from the previous
+state's solution, which in a latch can be its other stable state. A point's transient runs for the
 ramp and then six times the output slew expected at its load, and the output must end within 2% of
 its rail. A failed measure, an error line, a missing or unreadable result, or an unsettled output
 fails the cell, and no figure is written for it. Where more than one side state lets an input switch
@@ -88,9 +91,9 @@ Flip-flops
 ----------
 
 A flip-flop (kind ``flop`` in cells/library.toml, whose one ``ff`` table gives its state, clock,
-next state and active-low clear) is driven by piecewise-linear sources whose ramp times and levels
-are ``.param`` values, set for each transient with ``alterparam``. Its outputs are loaded alike, and
-every transient starts in reset.
+next state and active-low clear) is driven by the same piecewise-linear sources, set for each
+transient with ``alter``, and its outputs are loaded alike. Every transient starts in reset, except
+the clear tables, which start from the stored state (see below).
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +105,7 @@ every transient starts in reset.
        over clock slew and load
    * - clear to Q and Q_N
      - RESET_B falls on a stored 1, once with the clock low and once high; each entry is the
-       slower of the two
+       slower of the two. Each table starts from the stored 1 through ``.nodeset``.
    * - internal energy
      - the whole energy of each clock edge that moves the outputs, less leakage and the rising
        output's load, is written on Q; Q_N has none of its own
@@ -115,18 +118,19 @@ every transient starts in reset.
    * - leakage
      - the operating point in each of the eight input states
 
-A constraint is the least value at which the capture still succeeds: Q must reach its new level,
-cross 50% no later than 10% past its settled clock-to-Q (taken with the constraint 1 ns wide of
-the edge) and end within 10% of its rail. Removal succeeds when Q stays within 10% of ground after
+A constraint is the least value at which the capture still succeeds: Q must be past 50% of its new
+level at the check, 10% past its settled clock-to-Q (taken with the constraint 1 ns wide of the edge,
+where Q must also end within 10% of its rail). The transient ends one time step after the check. Removal succeeds when Q stays within 10% of ground after
 the reset is released late. A pulse succeeds when Q ends at the level the pulse sets. The RESET_B
 pulse is taken with CLK held low and again with CLK held high over it, and the wider is kept, because
 with CLK high the master is cleared only through its keeper: a short pulse then drops Q, which returns
 high when RESET_B rises. Every least width is grown by the pulse margin of cells/characterisation.toml
 (10%), so that a pulse of the written width clears or stores with room for a testbench whose edges
 fall elsewhere. Each value is bisected to 1 ps in one ngspice process in pipe mode. The first point of a table starts from a
-2 ns bracket, and every later point from a 20 ps bracket centred on its left neighbour's result (the
-row's first point on the point above), moved and doubled at most eight times while it holds no
-transition. A point may take 30 transients; one that needs more, a bracket that still holds no
+2 ns bracket, and every later point from a 20 ps bracket centred on the plane through its three
+solved neighbours (left, above and above left), or where they are not all solved on its left
+neighbour's result (the row's first point on the point above), moved and doubled at most eight times
+while it holds no transition. A point may take 30 transients; one that needs more, a bracket that still holds no
 transition, or a criterion that passes below and fails above fails the table and the cell.
 
 Cells of more than one ff
@@ -136,9 +140,10 @@ A cell whose ``ff`` list holds several tables, such as rstsync_hv (IQ1 takes 1 a
 each rising CLK edge, both cleared by RESET_B low, and RST_B is IQ2), is characterised by the same
 code as the flip-flop. Its ffs must share one clock and one active-low clear, and each output must be
 a state or its inverse. The characteriser runs the ff tables as a state machine from reset, where
-every state is 0, and takes from it the clock edges of each stimulus, at most two after the release
-of the clear. An output edge that no such sequence shows is not measured, and its tables are not
-written. A cell whose outputs need more than two edges to move is refused.
+every state is 0, and takes from it the clock edges of each stimulus, at most as many after the
+release of the clear as the cell has ffs. An output edge that no such sequence shows is not
+measured, and its tables are not written. A cell whose outputs do not all move within that many edges
+is refused.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +155,8 @@ written. A cell whose outputs need more than two edges to move is refused.
        edge. The arc has no cell_fall or fall_transition, and the specify path repeats the rise for
        the fall, as a clear path does.
    * - RESET_B to RST_B
-     - falling only: two edges set RST_B, then RESET_B falls with CLK low and again with CLK high;
-       each entry is the slower of the two
+     - falling only: RESET_B falls on the state that two edges set, with CLK low and again with CLK
+       high; each entry is the slower of the two
    * - recovery and removal of RESET_B
      - 3 x 3, the release timed against the first edge after it. Recovery succeeds when that edge
        counts, so that RST_B rises on the second edge (within the flip-flop's 10% past its settled
@@ -178,6 +183,51 @@ written. A cell whose outputs need more than two edges to move is refused.
 
 Setup and hold are taken only for a data pin that the watched output's ff takes at the first edge,
 and rstsync_hv has no data pin.
+
+Stored-state start
+------------------
+
+A clear table starts from the state that the setting stores, not from reset. For each clock level
+one clocked run (the smallest slew and load of the table) records the voltage of every net of the
+extracted cell that no source drives, internal nets and outputs, just before RESET_B falls. The
+table's ngspice process then holds those voltages as ``.nodeset``, so each transient's operating
+point, with RESET_B high, the clock at its level and the data at the setting's last value, settles
+in the stored state, and RESET_B falls 0.2 ns plus one ramp after the start. Each transient checks
+that the outputs stand at their stored levels before the clear and at their reset levels at the end,
+and fails the cell otherwise. A nodeset on the outputs alone loses the state (the operating point
+settles in another one, and the clear's measures fail), which is why every undriven net takes part.
+With one internal net left out, dfrbp_hv_1 still settles in the stored state.
+
+The package
+-----------
+
+The characteriser is the package ``yarrow_deck/characterise``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - contents
+   * - settings
+     - cells/characterisation.toml and the corners of the limits file
+   * - ngspice
+     - the runner, its workers and run folders, the pipe sessions and the reading of results
+   * - stimulus
+     - piecewise-linear waves, their ``alter`` lines, the parameter sources of the operating
+       points, ``.nodeset`` lines and the nets of an extracted cell
+   * - search
+     - the max_capacitance secant search, the bisection and the constraint table with its seeds
+   * - combinational
+     - unate arcs and the measurements of cells without ffs
+   * - sequential
+     - the ff tables as a state machine and the measurements of cells with ffs
+   * - liberty, specify
+     - the Liberty writer, and the specify blocks added to the Verilog models
+       (``python3 -m yarrow_deck.characterise.specify``)
+   * - command
+     - ``python3 -m yarrow_deck.characterise``
+
+No module imports one that imports it back, which tests/test_characterise.py checks.
 
 IQ1 has until the second edge to settle, so the boundaries of recovery and removal of rstsync_hv
 meet: the first edge counts when RESET_B rises up to 0.56 ns after it (typ, both slews 0.4 ns),

@@ -228,3 +228,62 @@ Findings of the review of the in-cell router
        whose only Metal2 is a one-track piece cannot be drawn, because its landings on the next
        tracks lie 0.13 apart, under M1.b. Such a piece always joins other Metal2 of its net, whose
        merged shape keeps M2.d without the extension.
+
+Findings of the review of the rest of the first release
+--------------------------------------------------------
+
+The sections on buffers and tie cells, the DICE synchroniser flop, the hardening deck's net tracing,
+the characteriser's run cost, the routed block's clock tree and ties, and the budgets were reviewed
+once more against the landed project. The plan was changed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - rule for the part
+     - test or run
+   * - PR1
+     - The three characterised cells took 2636 s of ngspice time for 1339 s of wall time on two
+       cores. The first release adds sync2_hv, sync3_hv and three DICE flops, about 9800 s of
+       ngspice time at that cost, which puts CI past 60 minutes.
+     - high
+     - The characterisation needs a three-fold speed-up: result-preserving changes first (``alter``
+       instead of ``alterparam`` and ``reset``, an early stop, a plane seed, a stored-state start),
+       then counts, cut in a stated order.
+     - PR1_RUN
+   * - PR2
+     - Constants in a netlist given through ``SYNTH_NETLIST_FILES`` become driverless nets with no
+       tie cell, and the floorplan removes the netlist's buffers while ``REMOVE_ABC_BUFFERS`` is 1,
+       so the block would not use every row cell.
+     - high
+     - The netlist instantiates tiehi_hv and tielo_hv, ``REMOVE_ABC_BUFFERS`` is 0 with dont_touch
+       on the netlist's buffers, and the platform names the tie cells for the resizer.
+     - With the buffers and tie cells (pending ``yarrow-deck:cell:buf_hv_1``, ``tiehi_hv``,
+       ``tielo_hv``): signoff's routed check with every row cell used.
+   * - PR3
+     - A ring whose Activ keeps only half of Act.b from the cell side puts its pSD closer than
+       pSD.b to tap_hv's ptap pSD and to a mirrored ring cell.
+     - medium
+     - The ring's pSD keeps half of pSD.b from each side.
+     - With the ring variants (pending ``yarrow-deck:cell:dicesync_hv_ring`` and
+       ``dicesync_hv_interleaved``): signoff abutment and drc between taps.
+   * - PR4
+     - A ring holds an nmos finger of at most about 0.86 um and a pmos finger of about 1.1 to
+       1.4 um, so devices sized as in dfrbp_hv_1 do not fit, and narrower ones make the ring's CDL
+       differ from the plain one.
+     - medium
+     - The DICE circuit is sized once, and a wider device is drawn as parallel fingers, each at or
+       above the width floor.
+     - With the DICE cells (pending ``yarrow-deck:cell:dicesync_hv_plain`` and the two other
+       variants): a test that holds the three CDL bodies equal, and signoff lvs on each variant.
+   * - PR5
+     - With CLK low, D high and RESET_B low, the DICE master's write fights its reset, and a rising
+       CLK during reset lets the slave write against its own, so Q can rise while RESET_B is low.
+     - medium
+     - The master's write is forced to the reset value while RESET_B is low, and Q is driven through
+       a stage that RESET_B holds.
+     - With the DICE cells (pending): the DICE bench raises CLK during reset with D high and holds
+       Q low, and signoff's logic check.

@@ -1,3 +1,4 @@
+import ast
 import os
 import re
 import shutil
@@ -6,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from yarrow_deck import characterise, liberty, sequential
+from yarrow_deck import liberty
+from yarrow_deck.characterise import combinational, command, ngspice, search, sequential, settings
+from yarrow_deck.characterise import liberty as writer
 from yarrow_deck.errors import CheckFailed, InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +28,7 @@ def settings_edited(tmp_path, old, new):
 # result lines
 def test_parse_reads_results():
     text = "noise\nyd p0_0 1.0E-10 2.5e-10 -3\nyd leak0 -1.3e-13\n"
-    assert characterise.parse(0, text, 2, "run") == {"p0_0": [1e-10, 2.5e-10, -3.0], "leak0": [-1.3e-13]}
+    assert ngspice.parse(0, text, 2, "run") == {"p0_0": [1e-10, 2.5e-10, -3.0], "leak0": [-1.3e-13]}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -40,17 +43,17 @@ def test_parse_reads_results():
 ])
 def test_parse_refuses_failed_or_garbled_runs(text, message):
     with pytest.raises(CheckFailed, match=message):
-        characterise.parse(0, text, 2, "run")
+        ngspice.parse(0, text, 2, "run")
 
 
 def test_parse_refuses_a_nonzero_exit():
     with pytest.raises(CheckFailed, match="exited 1"):
-        characterise.parse(1, "yd a 1\nyd b 2\n", 2, "run")
+        ngspice.parse(1, "yd a 1\nyd b 2\n", 2, "run")
 
 
 # settings and corners
 def test_settings_load():
-    values = characterise.settings(SETTINGS)
+    values = settings.settings(SETTINGS)
     assert values["slews"][-1] == values["max_transition"]
     assert values["loads"] == 7 and len(values["slews"]) == 7
 
@@ -77,16 +80,16 @@ def test_settings_load():
 ])
 def test_settings_refused(tmp_path, old, new, message):
     with pytest.raises(InputError, match=message):
-        characterise.settings(settings_edited(tmp_path, old, new))
+        settings.settings(settings_edited(tmp_path, old, new))
 
 
 def test_settings_missing_file(tmp_path):
     with pytest.raises(InputError, match="cannot read"):
-        characterise.settings(tmp_path / "none.toml")
+        settings.settings(tmp_path / "none.toml")
 
 
 def test_corners_of_the_locked_limits():
-    found = characterise.corners(LIMITS)
+    found = settings.corners(LIMITS)
     assert [(c.name, c.process, c.vdd, c.temp) for c in found] == [("typ", "tt", 3.3, 25), ("slow", "ss", 3.0, 125)]
 
 
@@ -94,45 +97,45 @@ def test_corner_without_vdd_refused(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n')
     with pytest.raises(InputError, match="needs name, process, vdd and temp"):
-        characterise.corners(path)
+        settings.corners(path)
     path.write_text('kind = "cells"\n')
     with pytest.raises(InputError, match="no corners"):
-        characterise.corners(path)
+        settings.corners(path)
 
 
 # arcs from the function
 def test_arcs_of_an_inverter_and_a_buffer():
-    (arc,) = characterise.arcs("inv", ["A"], ["Y"], {"Y": "!A"})
+    (arc,) = combinational.arcs("inv", ["A"], ["Y"], {"Y": "!A"})
     assert (arc.pin, arc.output, arc.sense, arc.states) == ("A", "Y", "negative_unate", ((),))
     assert arc.input_edge("rise") == "fall"
-    (arc,) = characterise.arcs("buf", ["A"], ["X"], {"X": "A"})
+    (arc,) = combinational.arcs("buf", ["A"], ["X"], {"X": "A"})
     assert arc.sense == "positive_unate" and arc.input_edge("rise") == "rise"
 
 
 def test_arcs_of_a_nand_and_a_nor_take_the_enabling_side_state():
-    first, second = characterise.arcs("nand", ["A", "B"], ["Y"], {"Y": "!(A & B)"})
+    first, second = combinational.arcs("nand", ["A", "B"], ["Y"], {"Y": "!(A & B)"})
     assert (first.pin, first.states) == ("A", ((("B", 1),),))
     assert (second.pin, second.states) == ("B", ((("A", 1),),))
-    first, _ = characterise.arcs("nor", ["A", "B"], ["Y"], {"Y": "!(A | B)"})
+    first, _ = combinational.arcs("nor", ["A", "B"], ["Y"], {"Y": "!(A | B)"})
     assert first.states == ((("B", 0),),)
 
 
 def test_arcs_of_a_majority_gate_list_every_side_state():
-    arcs_found = characterise.arcs("maj", ["A", "B", "C"], ["Y"], {"Y": "(A & B) | (A & C) | (B & C)"})
+    arcs_found = combinational.arcs("maj", ["A", "B", "C"], ["Y"], {"Y": "(A & B) | (A & C) | (B & C)"})
     assert arcs_found[0].states == ((("B", 0), ("C", 1)), (("B", 1), ("C", 0)))
 
 
 def test_arcs_refuse_a_binate_function():
     with pytest.raises(InputError, match="not unate"):
-        characterise.arcs("xor", ["A", "B"], ["Y"], {"Y": "A ^ B"})
+        combinational.arcs("xor", ["A", "B"], ["Y"], {"Y": "A ^ B"})
 
 
 # worst over side states
 def test_worst_takes_each_greatest_entry_in_both_orders():
-    low = characterise.Tables([[1.0, 5.0]], [[2.0, 1.0]], [[3.0, -1.0]])
-    high = characterise.Tables([[2.0, 4.0]], [[1.0, 3.0]], [[-3.0, 0.5]])
+    low = combinational.Tables([[1.0, 5.0]], [[2.0, 1.0]], [[3.0, -1.0]])
+    high = combinational.Tables([[2.0, 4.0]], [[1.0, 3.0]], [[-3.0, 0.5]])
     for parts in ([low, high], [high, low]):
-        merged = characterise._worst(parts)
+        merged = combinational._worst(parts)
         assert merged.delay == [[2.0, 5.0]]
         assert merged.transition == [[2.0, 3.0]]
         assert merged.energy == [[3.0, 0.5]]
@@ -140,10 +143,10 @@ def test_worst_takes_each_greatest_entry_in_both_orders():
 
 # settling
 def test_settled_just_inside_and_just_past_the_limit():
-    assert characterise.settled([0.065, 3.3 - 0.065], 3.3, 0.02)
-    assert not characterise.settled([0.067], 3.3, 0.02)
-    assert not characterise.settled([3.3 - 0.067], 3.3, 0.02)
-    assert not characterise.settled([1.65], 3.3, 0.02)
+    assert combinational.settled([0.065, 3.3 - 0.065], 3.3, 0.02)
+    assert not combinational.settled([0.067], 3.3, 0.02)
+    assert not combinational.settled([3.3 - 0.067], 3.3, 0.02)
+    assert not combinational.settled([1.65], 3.3, 0.02)
 
 
 # max_capacitance search
@@ -158,7 +161,7 @@ def linear(slopes, offset=0.05e-9):
 
 def test_search_finds_each_curve_and_counts_its_rounds():
     measure, calls = linear({0: 4e3, 1: 2e3})
-    found = characterise.search(measure, {0: [1e-14, 1e-13], 1: [1e-14, 1e-13]}, 1.6e-9, 0.005, 2, "cell")
+    found = search.search(measure, {0: [1e-14, 1e-13], 1: [1e-14, 1e-13]}, 1.6e-9, 0.005, 2, "cell")
     assert len(calls) == 2
     assert found[0][0] == pytest.approx((1.6e-9 - 0.05e-9) / 4e3)
     assert found[1][0] == pytest.approx((1.6e-9 - 0.05e-9) / 2e3)
@@ -167,36 +170,36 @@ def test_search_finds_each_curve_and_counts_its_rounds():
 
 def test_search_in_both_orders_of_curves():
     measure, _ = linear({0: 2e3, 1: 4e3})
-    found = characterise.search(measure, {0: [1e-14, 1e-13], 1: [1e-14, 1e-13]}, 1.6e-9, 0.005, 2, "cell")
+    found = search.search(measure, {0: [1e-14, 1e-13], 1: [1e-14, 1e-13]}, 1.6e-9, 0.005, 2, "cell")
     assert found[1][0] < found[0][0]
 
 
 def test_search_one_round_short_fails():
     measure, _ = linear({0: 4e3})
     with pytest.raises(CheckFailed, match="did not converge in 1 runs"):
-        characterise.search(measure, {0: [1e-14, 1e-13]}, 1.6e-9, 0.005, 1, "cell")
+        search.search(measure, {0: [1e-14, 1e-13]}, 1.6e-9, 0.005, 1, "cell")
 
 
 def test_search_stops_on_a_curve_within_tolerance_at_its_edge():
     target = 1.6e-9
     just_in = target * 1.004
     just_out = target * 1.006
-    found = characterise.search(lambda loads: {0: [0.8e-9, just_in]}, {0: [1.0, 2.0]}, target, 0.005, 1, "cell")
+    found = search.search(lambda loads: {0: [0.8e-9, just_in]}, {0: [1.0, 2.0]}, target, 0.005, 1, "cell")
     assert 0 in found
     with pytest.raises(CheckFailed, match="did not converge"):
-        characterise.search(lambda loads: {0: [0.8e-9, just_out]}, {0: [1.0, 2.0]}, target, 0.005, 1, "cell")
+        search.search(lambda loads: {0: [0.8e-9, just_out]}, {0: [1.0, 2.0]}, target, 0.005, 1, "cell")
 
 
 def test_search_refuses_a_flat_or_falling_curve():
     with pytest.raises(CheckFailed, match="does not move"):
-        characterise.search(lambda loads: {0: [1e-9, 1e-9]}, {0: [1e-14, 1e-13]}, 1.6e-9, 0.005, 3, "cell")
+        search.search(lambda loads: {0: [1e-9, 1e-9]}, {0: [1e-14, 1e-13]}, 1.6e-9, 0.005, 3, "cell")
     with pytest.raises(CheckFailed, match="no positive load"):
-        characterise.search(lambda loads: {0: [1e-9, 0.5e-9]}, {0: [1e-14, 1e-13]}, 1.6e-9, 0.005, 3, "cell")
+        search.search(lambda loads: {0: [1e-9, 0.5e-9]}, {0: [1e-14, 1e-13]}, 1.6e-9, 0.005, 3, "cell")
 
 
 # runner limits and failures
 def test_runner_stops_past_its_count_and_on_a_broken_deck(tmp_path):
-    runner = characterise.Runner(tmp_path / "runs", 1, 2)
+    runner = ngspice.Runner(tmp_path / "runs", 1, 2)
     deck = "* count\nr1 a 0 1k\n.control\nop\necho \"yd one 1\"\n.endc\n.end\n"
     assert runner.run(("cell", "typ"), "first", deck, 1) == {"one": [1.0]}
     assert runner.run(("cell", "typ"), "second", deck, 1) == {"one": [1.0]}
@@ -211,17 +214,17 @@ def test_runner_stops_past_its_count_and_on_a_broken_deck(tmp_path):
 def test_runner_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(InputError, match="PDK_ROOT"):
-        characterise.Runner(tmp_path / "runs", 1, 2)
+        ngspice.Runner(tmp_path / "runs", 1, 2)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(InputError, match="no ngspice set-up"):
-        characterise.Runner(tmp_path / "runs", 1, 2)
+        ngspice.Runner(tmp_path / "runs", 1, 2)
 
 
 # liberty text
 def test_liberty_header_states_thresholds_and_time_step():
-    values = characterise.settings(SETTINGS)
-    corner = characterise.corners(LIMITS)[0]
-    text = liberty.text(corner, values, [], "cells")
+    values = settings.settings(SETTINGS)
+    corner = settings.corners(LIMITS)[0]
+    text = writer.text(corner, values, [], "cells")
     for name in ("input_threshold_pct_rise : 50", "output_threshold_pct_fall : 50",
                  "slew_lower_threshold_pct_rise : 20", "slew_upper_threshold_pct_fall : 80",
                  "nom_voltage : 3.3", "nom_temperature : 25", "default_max_transition : 1.6"):
@@ -288,7 +291,7 @@ def sync_figures(values):
     loads = [0.005 * 2 ** k for k in range(count)]
     rows = [[(0.5 + slew + load, 0.1 + load) for load in loads] for slew in slews]
     grid = [[0.1 * (i + j) for j in range(3)] for i in range(3)]
-    figures = characterise.Figures("rstsync_hv", "composed", 199.987, ("CLK", "RESET_B", "RST_B", "VDD", "VSS"),
+    figures = combinational.Figures("rstsync_hv", "composed", 199.987, ("CLK", "RESET_B", "RST_B", "VDD", "VSS"),
                                    {"CLK": "INPUT", "RESET_B": "INPUT", "RST_B": "OUTPUT"}, {"RST_B": "IQ2"})
     figures.capacitance = {"CLK": (0.009, 0.0092), "RESET_B": (0.016, 0.017)}
     figures.leakage = [("CLK&RESET_B", 8.0), ("!CLK&RESET_B", 7.0), ("CLK&!RESET_B", 6.0), ("!CLK&!RESET_B", 5.0)]
@@ -307,10 +310,10 @@ def sync_figures(values):
 
 
 def test_liberty_of_two_ffs_writes_only_the_measured_edges(tmp_path):
-    values = characterise.settings(SETTINGS)
-    corner = characterise.corners(LIMITS)[0]
+    values = settings.settings(SETTINGS)
+    corner = settings.corners(LIMITS)[0]
     path = tmp_path / "sync.lib"
-    path.write_text(liberty.text(corner, values, [sync_figures(values)], "cells"))
+    path.write_text(writer.text(corner, values, [sync_figures(values)], "cells"))
     cell = liberty.cells(liberty.read(path))["rstsync_hv"]
     groups = cell.subgroups("ff")
     assert [group.args for group in groups] == [("IQ1", "IQ1N"), ("IQ2", "IQ2N")]
@@ -329,12 +332,12 @@ def test_liberty_of_two_ffs_writes_only_the_measured_edges(tmp_path):
 
 
 def test_liberty_of_two_ffs_refuses_a_pin_it_does_not_know(tmp_path):
-    values = characterise.settings(SETTINGS)
+    values = settings.settings(SETTINGS)
     figures = sync_figures(values)
     figures.ports = figures.ports[:2] + ("EN",) + figures.ports[2:]
     figures.directions["EN"] = "INPUT"
     with pytest.raises(InputError, match="pin EN is not the clock, clear, data or an output"):
-        liberty.text(characterise.corners(LIMITS)[0], values, [figures], "cells")
+        writer.text(settings.corners(LIMITS)[0], values, [figures], "cells")
 
 
 def test_run_of_one_cell_leaves_the_other_models_alone(tmp_path):
@@ -343,7 +346,7 @@ def test_run_of_one_cell_leaves_the_other_models_alone(tmp_path):
     for path in (ROOT / "build/verilog").glob("*.v"):
         shutil.copy(path, verilog_dir)
     before = (verilog_dir / "dfrbp_hv_1.v").read_text()
-    status = characterise.main(["--out", str(tmp_path), "--workers", "2", "--extracted", str(ROOT / "build/extracted"),
+    status = command.main(["--out", str(tmp_path), "--workers", "2", "--extracted", str(ROOT / "build/extracted"),
                                 "--lef", str(ROOT / "build/lef"), "--library", str(ROOT / "cells/library.toml"),
                                 "--settings", str(SETTINGS), "--limits", str(ROOT / "signoff/yarrow_hv.limits.toml"),
                                 "--cdl", str(ROOT / "cdl"), "inv_hv_1"])
@@ -351,3 +354,57 @@ def test_run_of_one_cell_leaves_the_other_models_alone(tmp_path):
     assert (verilog_dir / "dfrbp_hv_1.v").read_text() == before
     assert "specify" in (verilog_dir / "inv_hv_1.v").read_text()
     assert "cell (dfrbp_hv_1)" not in (tmp_path / "lib/yarrow_hv_typ.lib").read_text()
+
+
+# the package's imports
+def package_imports(folder):
+    """Each module of the package and the modules of the same package that it imports."""
+    modules = {path.stem for path in folder.glob("*.py")}
+    graph = {}
+    for path in folder.glob("*.py"):
+        names = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.module == "yarrow_deck.characterise":
+                names.update(alias.name for alias in node.names)
+            elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("yarrow_deck.characterise."):
+                names.add(node.module.rsplit(".", 1)[1])
+        graph[path.stem] = names & modules
+    return graph
+
+
+def circle(graph):
+    """A list of modules that import each other round, or None."""
+    state = {}
+
+    def visit(module, path):
+        state[module] = "open"
+        for other in sorted(graph.get(module, ())):
+            if state.get(other) == "open":
+                return path[path.index(other):] + [other]
+            if other not in state:
+                found = visit(other, path + [other])
+                if found:
+                    return found
+        state[module] = "done"
+        return None
+
+    for module in sorted(graph):
+        if module not in state:
+            found = visit(module, [module])
+            if found:
+                return found
+    return None
+
+
+def test_the_characteriser_package_has_no_import_circle():
+    graph = package_imports(ROOT / "yarrow_deck/characterise")
+    assert {"settings", "ngspice", "stimulus", "search", "combinational", "sequential", "liberty", "specify",
+            "command"} <= set(graph)
+    assert circle(graph) is None, circle(graph)
+
+
+@pytest.mark.parametrize("graph", [{"a": {"b"}, "b": {"c"}, "c": {"a"}}, {"c": {"b"}, "b": {"a"}, "a": {"c"}}])
+def test_an_import_circle_is_found_in_either_order(graph):
+    found = circle(graph)
+    assert found and found[0] == found[-1] and set(found) == {"a", "b", "c"}
+    assert circle({"a": {"b"}, "b": set(), "c": {"a", "b"}}) is None

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from yarrow_deck import characterise, fo4, liberty
+from yarrow_deck import fo4, liberty
+from yarrow_deck.characterise import ngspice, settings
 from yarrow_deck.errors import CheckFailed, InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,7 +103,7 @@ def rise_energy(corner: str):
 # benches
 
 def limits_corner(name: str):
-    found = [corner for corner in characterise.corners(LIMITS) if corner.name == name]
+    found = [corner for corner in settings.corners(LIMITS) if corner.name == name]
     assert len(found) == 1, f"{LIMITS} has no single {name} corner"
     return found[0]
 
@@ -137,7 +138,7 @@ class Bench:
         self.corner = limits_corner(corner)
         self.vdd = self.corner.vdd
         self.folder = folder
-        self.kit = characterise.Runner(folder / "kit", 1, 1)
+        self.kit = ngspice.Runner(folder / "kit", 1, 1)
 
     def outputs(self) -> list:
         return [f"c_{port} {port} 0 {LOAD:g}" for port in self.ports if port in ("Q", "Q_N", "RST_B")]

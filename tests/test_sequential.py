@@ -8,7 +8,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from yarrow_deck import characterise, cells, liberty, sequential
+from yarrow_deck import cells, liberty
+from yarrow_deck.characterise import combinational, ngspice, search, sequential, settings, stimulus
 from yarrow_deck.errors import CheckFailed, InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,44 +28,44 @@ def boundary(at):
 # bisection
 def test_bisect_finds_a_boundary_just_inside_the_bracket():
     passes, _ = boundary(0.5 * PS)
-    found = sequential.bisect(passes, 0.0, 20 * PS, PS, 0, 30, "case")
+    found = search.bisect(passes, 0.0, 20 * PS, PS, 0, 30, "case")
     assert 0.5 * PS <= found <= 1.5 * PS
     passes, _ = boundary(19.5 * PS)
-    assert 19.5 * PS <= sequential.bisect(passes, 0.0, 20 * PS, PS, 0, 30, "case") <= 20 * PS
+    assert 19.5 * PS <= search.bisect(passes, 0.0, 20 * PS, PS, 0, 30, "case") <= 20 * PS
 
 
 def test_bisect_refuses_a_boundary_just_outside_without_widening():
     for at in (-0.5 * PS, 20.5 * PS):
         passes, _ = boundary(at)
         with pytest.raises(CheckFailed, match="no transition"):
-            sequential.bisect(passes, 0.0, 20 * PS, PS, 0, 30, "case")
+            search.bisect(passes, 0.0, 20 * PS, PS, 0, 30, "case")
 
 
 def test_bisect_widens_towards_the_wrong_end():
     for at in (-35 * PS, 75 * PS):
         passes, _ = boundary(at)
-        found = sequential.bisect(passes, 0.0, 20 * PS, PS, 3, 30, "case")
+        found = search.bisect(passes, 0.0, 20 * PS, PS, 3, 30, "case")
         assert at <= found <= at + PS
 
 
 def test_a_bracket_with_no_transition_fails():
     with pytest.raises(CheckFailed, match="no transition"):
-        sequential.bisect(lambda value: True, 0.0, 20 * PS, PS, 4, 30, "case")
+        search.bisect(lambda value: True, 0.0, 20 * PS, PS, 4, 30, "case")
     with pytest.raises(CheckFailed, match="no transition"):
-        sequential.bisect(lambda value: False, 0.0, 20 * PS, PS, 4, 30, "case")
+        search.bisect(lambda value: False, 0.0, 20 * PS, PS, 4, 30, "case")
 
 
 def test_a_criterion_that_is_not_monotonic_fails():
     with pytest.raises(CheckFailed, match="not monotonic"):
-        sequential.bisect(lambda value: value < 10 * PS, 0.0, 20 * PS, PS, 2, 30, "case")
+        search.bisect(lambda value: value < 10 * PS, 0.0, 20 * PS, PS, 2, 30, "case")
 
 
 def test_bisect_stops_at_its_count_of_trials():
     passes, calls = boundary(7.3 * PS)
-    sequential.bisect(passes, 0.0, 20 * PS, PS, 0, 7, "case")
+    search.bisect(passes, 0.0, 20 * PS, PS, 0, 7, "case")
     assert len(calls) == 7
     with pytest.raises(CheckFailed, match="within 6 trials"):
-        sequential.bisect(boundary(7.3 * PS)[0], 0.0, 20 * PS, PS, 0, 6, "case")
+        search.bisect(boundary(7.3 * PS)[0], 0.0, 20 * PS, PS, 0, 6, "case")
 
 
 @pytest.mark.parametrize("direction", [1, -1])
@@ -79,7 +80,7 @@ def test_table_seeds_each_point_from_its_neighbour_in_both_directions(direction)
         calls.append((i, j))
         return value >= at(i, j)
 
-    found = sequential.table(passes_at, 3, 3, (-1e-9, 1e-9), 20 * PS, PS, 4, 30, "case")
+    found = search.table(passes_at, 3, 3, (-1e-9, 1e-9), 20 * PS, PS, 4, 30, "case")
     for i in range(3):
         for j in range(3):
             assert at(i, j) <= found[i][j] <= at(i, j) + PS
@@ -90,9 +91,9 @@ def test_table_seeds_each_point_from_its_neighbour_in_both_directions(direction)
 @pytest.mark.parametrize("left, above", [(130, 170), (170, 130)])
 def test_plane_through_three_neighbours_centres_the_bracket(left, above):
     values = [[100 * PS, above * PS], [left * PS, None]]
-    assert sequential.centre(values, 1, 1) == pytest.approx((left + above - 100) * PS)
-    assert sequential.centre([[left * PS, None]], 0, 1) == left * PS
-    assert sequential.centre([[above * PS, left * PS], [None]], 1, 0) == above * PS
+    assert search.centre(values, 1, 1) == pytest.approx((left + above - 100) * PS)
+    assert search.centre([[left * PS, None]], 0, 1) == left * PS
+    assert search.centre([[above * PS, left * PS], [None]], 1, 0) == above * PS
 
 
 def test_a_plane_seed_saves_trials_on_a_tilted_table_and_widens_when_wrong():
@@ -107,7 +108,7 @@ def test_a_plane_seed_saves_trials_on_a_tilted_table_and_widens_when_wrong():
         calls.append((i, j))
         return value >= at(i, j)
 
-    found = sequential.table(passes_at, 3, 3, (-1e-9, 1e-9), 20 * PS, PS, 4, 30, "case")
+    found = search.table(passes_at, 3, 3, (-1e-9, 1e-9), 20 * PS, PS, 4, 30, "case")
     for i in range(3):
         for j in range(3):
             assert at(i, j) <= found[i][j] <= at(i, j) + PS
@@ -119,16 +120,16 @@ def test_a_plane_seed_saves_trials_on_a_tilted_table_and_widens_when_wrong():
 # stimulus
 def test_wave_refuses_overlapping_ramps_and_too_many():
     with pytest.raises(InputError, match="overlap"):
-        sequential.wave_points("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1), (1.05e-9, 0)]), 3.3, 5e-9)
-    events = [(k * 1e-9, k % 2) for k in range(1, sequential.EVENTS + 2)]
-    points = sequential.wave_points("CLK", sequential.Wave(0.06e-9, 0, events[:-1]), 3.3, 10e-9)
-    assert len(points) == 2 + 4 * sequential.EVENTS
+        stimulus.wave_points("CLK", stimulus.Wave(0.06e-9, 0, [(1e-9, 1), (1.05e-9, 0)]), 3.3, 5e-9)
+    events = [(k * 1e-9, k % 2) for k in range(1, stimulus.EVENTS + 2)]
+    points = stimulus.wave_points("CLK", stimulus.Wave(0.06e-9, 0, events[:-1]), 3.3, 10e-9)
+    assert len(points) == 2 + 4 * stimulus.EVENTS
     with pytest.raises(InputError, match="more than 8 ramps"):
-        sequential.wave_points("CLK", sequential.Wave(0.06e-9, 0, events), 3.3, 10e-9)
-    points = sequential.wave_points("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
+        stimulus.wave_points("CLK", stimulus.Wave(0.06e-9, 0, events), 3.3, 10e-9)
+    points = stimulus.wave_points("CLK", stimulus.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
     assert points[:6] == pytest.approx([0.0, 0.0, 9.5e-10, 0.0, 1.05e-9, 3.3], abs=1e-18)
     assert all(time > 5e-9 for time in points[6::2])
-    (line,) = sequential.wave_params("CLK", sequential.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
+    (line,) = stimulus.wave_params("CLK", stimulus.Wave(0.06e-9, 0, [(1e-9, 1)]), 3.3, 5e-9)
     assert line.startswith("alter @v_clk[pwl] = [ 0.0 0.0 9.5e-10 0.0 ")
 
 
@@ -170,18 +171,18 @@ def test_clock_to_q_against_a_second_simulation(tmp_path):
 
 def test_ten_picosecond_step_agrees_with_a_twentieth_of_the_slew(tmp_path):
     """The stated time step against a twentieth of a 25 ps clock slew, at one small load."""
-    values = characterise.settings(ROOT / "cells/characterisation.toml")
-    corner = characterise.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
+    values = settings.settings(ROOT / "cells/characterisation.toml")
+    corner = settings.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
     spec = next(item for item in cells.library(ROOT / "cells/library.toml") if item.name == "dfrbp_hv_1")
-    runner = characterise.Runner(tmp_path / "runs", 1, 2)
-    cell = characterise.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
+    runner = ngspice.Runner(tmp_path / "runs", 1, 2)
+    cell = combinational.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
     flop = sequential.Sequential(cell)
     delays = []
     with runner.session(cell.key, "step", cell.deck("step", flop.deck_sources(), [])) as session:
         for step in (values["max_step"] * PS, 25 * PS / 20):
             trial = flop.edges(25 * PS, 0.006e-12)
             trial.step = step
-            found = session.ask(trial.control("t", flop.vdd, sequential.measure_names(trial.measures), flop.outputs),
+            found = session.ask(trial.control("t", flop.vdd, stimulus.measure_names(trial.measures), flop.outputs),
                                 1)["t"]
             figures = flop.edge_figures(trial, found, 0.0)
             delays.append([figures[key] for key in figures if key[0] != "energy"])
@@ -197,7 +198,7 @@ FLOP = ({"state": "IQ", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET
 
 
 def offline(storage, functions, inputs=("CLK", "RESET_B")):
-    values = characterise.settings(ROOT / "cells/characterisation.toml")
+    values = settings.settings(ROOT / "cells/characterisation.toml")
     spec = SimpleNamespace(name="case", ff=storage)
     cell = SimpleNamespace(spec=spec, inputs=list(inputs), outputs=list(functions), values=values,
                            corner=SimpleNamespace(name="typ", vdd=3.3), key=("case", "typ"),
@@ -216,11 +217,20 @@ def test_sequences_of_the_synchroniser_and_the_flop():
     assert flop.model.resting() == (0, (0,))
 
 
-def test_an_output_two_edges_deep_is_taken_and_three_deep_is_refused():
+def test_a_chain_of_three_ffs_is_taken_to_its_own_depth():
     three = SYNC + ({"state": "IQ3", "clocked_on": "CLK", "next_state": "IQ2", "clear": "!RESET_B"},)
     assert offline(three, {"RST_B": "IQ2"}).setting == ((), ())
+    sync3 = offline(three, {"RST_B": "IQ3"})
+    assert sync3.model.depth == 3
+    assert sync3.setting == ((), (), ())
+    assert sync3.moves[-1] == [("RST_B", "rise")] and sync3.cleared == [("RST_B", "fall")]
+    assert sync3.model.resting() == (3, ())
+
+
+def test_an_output_that_never_moves_is_refused():
+    stuck = (dict(SYNC[0], next_state="0"), SYNC[1])
     with pytest.raises(InputError, match="no output moves within 2 clock edges"):
-        offline(three, {"RST_B": "IQ3"})
+        offline(stuck, {"RST_B": "IQ2"})
 
 
 @pytest.mark.parametrize("storage, functions, words", [
@@ -244,18 +254,18 @@ def test_clock_to_output_takes_one_edge_before_the_measured_one():
     first, second = clock_rises(trial.waves["CLK"])
     release, = (time for time, _ in trial.waves["RESET_B"].events)
     assert release < first < second and len(trial.waves["CLK"].events) == 3
-    ramp = 0.1e-9 / sequential.RAMP
+    ramp = 0.1e-9 / stimulus.RAMP
     timed = [text for text in trial.measures if " when " in text]
     assert len(timed) == 3 and all(f"td={second - ramp:.6g}" in text and "rise=1" in text for text in timed)
     assert trial.ends == {"RST_B": 1}
-    found = {name: 0.0 for name in sequential.measure_names(trial.measures)}
+    found = {name: 0.0 for name in stimulus.measure_names(trial.measures)}
     found.update(t1rst_br50=second + 0.5e-9, t1rst_br20=second + 0.45e-9, t1rst_br80=second + 0.55e-9, end0=3.3)
-    figures = sync.edge_figures(trial, [found[name] for name in sequential.measure_names(trial.measures)], 0.0)
+    figures = sync.edge_figures(trial, [found[name] for name in stimulus.measure_names(trial.measures)], 0.0)
     assert figures[("RST_B", "rise")] == pytest.approx((0.5, 0.1))
     assert set(figures) == {("RST_B", "rise"), ("energy", "RST_B", "rise")}
     found["end0"] = 0.4
     with pytest.raises(CheckFailed, match="RST_B 0.4 V after the clock edges, where RST_B should not"):
-        sync.edge_figures(trial, [found[name] for name in sequential.measure_names(trial.measures)], 0.0)
+        sync.edge_figures(trial, [found[name] for name in stimulus.measure_names(trial.measures)], 0.0)
 
 
 def test_recovery_and_removal_time_the_first_edge_and_watch_the_second():
@@ -271,7 +281,7 @@ def test_recovery_and_removal_time_the_first_edge_and_watch_the_second():
     first, second = clock_rises(removal.waves["CLK"])
     (release, _), = removal.waves["RESET_B"].events
     assert release - first == pytest.approx(value) and removal.stored is None
-    ramp = 0.05e-9 / sequential.RAMP
+    ramp = 0.05e-9 / stimulus.RAMP
     assert removal.measures == [f"qmax max v(RST_B) from={first - ramp:.6g} to={removal.stop:.6g}"]
     assert removal.stop > second
     with pytest.raises(InputError, match="setup_rise needs a data pin"):
@@ -315,26 +325,26 @@ def test_clear_pulse_with_the_clock_high_holds_the_clock_over_the_pulse(storage,
         # the clock falls after the pulse before the next edge, and no edge comes during the pulse
         assert not any(down - 1e-12 <= time <= up + 1e-12 for time, _ in trial.waves["CLK"].events)
         assert trial.stored == 0 and trial.stop > up + 1e-9
-        assert trial.control("t", 3.3, sequential.measure_names(trial.measures), ["RST_B"])
+        assert trial.control("t", 3.3, stimulus.measure_names(trial.measures), ["RST_B"])
 
 
 @pytest.mark.parametrize("least", [[0.2e-9, 0.4e-9], [0.4e-9, 0.2e-9]])
 def test_widest_pulse_takes_the_wider_grown_by_the_margin(least):
-    assert sequential.widest(least, 0.1) == pytest.approx(0.44e-9)
-    assert sequential.widest(least, 0.0) == pytest.approx(0.4e-9)
+    assert search.widest(least, 0.1) == pytest.approx(0.44e-9)
+    assert search.widest(least, 0.0) == pytest.approx(0.4e-9)
 
 
 @pytest.mark.parametrize("value, moved", [(-0.5e-9, -0.45e-9), (0.5e-9, 0.55e-9), (0.0, 0.0)])
 def test_deeper_constraint_moves_to_the_safe_side(value, moved):
-    assert sequential.deeper(value, 0.1) == pytest.approx(moved)
+    assert search.deeper(value, 0.1) == pytest.approx(moved)
     with pytest.raises(InputError):
-        sequential.deeper(value, -0.01)
+        search.deeper(value, -0.01)
 
 
 @pytest.mark.parametrize("least, margin", [([], 0.1), ([0.2e-9], -0.01)])
 def test_widest_pulse_refuses_no_width_or_a_negative_margin(least, margin):
     with pytest.raises(InputError):
-        sequential.widest(least, margin)
+        search.widest(least, margin)
 
 
 def fake_run(slopes, high=0.0):
@@ -394,11 +404,11 @@ def test_clear_entry_is_the_slower_of_clock_low_and_high_in_both_orders(high):
 
 # early stop of the constraint transients
 def flop_at_typ(tmp_path):
-    values = characterise.settings(ROOT / "cells/characterisation.toml")
-    corner = characterise.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
+    values = settings.settings(ROOT / "cells/characterisation.toml")
+    corner = settings.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
     spec = next(item for item in cells.library(ROOT / "cells/library.toml") if item.name == "dfrbp_hv_1")
-    runner = characterise.Runner(tmp_path / "runs", 1, 4)
-    cell = characterise.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
+    runner = ngspice.Runner(tmp_path / "runs", 1, 4)
+    cell = combinational.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
     return sequential.Sequential(cell), runner, cell
 
 
@@ -418,7 +428,7 @@ def test_early_stop_gives_the_verdict_of_the_full_window(tmp_path, kind):
     with runner.session(cell.key, "early", cell.deck("early", flop.deck_sources(), [])) as session:
 
         def ask(trial):
-            names = sequential.measure_names(trial.measures)
+            names = stimulus.measure_names(trial.measures)
             return session.ask(trial.control("t", flop.vdd, names, flop.outputs), 1)["t"]
 
         generous = flop.constraint(kind, 1e-9, slew, slew)
@@ -444,22 +454,22 @@ def test_a_transient_that_ends_before_its_check_fails(tmp_path):
         trial = flop.constraint("setup_rise", 0.2e-9, slew, slew, 0.3e-9)
         short = replace(trial, stop=trial.times["edge"])
         with pytest.raises(CheckFailed, match="qcheck"):
-            session.ask(short.control("t", flop.vdd, sequential.measure_names(short.measures), flop.outputs), 1)
+            session.ask(short.control("t", flop.vdd, stimulus.measure_names(short.measures), flop.outputs), 1)
 
 
 # clear tables started from the stored state
 def cell_at_typ(tmp_path, name):
-    values = characterise.settings(ROOT / "cells/characterisation.toml")
-    corner = characterise.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
+    values = settings.settings(ROOT / "cells/characterisation.toml")
+    corner = settings.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
     spec = next(item for item in cells.library(ROOT / "cells/library.toml") if item.name == name)
-    runner = characterise.Runner(tmp_path / "runs", 1, 10)
-    cell = characterise.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
+    runner = ngspice.Runner(tmp_path / "runs", 1, 10)
+    cell = combinational.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
     return sequential.Sequential(cell)
 
 
 def stored_state(flop, high):
     reference = flop.clear_edge(0.025e-9, 0.006e-12, high)
-    ramp = reference.waves[flop.clear].slew / sequential.RAMP
+    ramp = reference.waves[flop.clear].slew / stimulus.RAMP
     return flop.stored_state(reference, reference.times["clear"] - ramp, "stored")
 
 
@@ -510,6 +520,6 @@ def test_nets_of_a_subcircuit(tmp_path):
     netlist.write_text(".subckt other A Y VDD VSS\nX0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n"
                        ".subckt cell A Y VDD VSS\nX0 n1 A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
                        "X1 Y n1 VDD VDD sg13_hv_pmos w=1u l=0.4u\nC0 n1 Y 1f\n.ends\n")
-    assert sequential.subckt_nets(netlist, "cell") == {"n1", "A", "VSS", "Y", "VDD"}
+    assert stimulus.subckt_nets(netlist, "cell") == {"n1", "A", "VSS", "Y", "VDD"}
     with pytest.raises(InputError, match="no devices"):
-        sequential.subckt_nets(netlist, "nokit_cell")
+        stimulus.subckt_nets(netlist, "nokit_cell")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from yarrow_deck import cells as cell_list
 from yarrow_deck import liberty
-from yarrow_deck.characterise import corners as read_corners
+from yarrow_deck.characterise.settings import corners as read_corners
 from yarrow_deck.errors import CheckFailed, InputError
 
 SLEW_ENTRY = 3

@@ -5,225 +5,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 
 from yarrow_deck import verilog
+from yarrow_deck.characterise.search import bisect, deeper, search, table, widest
+from yarrow_deck.characterise.stimulus import (QUIET, RAMP, Trial, Wave, measure_names, nodeset_lines, param_levels,
+                                               param_sources, source_lines, subckt_nets)
 from yarrow_deck.errors import CheckFailed, InputError
 
-RAMP = 0.6
-# slew of the ramps that set a state but are not measured
-QUIET = 0.2e-9
-EVENTS = 8
-# clock edges after the release within which every output must have moved
-DEPTH = 2
 SETUP_HOLD = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 CONSTRAINTS = SETUP_HOLD + ("recovery", "removal")
 PULSES = ("clock_high", "clock_low", "clear_low")
-
-
-# bisection
-
-def bisect(passes, low: float, high: float, step: float, widenings: int, trials: int, where: str) -> float:
-    """Least value that passes, within step, for a criterion that passes at and above some value.
-
-    The bracket [low, high] must fail at low and pass at high. Where it does not, it is moved past its
-    end that is wrong and doubled in width, at most widenings times. passes is called at most trials
-    times.
-    """
-    if high <= low:
-        raise InputError(f"{where}: empty bracket {low:g} to {high:g}")
-    count = 0
-
-    def judged(value):
-        nonlocal count
-        count += 1
-        if count > trials:
-            raise CheckFailed(f"{where}: no result within {trials} trials")
-        return passes(value)
-
-    low_passes, high_passes = judged(low), judged(high)
-    widened = 0
-    while low_passes or not high_passes:
-        if low_passes and not high_passes:
-            raise CheckFailed(f"{where}: the criterion passes at {low:g} and fails at {high:g}, so it is not "
-                              "monotonic")
-        if widened == widenings:
-            raise CheckFailed(f"{where}: no transition between {low:g} and {high:g} after {widenings} widenings")
-        widened += 1
-        width = 2 * (high - low)
-        if low_passes:
-            low, high, high_passes = low - width, low, True
-            low_passes = judged(low)
-        else:
-            low, high, low_passes = high, high + width, False
-            high_passes = judged(high)
-    while high - low > step:
-        middle = (low + high) / 2
-        if judged(middle):
-            high = middle
-        else:
-            low = middle
-    return high
-
-
-def deeper(value: float, margin: float) -> float:
-    """A recovery or removal of an output two edges deep, moved away from its edge by the margin of its
-    distance, because the first stage's lateness never reaches the output to widen the window."""
-    if margin < 0:
-        raise InputError(f"a margin of {margin:g} below zero")
-    return value + margin * abs(value)
-
-
-def widest(least: list, margin: float) -> float:
-    """The pulse width written: the widest of the least passing widths, grown by the margin."""
-    if not least or margin < 0:
-        raise InputError(f"no least width, or a margin of {margin:g} below zero")
-    return max(least) * (1 + margin)
-
-
-def centre(values: list, i: int, j: int) -> float:
-    """The seed of point (i, j): the plane through the three solved neighbours where they exist, else
-    the left neighbour, or for the first of a row the point above."""
-    if i and j:
-        return values[i][j - 1] + values[i - 1][j] - values[i - 1][j - 1]
-    return values[i][j - 1] if j else values[i - 1][0]
-
-
-def table(passes_at, rows: int, columns: int, first: tuple, span: float, step: float, widenings: int,
-          trials: int, where: str) -> list:
-    """A constraint table, point after point along each row; every point after the first is seeded
-    with a bracket of span about its centre."""
-    values = [[None] * columns for _ in range(rows)]
-    for i in range(rows):
-        for j in range(columns):
-            if i == 0 and j == 0:
-                low, high = first
-            else:
-                seed = centre(values, i, j)
-                low, high = seed - span / 2, seed + span / 2
-            values[i][j] = bisect(lambda value: passes_at(i, j, value), low, high, step, widenings, trials,
-                                  f"{where} [{i}][{j}]")
-    return values
-
-
-# stimulus
-
-@dataclass
-class Wave:
-    """An input's level at time 0 and its later ramps, each as (time of its 50% crossing, level)."""
-    slew: float
-    start: int
-    events: list = field(default_factory=list)
-
-
-def source_lines(pins) -> list:
-    """A PWL source for each input, each trial sets its points with alter."""
-    return [f"v_{pin} {pin} 0 pwl(0 0)" for pin in pins]
-
-
-def param_sources(pins) -> list:
-    """PWL sources whose points are parameters, for the leakage operating points, which are taken
-    after a reset that re-reads the parameters."""
-    lines = []
-    for pin in pins:
-        # ngspice keeps the netlist's names in lower case, and alterparam from a pipe is not folded
-        name = pin.lower()
-        names = ([f"{name}_r"] + [f"{name}_v{k}" for k in range(EVENTS + 1)]
-                 + [f"{name}_t{k}" for k in range(1, EVENTS + 1)])
-        lines.append(".param " + " ".join(f"{item}=0" for item in names))
-        points = [f"0 {{{name}_v0}}"]
-        for k in range(1, EVENTS + 1):
-            points += [f"{{{name}_t{k}}} {{{name}_v{k - 1}}}", f"{{{name}_t{k}+{name}_r}} {{{name}_v{k}}}"]
-        lines.append(f"v_{pin} {pin} 0 pwl({' '.join(points)})")
-    return lines
-
-
-def param_levels(pin: str, level: int, vdd: float) -> list:
-    """alterparam lines that hold a parameter source at one level."""
-    name = pin.lower()
-    return [f"alterparam {name}_v{k}={level * vdd:.6g}" for k in range(EVENTS + 1)]
-
-
-def _number(value: float) -> float:
-    return float(f"{value:.6g}")
-
-
-def wave_points(pin: str, wave: Wave, vdd: float, stop: float) -> list:
-    """The PWL points of a wave; unused ramps wait past the stop time."""
-    ramp = wave.slew / RAMP
-    levels = [wave.start] + [level for _, level in wave.events]
-    times = [time - ramp / 2 for time, _ in wave.events]
-    for earlier, later in zip(times, times[1:]):
-        if later < earlier + ramp - 1e-15:
-            raise InputError(f"{pin}: ramps at {earlier * 1e9:g} and {later * 1e9:g} ns overlap")
-    if len(times) > EVENTS or (times and times[0] < 0):
-        raise InputError(f"{pin}: more than {EVENTS} ramps, or one before time 0")
-    while len(times) < EVENTS:
-        times.append(stop + (len(times) + 1) * (ramp + 1e-9))
-        levels.append(levels[-1])
-    ramp = _number(ramp)
-    values = [_number(level * vdd) for level in levels]
-    points = [0.0, values[0]]
-    for k, time in enumerate(times, 1):
-        time = _number(time)
-        points += [time, values[k - 1], time + ramp, values[k]]
-    return points
-
-
-def wave_params(pin: str, wave: Wave, vdd: float, stop: float) -> list:
-    """The alter line that sets a source to a wave, with no reset of the circuit."""
-    points = " ".join(repr(value) for value in wave_points(pin, wave, vdd, stop))
-    return [f"alter @v_{pin.lower()}[pwl] = [ {points} ]"]
-
-
-def nodeset_lines(state: dict) -> list:
-    return [f".nodeset v({node})={volts:.6g}" for node, volts in state.items()]
-
-
-def subckt_nets(path, name: str) -> set:
-    """Nets of the devices in a flat subcircuit (MOS, capacitor and resistor lines)."""
-    nets, inside = set(), False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] == "x":
-            nets.update(words[1:5])
-        elif inside and head[0] in "cr":
-            nets.update(words[1:3])
-    if not nets:
-        raise InputError(f"{path}: no devices in .subckt {name}")
-    return nets
-
-
-@dataclass
-class Trial:
-    waves: dict
-    load: float
-    stop: float
-    measures: list
-    step: float
-    times: dict = field(default_factory=dict)
-    stored: int | None = None
-    moves: list = field(default_factory=list)
-    ends: dict = field(default_factory=dict)
-    tail: int = 2
-
-    def control(self, label: str, vdd: float, names: list, ports) -> list:
-        lines = []
-        for pin, wave in self.waves.items():
-            lines += wave_params(pin, wave, vdd, self.stop)
-        lines += [f"alter c_{port.lower()} = {self.load:.6g}" for port in ports]
-        lines += [f"tran 1p {self.stop + self.tail * self.step:.6g} 0 {self.step:.6g}"]
-        lines += [f"meas tran {text}" for text in self.measures]
-        lines += [f"echo \"yd {label} {' '.join(f'$&{name}' for name in names)}\"", "destroy all"]
-        return lines
-
-
-def measure_names(measures: list) -> list:
-    return [text.split()[0] for text in measures]
 
 
 @dataclass
@@ -259,6 +48,8 @@ class Model:
             raise InputError(f"{name}: clocked_on {self.clock} and clear {self.clear} must be two inputs")
         self.data = [pin for pin in inputs if pin not in (self.clock, self.clear)]
         self.states = [ff["state"] for ff in storage]
+        # a chain of ffs moves its last output at the edge of its own depth at the latest
+        self.depth = len(self.states)
         self.next = [verilog.expression(ff["next_state"], self.data + self.states[:number], name).replace("1'b", "")
                      for number, ff in enumerate(storage)]
         self.outputs = {}
@@ -297,24 +88,24 @@ class Model:
         """The shortest sequence after which the clear moves every output, or failing that the most."""
         reset = self.seen(self.run(())[0])
         best = (0, ())
-        for length in range(1, DEPTH + 1):
+        for length in range(1, self.depth + 1):
             for sequence in itertools.product(self.vectors(1), repeat=length):
                 moved = sum(self.seen(self.run(sequence)[-1])[port] != reset[port] for port in ports)
                 if moved == len(ports):
                     return sequence
                 best = max(best, (moved, sequence), key=lambda item: item[0])
         if not best[0]:
-            raise InputError(f"no output moves within {DEPTH} clock edges of the release")
+            raise InputError(f"no output moves within {self.depth} clock edges of the release")
         return best[1]
 
     def resting(self) -> tuple:
         """The fewest edges, and the data vector held, after which a clock edge moves no state."""
-        for count in range(DEPTH + 1):
+        for count in range(self.depth + 1):
             for levels in self.vectors(0):
                 state = self.run([levels] * count)[-1]
                 if self.edge(state, levels) == state:
                     return count, levels
-        raise InputError(f"no data vector holds the state still within {DEPTH} clock edges")
+        raise InputError(f"no data vector holds the state still within {self.depth} clock edges")
 
 
 class Sequential:
@@ -840,9 +631,6 @@ class Sequential:
     # max_capacitance of each output at max_transition, from the clock where it moves the output and
     # otherwise from the clear
     def max_capacitance(self) -> dict:
-        # local import: characterise imports this module
-        from yarrow_deck.characterise import search
-
         target = self.values["max_transition"] * 1e-9
         fanout = self.cell.fanout()
         curves = [("clock", *move) for moved in self.moves for move in moved]

@@ -37,7 +37,7 @@ and calls `make test`.
 |---|---|
 | `yarrow-deck cells --rules rules/sg13g2_hv.toml --out build` | generates every cell's GDS (build/gds), the library GDS (build/cells.gds), the check rows (build/rows.gds), the transistor order (build/order) and the LEF and Verilog views (build/lef, build/verilog) |
 | `python3 -m yarrow_deck.characterise` | characterises every cell with transistors or parts at each corner of the locked limits file into build/lib, and adds specify blocks from the typical Liberty to build/verilog (doc/characterisation.rst) |
-| `python3 -m yarrow_deck.verilog --liberty LIBERTY DIR` | the specify step alone; `--uncharacterised CELL` leaves a cell that the Liberty does not hold yet |
+| `python3 -m yarrow_deck.characterise.specify --liberty LIBERTY DIR` | the specify step alone; `--uncharacterised CELL` leaves a cell that the Liberty does not hold yet |
 | `python3 -m yarrow_deck.fo4 LIBERTY CELL ...` | the fanout-of-four delay and switching energy of inverters from their Liberty |
 | `python3 -m yarrow_deck.datasheet` | writes every cell's datasheet tables to doc/cells/tables from lib/, lef/ and the committed spec values, if any (`make datasheets`). `--check` compares them without writing, and `--take-spec build/signoff/yarrow_hv` copies a PASS or OPEN run's spec values to doc/cells/spec (`make spec-values`) |
 | `yarrow-deck drc GDS --deck hardening --report JSON [--pairs FILE] [--rules FILE]` | runs the hardening deck decks/hardening.drc (pairs, rings, taps) once for each top cell of the GDS, and writes the JSON report and the marker database (.lyrdb) beside it (doc/hardening.rst) |
