@@ -89,8 +89,13 @@ def _main(args) -> int:
             print(f"{spec.name:14s} {corner.name:6s} {runner.counts[key]:4d} {runner.seconds[key]:8.1f}")
     for job, (result, _) in zip(jobs, outcomes):
         if result and result.sequential:
-            print(f"{job.spec.name} at {job.corner.name}: {result.sequential.trials} constraint and pulse width "
-                  "transients")
+            line = (f"{job.spec.name} at {job.corner.name}: {result.sequential.trials} constraint and pulse width "
+                    "transients")
+            counts = list(result.sequential.points.values())
+            if counts:
+                line += (f"; per constraint point {sum(counts) / len(counts):.1f} judged on average, "
+                         f"{max(counts)} at most")
+            print(line)
     for corner in found_corners:
         runs = sum(count for (_, name), count in runner.counts.items() if name == corner.name)
         seconds = sum(value for (_, name), value in runner.seconds.items() if name == corner.name)

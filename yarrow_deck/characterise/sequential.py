@@ -24,6 +24,8 @@ class Figures:
     clock_energy: dict = field(default_factory=dict)
     settled: dict = field(default_factory=dict)
     trials: int = 0
+    # judged transients of each constraint point, keyed (kind, row, column)
+    points: dict = field(default_factory=dict)
 
 
 
@@ -308,7 +310,8 @@ class Sequential:
             measures += self.levels(port, edge, f"c{port.lower()}{edge[0]}", clear - ramp)
         trial = Trial(waves, load, stop, measures, self.step(True))
         measures += self.ends(trial)
-        measures += [f"start{number} find v({port}) at={clear - ramp:.6g}" for number, port in enumerate(self.outputs)]
+        measures += [f"start{number} find v({port}) at={clear - ramp:.6g}"
+                     for number, port in enumerate(self.outputs)]
         trial.times = {"clear": clear}
         trial.moves = [self.cleared]
         trial.ends = self.model.seen(self.model.run(())[0])
@@ -317,7 +320,8 @@ class Sequential:
     def check_start(self, trial: Trial, found: dict) -> None:
         stored = self.model.seen(self.model.run(self.setting)[-1])
         levels = [found[f"start{number}"] for number in range(len(self.outputs))]
-        wrong = [port for port, level in zip(self.outputs, levels) if abs(level - stored[port] * self.vdd) > 0.1 * self.vdd]
+        wrong = [port for port, level in zip(self.outputs, levels)
+                 if abs(level - stored[port] * self.vdd) > 0.1 * self.vdd]
         if wrong:
             raise CheckFailed(f"{self.where}: the stored state was lost before the clear ("
                               + ", ".join(f"{port} {level:.3g} V" for port, level in zip(self.outputs, levels)) + ")")
@@ -431,6 +435,8 @@ class Sequential:
 
             def passes_at(i, j, value):
                 pin_slew, clock_slew = slews[i], slews[j]
+                with self.lock:
+                    self.result.points[(kind, i, j)] = self.result.points.get((kind, i, j), 0) + 1
                 if kind != "removal" and (i, j) not in settled:
                     trial = self.constraint(kind, generous, pin_slew, clock_slew)
                     time, end = ask(trial)
