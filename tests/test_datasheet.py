@@ -108,7 +108,9 @@ def test_garbled_liberty_value(views):
 
 def test_garbled_liberty_table(views):
     path = views / "lib/yarrow_hv_typ.lib"
-    path.write_text(path.read_text().replace("0.116197", "0.11619?", 1))
+    text = path.read_text()
+    row = re.search(r'values \( \\\n\s*"(\d\.\d+)', text)
+    path.write_text(text[:row.end(1) - 1] + "?" + text[row.end(1):])
     with pytest.raises(InputError, match="not a number"):
         generate(lib=views / "lib", lef=views / "lef")
 
