@@ -523,3 +523,13 @@ def test_nets_of_a_subcircuit(tmp_path):
     assert stimulus.subckt_nets(netlist, "cell") == {"n1", "A", "VSS", "Y", "VDD"}
     with pytest.raises(InputError, match="no devices"):
         stimulus.subckt_nets(netlist, "nokit_cell")
+
+
+def test_a_start_from_an_operating_point_the_static_run_did_not_take_fails():
+    flop = offline(FLOP, {"Q": "IQ", "Q_N": "!IQ"}, ("CLK", "D", "RESET_B"))
+    trial = flop.constraint("setup_rise", 1e-9, 0.05e-9, 0.05e-9)
+    with pytest.raises(InputError, match=r"no operating point of the input levels \(0, 0, 0\)"):
+        flop.start_state(trial)
+    flop.operating = {(0, 0, 0): {"q": 0.0, "x1.m": 3.3}, (0, 1, 0): {"q": 0.0, "x1.m": 0.0}}
+    assert flop.start_state(trial) == {"q": 0.0, "x1.m": 3.3}
+    assert stimulus.nodeset_lines(flop.start_state(trial)) == [".nodeset v(q)=0", ".nodeset v(x1.m)=3.3"]

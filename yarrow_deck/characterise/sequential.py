@@ -154,6 +154,7 @@ class Sequential:
         self.where = f"{spec.name} at {cell.corner.name}"
         self.result = Figures()
         self.fit = None
+        self.operating = {}
         self.lock = threading.Lock()
 
     def liberty_function(self, port: str) -> str:
@@ -187,6 +188,13 @@ class Sequential:
         inside = subckt_nets(self.cell.netlist, self.cell.spec.name)
         return [port.lower() for port in self.outputs] + sorted(
             f"x1.{net.lower()}" for net in inside - set(self.cell.ports))
+
+    def start_state(self, trial: Trial) -> dict:
+        """The operating point, from the static run, of the input levels a trial starts at."""
+        levels = tuple(trial.waves[pin].start for pin in self.pins)
+        if levels not in self.operating:
+            raise InputError(f"{self.where}: no operating point of the input levels {levels}")
+        return self.operating[levels]
 
     def stored_state(self, trial: Trial, at: float, name: str) -> dict:
         """The voltage of every undriven net at a time of a clocked trial, for a later start by .nodeset."""
@@ -425,7 +433,9 @@ class Sequential:
         generous = self.values["first_bracket"][1] * 1e-9
         name = f"{self.cell.spec.name}.{self.cell.corner.name}.{kind}"
         settled = {}
-        with self.cell.runner.session(self.cell.key, name, self.cell.deck(kind, self.deck_sources(), [])) as session:
+        first = self.constraint(kind, generous, slews[0], slews[0])
+        sources = self.deck_sources() + nodeset_lines(self.start_state(first))
+        with self.cell.runner.session(self.cell.key, name, self.cell.deck(kind, sources, [])) as session:
 
             def ask(trial):
                 with self.lock:
@@ -525,7 +535,9 @@ class Sequential:
         slew = self.values["pulse_slew"] * 1e-9
         name = f"{self.cell.spec.name}.{self.cell.corner.name}.pulses"
         found = {}
-        with self.cell.runner.session(self.cell.key, name, self.cell.deck("pulses", self.deck_sources(), [])) as session:
+        # the pulses begin in reset with the clock low and the data at the setting's first vector
+        sources = self.deck_sources() + nodeset_lines(self.start_state(self.pulse("clock_high", 1e-9)))
+        with self.cell.runner.session(self.cell.key, name, self.cell.deck("pulses", sources, [])) as session:
             for kind in PULSES:
                 # the clear pulse is taken with the clock held low and held high, and the wider one is written
                 least = []
@@ -560,12 +572,15 @@ class Sequential:
         trials = {}
         states = list(itertools.product((0, 1), repeat=len(self.pins)))
         # leakage at the operating point of each input state, as for the combinational cells
+        nodes = self.nodes()
+        probes = " ".join(f"$&v({node})" for node in nodes)
         leak_control = []
         for number, levels in enumerate(states):
             # a fresh operating point for each state, so that none starts from the last one's solution
             for pin, level in zip(self.pins, levels):
                 leak_control += param_levels(pin, level, self.vdd)
-            leak_control += ["reset", "op", f"echo \"yd leak{number} $&i(vvdd)\"", "destroy all"]
+            leak_control += ["reset", "op", f"echo \"yd leak{number} $&i(vvdd)\"", f"echo \"yd node{number} {probes}\"",
+                             "destroy all"]
         ramp = slew / RAMP
         first = release + gap
         second = first + gap
@@ -607,7 +622,9 @@ class Sequential:
             trial.ends = held
             trials[f"clock{number}"] = trial
         sources = param_sources(self.pins) + [f"c_{port} {port} 0 1e-15" for port in self.outputs]
-        results = self.run("static", trials, leak_control, len(states), sources=sources)
+        results = self.run("static", trials, leak_control, 2 * len(states), sources=sources)
+        # the operating point of each input state, a start for the transients that begin in it
+        self.operating = {levels: dict(zip(nodes, results[f"node{number}"])) for number, levels in enumerate(states)}
 
         figures = self.cell.figures
         for number, levels in enumerate(states):
