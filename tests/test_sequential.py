@@ -357,8 +357,8 @@ def fake_run(slopes, high=0.0):
             for text in trial.measures:
                 name = text.split()[0]
                 if name.startswith("start"):
-                    # the stored state of the synchroniser holds RST_B high
-                    found.append(3.3)
+                    port = text.split("v(")[1].split(")")[0]
+                    found.append(trial.starts[port] * 3.3)
                 elif name.startswith("end"):
                     port = text.split("v(")[1].split(")")[0]
                     found.append(trial.ends[port] * 3.3)
@@ -393,7 +393,7 @@ def test_clear_entry_is_the_slower_of_clock_low_and_high_in_both_orders(high):
     sync.cell.figures.leakage = [("CLK&RESET_B", 1.0)]
     sync.fit = (0.05e-9, 4e3)
     sync.run = fake_run({"clock": 4e3, "clear": 4e3}, high)
-    sync.nodes = lambda: ["rst_b", "x1.iq1"]
+    sync.stored = {"clear0": {}, "clear1": {}}
     sync.delay_tables([0.005, 0.01])
     assert set(sync.result.delays) == {("clock", "RST_B", "rise"), ("clock", "energy", "RST_B", "rise"),
                                        ("clear", "RST_B", "fall")}

@@ -155,6 +155,7 @@ class Sequential:
         self.result = Figures()
         self.fit = None
         self.operating = {}
+        self.stored = {}
         self.lock = threading.Lock()
 
     def liberty_function(self, port: str) -> str:
@@ -196,13 +197,26 @@ class Sequential:
             raise InputError(f"{self.where}: no operating point of the input levels {levels}")
         return self.operating[levels]
 
+    def probe(self, trial: Trial, moments: dict) -> Trial:
+        """A clocked trial that also records every undriven net at each named moment."""
+        nodes = self.nodes()
+        measures = [f"{label}_n{number} find v({node}) at={at:.6g}"
+                    for label, at in moments.items() for number, node in enumerate(nodes)]
+        probe = replace(trial, measures=trial.measures + measures, times=dict(trial.times))
+        probe.times["moments"] = list(moments)
+        return probe
+
+    def states_of(self, trial: Trial, values: list) -> dict:
+        """The states that a probe recorded, by moment, each as the voltage of every undriven net."""
+        found = dict(zip(measure_names(trial.measures), values))
+        nodes = self.nodes()
+        return {label: {node: found[f"{label}_n{number}"] for number, node in enumerate(nodes)}
+                for label in trial.times["moments"]}
+
     def stored_state(self, trial: Trial, at: float, name: str) -> dict:
         """The voltage of every undriven net at a time of a clocked trial, for a later start by .nodeset."""
-        nodes = self.nodes()
-        probe = replace(trial, measures=trial.measures + [f"n{number} find v({node}) at={at:.6g}"
-                                                          for number, node in enumerate(nodes)])
-        found = dict(zip(measure_names(probe.measures), self.run(name, {"s": probe})["s"]))
-        return {node: found[f"n{number}"] for number, node in enumerate(nodes)}
+        probe = self.probe(trial, {"s": at})
+        return self.states_of(probe, self.run(name, {"s": probe})["s"])["s"]
 
     def levels(self, output: str, edge: str, tag: str, after: float) -> list:
         """when measures of an output edge at 50%, 20% and 80% of vdd, after a given time."""
@@ -323,10 +337,11 @@ class Sequential:
         trial.times = {"clear": clear}
         trial.moves = [self.cleared]
         trial.ends = self.model.seen(self.model.run(())[0])
+        trial.starts = self.model.seen(self.model.run(self.setting)[-1])
         return trial
 
     def check_start(self, trial: Trial, found: dict) -> None:
-        stored = self.model.seen(self.model.run(self.setting)[-1])
+        stored = trial.starts
         levels = [found[f"start{number}"] for number in range(len(self.outputs))]
         wrong = [port for port, level in zip(self.outputs, levels)
                  if abs(level - stored[port] * self.vdd) > 0.1 * self.vdd]
@@ -622,9 +637,18 @@ class Sequential:
             trial.ends = held
             trials[f"clock{number}"] = trial
         sources = param_sources(self.pins) + [f"c_{port} {port} 0 1e-15" for port in self.outputs]
+        # clocked runs that record the state that the clear tables start from, with the clock low and high
+        first = self.values["slews"][0] * 1e-9
+        ramp = first / RAMP
+        for high in (0, 1):
+            reference = self.clear_edge(first, load, bool(high))
+            trials[f"clear{high}"] = self.probe(reference, {f"clear{high}": reference.times["clear"] - ramp})
         results = self.run("static", trials, leak_control, 2 * len(states), sources=sources)
         # the operating point of each input state, a start for the transients that begin in it
         self.operating = {levels: dict(zip(nodes, results[f"node{number}"])) for number, levels in enumerate(states)}
+        self.stored = {}
+        for label in ("clear0", "clear1"):
+            self.stored.update(self.states_of(trials[label], results[label]))
 
         figures = self.cell.figures
         for number, levels in enumerate(states):
@@ -693,32 +717,31 @@ class Sequential:
     def delay_tables(self, loads: list) -> None:
         slews = [slew * 1e-9 for slew in self.values["slews"]]
         leakage = sum(power for _, power in self.cell.figures.leakage) / len(self.cell.figures.leakage) * 1e-12
-        edges = {f"p{i}_{j}": self.edges(slew, load * 1e-12) for i, slew in enumerate(slews)
-                 for j, load in enumerate(loads)}
-        # the clear is taken with the clock low and high, each from the stored state of a clocked run,
-        # and each entry is the slower
-        clears, clear_results = {}, {}
-        for high in (0, 1):
-            reference = self.clear_edge(slews[0], loads[0] * 1e-12, bool(high))
-            ramp = reference.waves[self.clear].slew / RAMP
-            state = self.stored_state(reference, reference.times["clear"] - ramp, f"stored_{high}")
-            trials = {f"p{i}_{j}_{high}": self.stored_clear(slew, load * 1e-12, bool(high))
-                      for i, slew in enumerate(slews) for j, load in enumerate(loads)}
-            clears.update(trials)
-            clear_results.update(self.run(f"clear_to_outputs_{high}", trials, state=state))
-        edge_results = self.run("clock_to_outputs", edges)
+        grid = [(i, j, slew, load * 1e-12) for i, slew in enumerate(slews) for j, load in enumerate(loads)]
         delays = {}
-        for i in range(len(slews)):
-            for j in range(len(loads)):
-                label = f"p{i}_{j}"
-                found = self.edge_figures(edges[label], edge_results[label], leakage)
-                for key, value in found.items():
-                    delays.setdefault(("clock",) + key, [[None] * len(loads) for _ in slews])[i][j] = value
-                low, high = (self.clear_figures(clears[f"{label}_{state}"], clear_results[f"{label}_{state}"])
-                             for state in (0, 1))
-                for key in low:
-                    worst = (max(low[key][0], high[key][0]), max(low[key][1], high[key][1]))
-                    delays.setdefault(("clear",) + key, [[None] * len(loads) for _ in slews])[i][j] = worst
+
+        def table(key):
+            return delays.setdefault(key, [[None] * len(loads) for _ in slews])
+
+        # every clock edge of the sequence in one transient, from reset: a start from a stored state
+        # settles the flip-flop's inner stack nodes, which moved the second edge's energy at slow by 2.7%
+        trials = {f"p{i}_{j}": self.edges(slew, load) for i, j, slew, load in grid}
+        results = self.run("clock_to_outputs", trials)
+        for i, j, _, _ in grid:
+            for key, value in self.edge_figures(trials[f"p{i}_{j}"], results[f"p{i}_{j}"], leakage).items():
+                table(("clock",) + key)[i][j] = value
+
+        # the clear with the clock low and high from the stored state, each entry the slower
+        found = {}
+        for high in (0, 1):
+            trials = {f"p{i}_{j}": self.stored_clear(slew, load, bool(high)) for i, j, slew, load in grid}
+            results = self.run(f"clear_to_outputs_{high}", trials, state=self.stored[f"clear{high}"])
+            found[high] = {(i, j): self.clear_figures(trials[f"p{i}_{j}"], results[f"p{i}_{j}"])
+                           for i, j, _, _ in grid}
+        for i, j, _, _ in grid:
+            low, high = found[0][(i, j)], found[1][(i, j)]
+            for key in low:
+                table(("clear",) + key)[i][j] = (max(low[key][0], high[key][0]), max(low[key][1], high[key][1]))
         self.result.delays = delays
 
     def characterise(self) -> Figures:

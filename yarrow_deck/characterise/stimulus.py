@@ -111,6 +111,7 @@ class Trial:
     stored: int | None = None
     moves: list = field(default_factory=list)
     ends: dict = field(default_factory=dict)
+    starts: dict = field(default_factory=dict)
     tail: int = 2
 
     def control(self, label: str, vdd: float, names: list, ports) -> list:
