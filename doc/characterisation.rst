@@ -188,15 +188,25 @@ Stored-state start
 ------------------
 
 A clear table starts from the state that the setting stores, not from reset. For each clock level
-one clocked run (the smallest slew and load of the table) records the voltage of every net of the
-extracted cell that no source drives, internal nets and outputs, just before RESET_B falls. The
-table's ngspice process then holds those voltages as ``.nodeset``, so each transient's operating
+one clocked transient in the static run (the smallest slew of the tables, 5 fF) records the voltage
+of every net of the extracted cell that no source drives, internal nets and outputs, just before
+RESET_B falls. The table's ngspice process then holds those voltages as ``.nodeset``, so each transient's operating
 point, with RESET_B high, the clock at its level and the data at the setting's last value, settles
 in the stored state, and RESET_B falls 0.2 ns plus one ramp after the start. Each transient checks
 that the outputs stand at their stored levels before the clear and at their reset levels at the end,
 and fails the cell otherwise. A nodeset on the outputs alone loses the state (the operating point
 settles in another one, and the clear's measures fail), which is why every undriven net takes part.
 With one internal net left out, dfrbp_hv_1 still settles in the stored state.
+
+The transients that begin in reset (constraints, pulse widths, clock tables) start from the
+operating point that the static run found for their input levels, also through ``.nodeset``, so the
+operating point no longer falls back to gmin stepping. The reset state is unique, and the Liberty
+came out unchanged in every entry.
+
+The clock-to-output tables keep their clocked start, every edge of the sequence in one transient. A
+stored-state start gave delays within 0.4 ps of it, but moved the energy of dfrbp_hv_1's second edge
+(Q falling) at slow by up to 2.7%, because the operating point settles the inner stack nodes that
+the edges before leave where they put them.
 
 The package
 -----------
