@@ -9,18 +9,16 @@ time of pytest and of the signoff run inside it.
 Measured
 --------
 
-The run below was made on a fresh clone of main at the commit that recorded the budget of the
-reset synchroniser issue (f6de5eb), with an empty HOME, on a machine with 8 cores pinned to two of
-them:
+The run below was made on a fresh clone of main at 7281959, the last commit of the characteriser's
+run-cost issue, with an empty HOME, on a machine with 8 cores pinned to two of them:
 
 .. code-block:: sh
 
    HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
-The characterisation ran with the rest of the machine idle. From the routed block on, another CI
-run shared the machine on two other cores. An earlier run of 2542cb1 on two cores, while a
-characterisation ran on six other cores, took 1843 s with a characterisation of 1364 s, so the load
-moved these figures by little. An 8-core run was not made.
+During the characterisation another characterisation of dfrbp_hv_1 and rstsync_hv ran on four
+other cores (the repeat measurements below), and nothing else of this project ran from the routed
+block on. An 8-core run was not timed for this table.
 
 .. list-table::
    :header-rows: 1
@@ -30,35 +28,40 @@ moved these figures by little. An 8-core run was not made.
      - measured, 2 cores
    * - install (apt, pip)
      - 2 min
-     - under 10 s
+     - 5 s
    * - cells, LEF, rows, library GDS, with the in-cell router
      - 1 min
-     - about 3 s
+     - a few seconds, not timed apart
    * - signoff extract, all cells
-     - 2 min
-     - 4 s
+     - 1 min
+     - 2 s
    * - characterisation, two corners
-     - 12 min
-     - 22 min 19 s (1339 s)
+     - 27 min (first release)
+     - 6 min 13 s (373 s)
    * - routed block
-     - 5 min
-     - 3 min 50 s (230 s)
-   * - own tests (pytest)
-     - 6 min
-     - 85 s (575 tests)
-   * - Monte Carlo in CI
      - 4 min
+     - 2 min 14 s (134 s)
+   * - hardening deck on the check rows
+     - (in own tests)
+     - 8 s
+   * - own tests (pytest)
+     - 4 min
+     - 2 min 55 s (175 s, 734 tests and 3 expected failures)
+   * - Monte Carlo in CI
+     - 6 min
      - not built yet
    * - signoff run, whole
-     - 24 min
-     - 2 min 51 s (171 s)
+     - 9 min
+     - 1 min 51 s (111 s), SIGNOFF PASS
    * - total (``real`` of the run)
-     - 56 min
-     - 30 min 44 s (1844 s)
+     - 55 min
+     - 13 min 36 s (816 s)
 
-The characterisation is over its budget of 12 minutes and the run as a whole within its 56. The
-characteriser ran 52 ngspice processes, 26 at each corner: six for inv_hv_1, twelve for dfrbp_hv_1
-and eight for rstsync_hv, and none for tap_hv and the fill cells.
+Characterisation
+----------------
+
+The characteriser ran 56 ngspice processes, 28 at each corner, in 740 s of ngspice time (353.4 s at
+typ and 386.5 s at slow) and 373 s of wall time on two workers.
 
 .. list-table::
    :header-rows: 1
@@ -67,36 +70,98 @@ and eight for rstsync_hv, and none for tap_hv and the fill cells.
      - ngspice runs
      - ngspice time, 2 cores
      - constraint and pulse transients
+     - judged transients per constraint point, mean and greatest
    * - inv_hv_1, typ
      - 6
-     - 10.1 s
+     - 4.5 s
+     -
      -
    * - inv_hv_1, slow
      - 6
-     - 8.3 s
+     - 4.3 s
+     -
      -
    * - dfrbp_hv_1, typ
-     - 12
-     - 534.8 s
-     - 695
+     - 13
+     - 145.3 s
+     - 617
+     - 9.6, 15
    * - dfrbp_hv_1, slow
-     - 12
-     - 609.9 s
-     - 735
+     - 13
+     - 159.6 s
+     - 639
+     - 10.0, 15
    * - rstsync_hv, typ
-     - 8
-     - 797.0 s
-     - 283
+     - 9
+     - 203.7 s
+     - 243
+     - 10.1, 15
    * - rstsync_hv, slow
-     - 8
-     - 675.9 s
-     - 283
+     - 9
+     - 222.6 s
+     - 243
+     - 10.1, 15
 
-The ngspice time is the sum over the runs of a cell and corner, so with two workers the step took
-about half of its 2636 s. rstsync_hv's runs are the longest, because every stimulus first releases
-the reset and takes the two edges that set RST_B, on a netlist twice the flip-flop's. When the step
-runs over, the counts are cut first: the constraint tables' grid, then the delay tables' seven
-points.
+The same three cells took 1339 s of wall time and 2636 s of ngspice time on two cores in the run of
+f6de5eb that set the plan's budget, and 624 s and 1193 s in a two-core run of 40cf611 (section
+Second simulations), so the step is 3.6 times as fast as the first and 1.7 times as fast as the
+second. No count was cut. The changes, each in its own commit, were measured one after another on
+the characterisation of dfrbp_hv_1 and rstsync_hv at both corners, pinned to four other cores with
+four workers (``taskset -c 4-7 python3 -m yarrow_deck.characterise --workers 4 dfrbp_hv_1
+rstsync_hv`` in a worktree of each commit), as the CPU time of the characteriser and its ngspice
+processes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - change
+     - CPU time
+     - wall time
+   * - a0980af
+     - before the changes
+     - 1726 s
+     - 559 s
+   * - c55e8d4
+     - sources and loads set with ``alter``, no ``reset``
+     - 1136 s
+     - 353 s
+   * - c11cc42
+     - a constraint transient ends one step after its check
+     - 1087 s
+     - 364 s
+   * - 8bcf64e
+     - the plane seed (transients per cell and corner: dfrbp_hv_1 695 to 617 at typ, rstsync_hv
+       283 to 243)
+     - 1090 s
+     - 370 s
+   * - a9c8140
+     - clear tables from the stored state, and the package
+     - 728 s
+     - 218 s
+   * - 9f08569
+     - reset transients from the static run's operating point
+     - 714 s, 648 s
+     - 213 s, 189 s
+   * - 7281959
+     - the clear tables' states recorded in the static run (two runs fewer per cell and corner)
+     - 769 s, 715 s
+     - 225 s, 196 s
+
+The last two were run twice, in reverse order the second time, and their repeats differ by up to
+10%, more than the two changes moved. The plane seed cut the transients by 11 to 14% but not the CPU
+time by more than that spread. Another job ran on the other four cores during some of these runs.
+
+Projection for the first release
+--------------------------------
+
+From the two-core run, a cell and corner costs on average 4.4 s of ngspice time for inv_hv_1,
+152.5 s for dfrbp_hv_1 and 213.2 s for rstsync_hv. With sync2_hv at rstsync_hv's cost, sync3_hv at
+1.5 times it and each of the three DICE flops at dfrbp_hv_1's, the first release comes to 1360 s a
+corner, 2720 s at both corners, or about 23 minutes of wall time on two workers against the plan's
+27. The buffers and tie cells add about inv_hv_1's cost each. A DICE flop has twice the flip-flop's
+storage transistors, so it may cost more than dfrbp_hv_1, and the projection is checked again when
+the first one is characterised.
 
 Second simulations
 ------------------
@@ -104,9 +169,8 @@ Second simulations
 tests/test_second_simulation.py simulates again, at typ and at slow, every least pulse width and the
 recovery, removal and RST_B energy of rstsync_hv (doc/characterisation.rst). Its decks run one after
 another on one thread each, inside the pytest step, and ``make test`` prints their ngspice time from
-build/second_simulation.txt. The figures below come from a fresh clone of commit 40cf611, run as
-above with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``. The typical count includes one run
-whose measure fails on purpose.
+build/second_simulation.txt. The figures below come from the two-core run of 7281959 above. The
+typical count includes one run whose measure fails on purpose.
 
 .. list-table::
    :header-rows: 1
@@ -116,17 +180,16 @@ whose measure fails on purpose.
      - ngspice time, 2 cores
    * - typ
      - 22
-     - 26.4 s
+     - 26.5 s
    * - slow
      - 21
-     - 25.1 s
+     - 23.7 s
 
-That run took 960 s in all: the build 763 s, with a characterisation of 624 s, and ``make test``
-192 s, with pytest 87 s (630 passed, 2 expected failures) and the signoff run 105 s. Its
-characterisation made the same 52 ngspice runs and the same constraint and pulse transients as the
-run of f6de5eb, in 1193 s of ngspice time against 2636 s. No other run of this project shared the
-machine. The cause of the difference was not looked into, and the table above keeps the run of
-f6de5eb, the slower of the two.
+The two-core run of 40cf611, before the run-cost changes, took 960 s in all: the build 763 s, with a
+characterisation of 624 s, and ``make test`` 192 s, with pytest 87 s (630 passed, 2 expected
+failures) and the signoff run 105 s. Its characterisation made the same 52 ngspice runs and the
+same constraint and pulse transients as the run of f6de5eb, in 1193 s of ngspice time against
+2636 s. The cause of that difference was not looked into.
 
 Other steps
 -----------

@@ -86,7 +86,7 @@ Findings of the first review
      - high
      - Constraint tables on a 3 by 3 grid, seeded from the neighbour with a 20 ps bracket, one
        ngspice process per delay table, stated maximum time step, bounded and printed run counts.
-     - yarrow_deck/characterise.py runs one ngspice process per delay table and prints its counts
+     - yarrow_deck/characterise/ runs one ngspice process per delay table and prints its counts
        and time for every cell and corner (doc/budget.rst). tests/test_characterise.py stops a
        run past the count. dfrbp_hv_1's constraint tables are 3 by 3, each bisected in one
        ngspice process from the neighbour's result with a 20 ps bracket and at most 30 transients a
@@ -253,7 +253,9 @@ once more against the landed project. The plan was changed for each finding.
      - The characterisation needs a three-fold speed-up: result-preserving changes first (``alter``
        instead of ``alterparam`` and ``reset``, an early stop, a plane seed, a stored-state start),
        then counts, cut in a stated order.
-     - PR1_RUN
+     - The two-core run of .ci/run on a fresh clone of 7281959 (doc/budget.rst): a characterisation
+       of 373 s and 740 s of ngspice time against 1339 s and 2636 s, with no count cut, and a
+       projection for the first release of about 23 minutes against 27.
    * - PR2
      - Constants in a netlist given through ``SYNTH_NETLIST_FILES`` become driverless nets with no
        tie cell, and the floorplan removes the netlist's buffers while ``REMOVE_ABC_BUFFERS`` is 1,
