@@ -68,12 +68,8 @@ def test_bisect_stops_at_its_count_of_trials():
         search.bisect(boundary(7.3 * PS)[0], 0.0, 20 * PS, PS, 0, 6, "case")
 
 
-@pytest.mark.parametrize("direction", [1, -1])
-def test_table_seeds_each_point_from_its_neighbour_in_both_directions(direction):
-    """Boundaries that climb (or fall) 15 ps a column and 40 ps a row, found from a 2 ns first bracket."""
-    def at(i, j):
-        return direction * (100 + 15 * j + 40 * i) * PS
-
+def solve_table(at):
+    """A 3 x 3 table over boundaries at(i, j), with the points each trial asked for."""
     calls = []
 
     def passes_at(i, j, value):
@@ -84,6 +80,13 @@ def test_table_seeds_each_point_from_its_neighbour_in_both_directions(direction)
     for i in range(3):
         for j in range(3):
             assert at(i, j) <= found[i][j] <= at(i, j) + PS
+    return calls
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_table_seeds_each_point_from_its_neighbour_in_both_directions(direction):
+    """Boundaries that climb (or fall) 15 ps a column and 40 ps a row, found from a 2 ns first bracket."""
+    calls = solve_table(lambda i, j: direction * (100 + 15 * j + 40 * i) * PS)
     later = [calls.count((i, j)) for i in range(3) for j in range(3) if (i, j) != (0, 0)]
     assert calls.count((0, 0)) > max(later)
 
@@ -99,19 +102,7 @@ def test_plane_through_three_neighbours_centres_the_bracket(left, above):
 def test_a_plane_seed_saves_trials_on_a_tilted_table_and_widens_when_wrong():
     """A boundary of 15 ps a column, 40 ps a row and 30 ps more at the far corner, so the far corner
     lies past the plane's 20 ps bracket and must widen."""
-    def at(i, j):
-        return (100 + 15 * j + 40 * i + (30 if (i, j) == (2, 2) else 0)) * PS
-
-    calls = []
-
-    def passes_at(i, j, value):
-        calls.append((i, j))
-        return value >= at(i, j)
-
-    found = search.table(passes_at, 3, 3, (-1e-9, 1e-9), 20 * PS, PS, 4, 30, "case")
-    for i in range(3):
-        for j in range(3):
-            assert at(i, j) <= found[i][j] <= at(i, j) + PS
+    calls = solve_table(lambda i, j: (100 + 15 * j + 40 * i + (30 if (i, j) == (2, 2) else 0)) * PS)
     # the plane puts (1, 1) on its boundary, which the left neighbour alone misses by 40 ps
     assert calls.count((1, 1)) <= calls.count((0, 1))
     assert calls.count((2, 2)) > calls.count((1, 1))
