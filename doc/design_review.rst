@@ -232,9 +232,10 @@ Findings of the review of the in-cell router
 Findings of the review of the rest of the first release
 --------------------------------------------------------
 
-The sections on buffers and tie cells, the DICE synchroniser flop, the hardening deck's net tracing,
-the characteriser's run cost, the routed block's clock tree and ties, and the budgets were reviewed
-once more against the landed project. The plan was changed for each finding.
+The Design review of the architecture, section "Review of the plan for the rest of the first
+release", lists five findings against the sections on buffers and tie cells, the DICE synchroniser
+flop, the hardening deck's net tracing, the characteriser's run cost, the routed block's clock tree
+and ties, and the budgets. The plan was changed for each.
 
 .. list-table::
    :header-rows: 1

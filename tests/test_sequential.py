@@ -395,12 +395,8 @@ def test_clear_entry_is_the_slower_of_clock_low_and_high_in_both_orders(high):
 
 # early stop of the constraint transients
 def flop_at_typ(tmp_path):
-    values = settings.settings(ROOT / "cells/characterisation.toml")
-    corner = settings.corners(ROOT / "signoff/yarrow_hv.limits.toml")[0]
-    spec = next(item for item in cells.library(ROOT / "cells/library.toml") if item.name == "dfrbp_hv_1")
-    runner = ngspice.Runner(tmp_path / "runs", 1, 4)
-    cell = combinational.Cell(spec, corner, values, runner, ROOT / "build/extracted", ROOT / "cdl", ROOT / "build/lef")
-    return sequential.Sequential(cell), runner, cell
+    flop = cell_at_typ(tmp_path, "dfrbp_hv_1")
+    return flop, flop.cell.runner, flop.cell
 
 
 def committed_constraint(kind):
