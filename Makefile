@@ -52,13 +52,16 @@ datasheets:
 spec-values:
 	$(PYTHON) -m yarrow_deck.datasheet --take-spec build/signoff/yarrow_hv
 
-# the hardening deck on the check rows; the routed block is judged where it is made
-hardening: build/hard_rows.json
+# the hardening deck on the check rows and on the routed block
+hardening: build/hard_rows.json build/hard_block.json
 
 build/hard_rows.json: build/.cells $(DECK_SOURCES)
 	@$(call timed,$(PYTHON) -m yarrow_deck drc build/rows.gds --deck hardening --report $@,hardening deck on the check rows)
 
-test: build/.lib build/block/6_final.gds build/hard_rows.json
+build/hard_block.json: build/block/6_final.gds $(DECK_SOURCES)
+	@$(call timed,$(PYTHON) -m yarrow_deck drc $< --deck hardening --report $@,hardening deck on the routed block)
+
+test: build/.lib build/block/6_final.gds build/hard_rows.json build/hard_block.json
 	rm -f build/second_simulation.txt
 	@$(call timed,$(PYTHON) -m pytest -q -rx tests,pytest)
 	@echo "second simulations, ngspice time by corner:" && cat build/second_simulation.txt
@@ -102,7 +105,6 @@ build/block/6_final.gds: build/.cells $(BLOCK_SOURCES)
 		DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk PLATFORM_DIR=$(CURDIR)/$(BLOCK_PLATFORM) \
 		WORK_HOME=$(CURDIR)/build/block NUM_CORES=$$(nproc) OR_SEED=7 $$values && \
 	echo "routed block: $$(( $$(date +%s) - start )) s"
-	$(PYTHON) -m yarrow_deck drc $(BLOCK_RESULTS)/6_final.gds --deck hardening --report build/block/hardening.json
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 clean:

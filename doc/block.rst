@@ -11,8 +11,8 @@ composed cell and is placed first, tapcell places tap_hv, and fill_hv_4, fill_hv
 fill every gap, so the block holds every row cell drawn today. Signoff's ``routed`` check reads the
 block from ``[routed]`` in ``signoff/yarrow_hv.toml``.
 
-``make block`` builds it and then checks its taps (see Taps), and ``make`` (``all``) builds it after
-the Liberty. The flow reads the typical Liberty ``lib/yarrow_hv_typ.lib`` (``BLOCK_LIBERTY``).
+``make block`` builds it, ``make hardening`` checks its taps (see Taps), and ``make`` (``all``) does
+both after the Liberty. The flow reads the typical Liberty ``lib/yarrow_hv_typ.lib`` (``BLOCK_LIBERTY``).
 
 Ports
 -----
@@ -433,18 +433,17 @@ dfrbp_hv_1 is 30 sites wide, under the tapless cap, so it fits in the 40-site an
 the inner rows and in no gap of the first and last rows. The taps are fixed before placement and no
 gap is wider than 40 sites, so every placement keeps each of its Activ within the bound above.
 
-After the flow, ``make block`` runs the hardening deck's taps check (doc/hardening.rst) on the final
-GDS before it copies the block to ``build/block``, and a failure stops the build:
+``make hardening`` (part of ``make``) runs the hardening deck's taps check (doc/hardening.rst) on
+the block's GDS, and a failure stops the build:
 
 .. code-block:: sh
 
-   yarrow-deck drc build/block/results/yarrow_hv/yarrow_block/base/6_final.gds --deck hardening \
-       --report build/block/hardening.json
+   yarrow-deck drc build/block/6_final.gds --deck hardening --report build/hard_block.json
 
 It measures every transistor diffusion of the block, from its farthest point to the tap Activ of
 its own well, against the 10 um of the hardening table. Taps of the neighbouring rows count, because
 two rows that share a VDD rail share one NWell polygon and every ptap lies in the substrate. In a
-``make`` run of this tree (report build/block/hardening.json) it judged 140 diffusions (67 nmos, 73 pmos) and passed, with the farthest
+``make`` run of a0980af it judged 140 diffusions (67 nmos, 73 pmos) and passed, with the farthest
 7.56 um from a tap: a pmos diffusion whose bounding box starts at (11.00, 14.06). tapcell's distance
 therefore stays at 10.08 um.
 

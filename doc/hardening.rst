@@ -344,9 +344,9 @@ so their taps check passes.
 Check rows and routed block
 ---------------------------
 
-``make`` runs the taps check on build/rows.gds (``make hardening``, report build/hard_rows.json)
-and, in ``make block``, on the routed block's GDS (report build/block/hardening.json). A failure
-stops the build. The block is judged from transistor Activ to tap Activ in the same well across
+``make hardening``, part of ``make``, runs the deck on build/rows.gds (report build/hard_rows.json)
+and on the routed block's GDS, build/block/6_final.gds (report build/hard_block.json). A failure
+stops the build, and ``make test`` needs both reports. The block is judged from transistor Activ to tap Activ in the same well across
 rows, because the NWell of two rows that share a VDD rail is one polygon and every ptap of the
 substrate counts. Its tapcell distance (10.08 um) is unchanged, since the block passes at 10 um.
 

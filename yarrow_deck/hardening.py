@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = {"hardening": ROOT / "decks/hardening.drc"}
 CLASSES = ("plain", "ring", "interleaved")
 CHECKS = ("pairs", "rings", "taps")
-RING_CLASSES = ("ring", "interleaved")
 
 
 def read_pairs(path) -> dict:

@@ -7,6 +7,7 @@ RAMP = 0.6
 QUIET = 0.2e-9
 EVENTS = 8
 
+
 @dataclass
 class Wave:
     """An input's level at time 0 and its later ramps, each as (time of its 50% crossing, level)."""
@@ -38,9 +39,13 @@ def param_sources(pins) -> list:
 
 
 def param_levels(pin: str, level: int, vdd: float) -> list:
-    """alterparam lines that hold a parameter source at one level."""
+    """alterparam lines that hold a parameter source at one level, its unused ramps a microsecond
+    apart so that the PWL times rise."""
     name = pin.lower()
-    return [f"alterparam {name}_v{k}={level * vdd:.6g}" for k in range(EVENTS + 1)]
+    lines = [f"alterparam {name}_r=1e-09"]
+    lines += [f"alterparam {name}_v{k}={level * vdd:.6g}" for k in range(EVENTS + 1)]
+    lines += [f"alterparam {name}_t{k}={k}e-06" for k in range(1, EVENTS + 1)]
+    return lines
 
 
 def _number(value: float) -> float:
