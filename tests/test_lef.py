@@ -411,11 +411,44 @@ def test_metal2_label_on_metal1_only():
         drawing.macro([*INVERTER, Port("B", "INPUT", "SIGNAL")])
 
 
-def test_label_not_in_ports():
+def test_label_not_in_ports_on_a_pin_shape():
     drawing = inverter()
     drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
     drawing.label("Metal1", "B", 1.70, 3.80)
-    with pytest.raises(InputError, match=r"\bB\b"):
+    with pytest.raises(InputError, match=r"label B lies on a pin shape but is not a port"):
+        drawing.macro(INVERTER)
+
+
+def test_inner_label_keeps_its_metal_as_obstruction():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.label("Metal1", "m0", 1.70, 3.80, pin=False)
+    text = drawing.macro(INVERTER)
+    assert "m0" not in pins(text)
+    assert rectangles(obstruction(text)) == {"Metal1": {(1.55, 3.6, 1.85, 4.0)}}
+
+
+def test_inner_label_on_a_port_net():
+    drawing = inverter()
+    drawing.label("Metal1", "m0", 1.25, 2.00, pin=False)
+    with pytest.raises(InputError, match=r"inner label m0 .* port Y"):
+        drawing.macro(INVERTER)
+
+
+def test_inner_label_on_two_nets():
+    drawing = inverter()
+    drawing.box("Metal1", 1.55, 3.60, 1.85, 4.00)
+    drawing.label("Metal1", "m0", 1.70, 3.80, pin=False)
+    drawing.box("Metal1", 1.55, 2.00, 1.85, 2.40)
+    drawing.label("Metal1", "m0", 1.70, 2.20, pin=False)
+    with pytest.raises(InputError, match=r"inner net m0 .* two separate nets"):
+        drawing.macro(INVERTER)
+
+
+def test_inner_label_on_no_metal():
+    drawing = inverter()
+    drawing.label("Metal1", "m0", 1.70, 3.80, pin=False)
+    with pytest.raises(InputError, match=r"label m0 .* on no Metal1"):
         drawing.macro(INVERTER)
 
 

@@ -177,9 +177,12 @@ def _connect(items):
 
 
 def _label_nets(layout, cell, cell_name, layers, ports, items, nets):
+    """The net of each port, from its label on a pin shape. A label that names no port marks an
+    inner net, such as a storage node that the hardening deck measures; its metal stays OBS."""
     names = {port.name for port in ports}
     port_nets = {}
     net_ports = {}
+    inner = {}
 
     for metal in METALS:
         pin_shapes = list(_region(layout, cell, layers, f"{metal}.pin", top=True).each())
@@ -191,7 +194,12 @@ def _label_nets(layout, cell, cell_name, layers, ports, items, nets):
             if not under:
                 raise InputError(f"{cell_name}: label {label} at {_um(point.x)} {_um(point.y)} lies on no {metal}")
             if label not in names:
-                raise InputError(f"{cell_name}: label {label} is not a port of the cell")
+                if any(shape.inside(point) for shape in pin_shapes):
+                    raise InputError(f"{cell_name}: label {label} lies on a pin shape but is not a port of the cell")
+                if inner.get(label, under[0]) != under[0]:
+                    raise InputError(f"{cell_name}: inner net {label} is labelled on two separate nets")
+                inner[label] = under[0]
+                continue
             if not any(shape.inside(point) for shape in pin_shapes):
                 raise CheckFailed(f"{cell_name}: label of pin {label} at {_um(point.x)} {_um(point.y)} "
                                   f"lies outside every {metal}.pin shape")
@@ -206,6 +214,9 @@ def _label_nets(layout, cell, cell_name, layers, ports, items, nets):
     for port in ports:
         if port.name not in port_nets:
             raise InputError(f"{cell_name}: port {port.name} has no label on Metal1.text or Metal2.text")
+    for label, net in sorted(inner.items()):
+        if net in net_ports:
+            raise InputError(f"{cell_name}: inner label {label} lies on the net of port {net_ports[net]}")
     return port_nets
 
 
