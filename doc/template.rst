@@ -164,6 +164,29 @@ build/order/rstsync_hv.txt lists the parts and each net's Metal1 and Metal2 leng
 end lies 14.40 from the middle tap, so the cell's outer Activ relies on the tap that the block places
 against each end. No Activ of a part then lies more than 7.20 from a tap, half the part's width.
 
+Cells drawn in parts
+--------------------
+
+A flip-flop or logic cell whose devices need more than the tapless cap gives its columns as parts in
+cells/CELL.toml (``[[part]]`` with a name and its columns, each column as in a flip-flop's order).
+``yarrow-deck cells`` draws each part as a row cell of its own devices, named CELL_PART, and composes
+them left to right with a tap_hv between each two, as a composed cell. The schematic stays one flat
+subcircuit, so signoff's lvs compares the flattened layout with it. Every device lies in exactly one
+part, or the generator stops with exit 2.
+
+A part's ports are the cell's ports among its nets and the nets that it shares with another part.
+Only the cell's ports get pins in a part; a shared net gets one only where the part's ``pins`` names
+it. Each ``edges`` entry ``NET SIDE TRACK`` draws a Via1 landing of a shared net at the part's outer
+site on that side, which the part's router joins to the net, and the cell's router then joins the
+landings on the two sides of a tap along that track. ``sites`` centres a part in at least that many
+sites, so that the landings and the part's own wires have room at its sides. Inside a part, as over a
+composed cell, Metal2 may run along the Metal1 tracks. The ``labels`` of cells/CELL.toml name inner
+nets by Metal1 text labels in the cell's top, each on its largest Metal1 piece; the LEF writes their
+metal as obstruction and makes pins only from the schematic's ports (tests/test_lef.py and
+tests/test_cells.py).
+
+dicesync_hv_plain is drawn so (doc/cells/dicesync_hv.rst, section Layout).
+
 Cells
 -----
 

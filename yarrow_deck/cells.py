@@ -157,6 +157,93 @@ def _rows(tap_cell, cells, tap_width, height):
     return top, structures
 
 
+def _logic_cell(plan, name, cell_schematic, columns, where, out, pinned=None, stubs=(), sites=0):
+    """One row of poly columns, in the given order or the Euler order, with its nets routed."""
+    devices = cell_schematic.devices
+    if where is not None:
+        placement = euler.explicit(devices, columns if isinstance(columns, list) else [], where)
+    else:
+        placement = euler.orient(euler.place(devices))
+    drawing = draw.logic(plan, name, cell_schematic, placement, pinned, stubs, sites)
+    order = out / "order" / f"{name}.txt"
+    order.parent.mkdir(parents=True, exist_ok=True)
+    order.write_text(_order_text(name, placement) + _routes_text(drawing))
+    draw.route_nets(drawing, across=bool(stubs) or pinned is not None)
+    order.write_text(_order_text(name, placement) + _routes_text(drawing))
+    return drawing
+
+
+def _split(plan, name, cell_schematic, hints, where, out, drawings, tap_name):
+    """A cell wider than the tapless cap, drawn as parts of its own devices with a tap between each
+    two; a part's ports are the cell's ports and the nets that it shares with another part."""
+    parts = hints["part"]
+    if not isinstance(parts, list) or len(parts) < 2:
+        raise InputError(f"{where}: part must be a list of two or more tables")
+    devices = {device.name: device for device in cell_schematic.devices}
+    chosen = []
+    for number, part in enumerate(parts, 1):
+        keys = {"name", "columns", "pins", "edges", "sites"}
+        unknown = sorted(set(part) - keys) if isinstance(part, dict) else ["?"]
+        if unknown or not NAME.fullmatch(str(part.get("name", ""))) or not isinstance(part.get("columns"), list):
+            raise InputError(f"{where}: part {number} needs a name and columns, and no key but {sorted(keys)}")
+        names = set()
+        for text in part["columns"]:
+            for half in str(text).split():
+                if half != "-":
+                    names.add(half.upper().partition(":")[0])
+        unknown = sorted(names - set(devices))
+        if unknown:
+            raise InputError(f"{where}: part {part['name']} names {unknown[0]}, not a device of {name}")
+        chosen.append((part, names))
+    placed = [device for _, names in chosen for device in names]
+    twice = sorted({device for device in placed if placed.count(device) > 1})
+    if twice:
+        raise InputError(f"{where}: {twice[0]} is in two parts")
+    missing = sorted(set(devices) - set(placed))
+    if missing:
+        raise InputError(f"{where}: {missing[0]} is in no part")
+
+    def nets_of(names):
+        return {net for device in names for net in (devices[device].drain, devices[device].gate,
+                                                      devices[device].source)}
+
+    instances, part_drawings = [], {}
+    for number, (part, names) in enumerate(chosen, 1):
+        own = nets_of(names)
+        others = set().union(*(nets_of(other) for _, other in chosen if other is not names))
+        ports = [net for net in cell_schematic.ports if net in own or net in draw.SUPPLIES]
+        ports += sorted(net for net in own & others if net not in cell_schematic.ports)
+        directions = {net: cell_schematic.directions.get(net, "INOUT") for net in ports}
+        part_name = f"{name}_{part['name']}"
+        part_schematic = schematic.Schematic(part_name, tuple(ports), directions,
+                                             tuple(devices[device] for device in sorted(names)))
+        # a shared net gets a pin only where the part names it, so that the cell's router can reach it
+        pinned = [net for net in ports if net in cell_schematic.ports or net.lower() in part.get("pins", [])]
+        stubs = []
+        for entry in part.get("edges", []):
+            words = str(entry).split()
+            if len(words) != 3 or words[0].upper() not in ports or not words[2].isdigit():
+                raise InputError(f"{where}: part {part['name']} edge {entry!r} is not 'NET SIDE TRACK' of its net")
+            stubs.append((words[0].upper(), words[1], int(words[2])))
+        sites = part.get("sites", 0)
+        if not isinstance(sites, int) or sites < 0:
+            raise InputError(f"{where}: part {part['name']} sites must be a whole number")
+        drawing = _logic_cell(plan, part_name, part_schematic, part["columns"], where, out, pinned, stubs,
+                              sites)
+        drawings[part_name] = drawing
+        part_drawings[part_name] = (drawing, part_schematic.ports)
+        instances.append(schematic.Instance(str(number), part_name, tuple(ports)))
+
+    top = schematic.Schematic(name, cell_schematic.ports, cell_schematic.directions, (), tuple(instances))
+    labels = hints.get("labels", [])
+    if not isinstance(labels, list) or not all(isinstance(label, str) for label in labels):
+        raise InputError(f"{where}: labels must be a list of net names")
+    drawing = draw.compose(plan, name, top, part_drawings, drawings[tap_name], labels)
+    order = out / "order" / f"{name}.txt"
+    order.write_text(_parts_text(drawing) + _routes_text(drawing))
+    return drawing
+
+
 def build(rules_path, out, library_path, cdl_dir) -> list:
     table = rules.load(rules_path)
     plan = template.derive(table)
@@ -177,34 +264,34 @@ def build(rules_path, out, library_path, cdl_dir) -> list:
         elif spec.kind == "composed":
             if tap_name not in drawings:
                 raise InputError(f"{library_path}: the tap cell must be listed before {spec.name}")
-            parts = {name: (drawing, schematics[name].ports) for name, drawing in drawings.items()}
+            parts = {name: (drawing, schematics[name].ports) for name, drawing in drawings.items()
+                     if name in schematics}
             drawing = draw.compose(plan, spec.name, schematics[spec.name], parts, drawings[tap_name])
             order = out / "order" / f"{spec.name}.txt"
             order.parent.mkdir(parents=True, exist_ok=True)
             order.write_text(_parts_text(drawing) + _routes_text(drawing))
             drawings[spec.name] = drawing
         else:
-            devices = schematics[spec.name].devices
-            hints = Path(library_path).parent / f"{spec.name}.toml"
-            if hints.is_file():
-                columns = read_toml(hints, "column order").get("columns")
-                placement = euler.explicit(devices, columns if isinstance(columns, list) else [], str(hints))
+            hints_path = Path(library_path).parent / f"{spec.name}.toml"
+            hints = read_toml(hints_path, "column order") if hints_path.is_file() else {}
+            if "part" in hints:
+                if tap_name not in drawings:
+                    raise InputError(f"{library_path}: the tap cell must be listed before {spec.name}")
+                drawing = _split(plan, spec.name, schematics[spec.name], hints, str(hints_path), out,
+                                 drawings, tap_name)
             else:
-                placement = euler.orient(euler.place(devices))
-            drawing = draw.logic(plan, spec.name, schematics[spec.name], placement)
-            order = out / "order" / f"{spec.name}.txt"
-            order.parent.mkdir(parents=True, exist_ok=True)
-            order.write_text(_order_text(spec.name, placement) + _routes_text(drawing))
-            draw.route_nets(drawing)
-            order.write_text(_order_text(spec.name, placement) + _routes_text(drawing))
+                drawing = _logic_cell(plan, spec.name, schematics[spec.name], hints.get("columns"),
+                                      str(hints_path) if hints_path.is_file() else None, out)
             drawings[spec.name] = drawing
         if spec.kind not in ("logic", "flop") and schematics[spec.name].devices:
             raise InputError(f"{cdl}: a {spec.kind} cell holds no transistors")
 
+    # a file for each library cell; the parts of a cell drawn in parts are in its file only
     cells = {}
     for name, drawing in drawings.items():
         cells[name] = drawing.cell(layers, cells)
-        _write_gds(out / "gds" / f"{name}.gds", [cells[name], *cells[name].dependencies(True)])
+        if name in schematics:
+            _write_gds(out / "gds" / f"{name}.gds", [cells[name], *cells[name].dependencies(True)])
     _write_gds(out / "cells.gds", list(cells.values()))
 
     tapless = [(cells[spec.name], drawings[spec.name].width / 1000) for spec in specs if spec.kind != "tap"]

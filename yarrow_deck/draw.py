@@ -214,7 +214,12 @@ def _nodes(placement, slots, ports, gate_nets):
     return nodes
 
 
-def logic(template: Template, name: str, schematic, placement) -> Drawing:
+def logic(template: Template, name: str, schematic, placement, pinned=None, stubs=(), sites=0) -> Drawing:
+    """A row of poly columns; every port but a supply gets a pin, or only those in pinned (the part
+    of a larger cell leaves the nets that the cell joins across its parts without one). Each stub
+    (net, side, track) is a Via1 landing of the net at the outer site of that side, which the
+    router joins to the net, so that the cell above reaches it across the next tap. With sites, the
+    row is centred in at least that many sites, which leaves the router room at both sides."""
     t = template
     nm = t.nm
     devices = {device.name: device for device in schematic.devices}
@@ -280,7 +285,7 @@ def logic(template: Template, name: str, schematic, placement) -> Drawing:
     for column in columns:
         lengths.append(max(size_of(getattr(column, row), row)[1] for row in "np" if getattr(column, row)))
     content = sum(gaps) + sum(lengths)
-    width = -(-content // t.site) * t.site
+    width = max(-(-content // t.site), sites) * t.site
     t.check_width(name, width)
     offset = (width - content) // 2
     offset -= offset % t.grid
@@ -365,8 +370,22 @@ def logic(template: Template, name: str, schematic, placement) -> Drawing:
     gate_pads = _gate_pads(drawing, name, columns, devices, centers, size_of, spans)
     pad_nets = {gate for gate, _, _ in gate_pads}
 
+    # landings at the sides for the nets that the cell above joins across parts
+    stub_at = []
+    half_x = nm("via1_size") // 2 + nm("metal1_enclose_via1")
+    half_y = nm("via1_size") // 2 + nm("metal1_endcap_via1")
+    for net, side, track in stubs:
+        xs = t.track_xs(width)
+        x, y = (xs[0] if side == "left" else xs[-1]), track * t.track_y
+        box = (x - half_x, y - half_y, x + half_x, y + half_y)
+        if side not in ("left", "right") or y not in t.track_ys() or not _clear(drawing, box, net):
+            raise InputError(f"{name}: no room for a landing of {net} on track {track} at the {side} side")
+        drawing.rect("Metal1", *box, net)
+        stub_at.append((x, y))
+
     # input pads reach both gate tracks where nothing else is near and nothing is routed
-    routed = [net for net in sorted(set(pad_nets) | {node.net for node, _, _ in contact_columns})
+    routed = [net for net in sorted(set(pad_nets) | {node.net for node, _, _ in contact_columns}
+                                    | {net for net, _, _ in stubs})
               if net not in SUPPLIES
               and len(route.groups([r for r in drawing.rects if r[0] == "Metal1" and r[5] == net])) > 1]
     pad = _pad_size(t)
@@ -381,8 +400,9 @@ def logic(template: Template, name: str, schematic, placement) -> Drawing:
             drawing.rects.remove(shape)
             drawing.rect("Metal1", *grown, gate)
 
-    drawing.pins = {port: _pin(drawing, port, name) for port in sorted(ports)}
-    access = [drawing.pins[port] for port in sorted(ports)]
+    drawing.pins = {port: _pin(drawing, port, name) for port in sorted(ports)
+                    if pinned is None or port in pinned}
+    access = [drawing.pins[port] for port in sorted(drawing.pins)] + stub_at
 
     # nets that must cross each boundary between columns, against the tracks clear there
     reach = {}
@@ -402,13 +422,14 @@ def logic(template: Template, name: str, schematic, placement) -> Drawing:
     return drawing
 
 
-def route_nets(drawing: Drawing) -> None:
-    """Join the nets that the straps left in pieces, with the in-cell router."""
+def route_nets(drawing: Drawing, across: bool = False) -> None:
+    """Join the nets that the straps left in pieces, with the in-cell router; across lets Metal2 run
+    along the Metal1 tracks, as over a composed cell, for the parts of one."""
     if not drawing.unrouted:
         return
     fixed = [rect for rect in drawing.rects if rect[0] in ("Metal1", "Metal2", "Via1")]
     start = time.perf_counter()
-    result = route.route(drawing.name, drawing.template, drawing.width, fixed, drawing.access)
+    result = route.route(drawing.name, drawing.template, drawing.width, fixed, drawing.access, across)
     drawing.route_seconds = time.perf_counter() - start
     for shape in result.shapes:
         drawing.rect(*shape)
@@ -416,9 +437,10 @@ def route_nets(drawing: Drawing) -> None:
     drawing.unrouted = []
 
 
-def compose(template: Template, name: str, schematic, parts: dict, tap: Drawing) -> Drawing:
+def compose(template: Template, name: str, schematic, parts: dict, tap: Drawing, labels=()) -> Drawing:
     """A cell of instances of other cells, left to right in the order of the schematic with a tap
-    between each two, and the wires that join them routed over their shapes."""
+    between each two, and the wires that join them routed over their shapes. Each net in labels
+    gets a Metal1 text label at a point of its own Metal1."""
     if schematic.devices or len(schematic.instances) < 2:
         raise InputError(f"{name}: a composed cell holds two or more instances and no transistors")
     order = []
@@ -464,6 +486,15 @@ def compose(template: Template, name: str, schematic, parts: dict, tap: Drawing)
     missing = sorted(set(schematic.ports) - set(SUPPLIES) - set(drawing.pins))
     if missing:
         raise InputError(f"{name}: port {missing[0]} reaches no pin of an instance")
+
+    # inner nets named for the hardening deck, on the largest Metal1 piece of the net
+    for label in labels:
+        names = {label.upper()} | {f"{prefix}.{label.upper()}" for _, _, prefix in order}
+        shapes = [shape for shape in fixed if shape[0] == "Metal1" and shape[5] in names]
+        if not shapes or label.upper() in {port.upper() for port in schematic.ports}:
+            raise InputError(f"{name}: label {label} names no inner net with Metal1")
+        _, x0, y0, x1, y1, _ = max(shapes, key=lambda s: ((s[3] - s[1]) * (s[4] - s[2]), -s[1], -s[2]))
+        drawing.labels.append(("Metal1.text", label, (x0 + x1) // 2, (y0 + y1) // 2))
 
     # a port on one part keeps its crossing free for the block's via; one joined across parts
     # is reached on the Metal2 that joins it
