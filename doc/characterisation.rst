@@ -119,7 +119,7 @@ the clear tables, which start from the stored state (see below).
      - the operating point in each of the eight input states
 
 A constraint is the least value at which the capture still succeeds: Q must be past 50% of its new
-level at the check, 10% past its settled clock-to-Q (taken with the constraint 1 ns wide of the edge,
+level at the check, 10% past its settled clock-to-Q (taken with the constraint 2 ns wide of the edge,
 where Q must also end within 10% of its rail). The transient ends one time step after the check. Removal succeeds when Q stays within 10% of ground after
 the reset is released late. A pulse succeeds when Q ends at the level the pulse sets. The RESET_B
 pulse is taken with CLK held low and again with CLK held high over it, and the wider is kept, because
@@ -127,7 +127,7 @@ with CLK high the master is cleared only through its keeper: a short pulse then 
 high when RESET_B rises. Every least width is grown by the pulse margin of cells/characterisation.toml
 (10%), so that a pulse of the written width clears or stores with room for a testbench whose edges
 fall elsewhere. Each value is bisected to 1 ps in one ngspice process in pipe mode. The first point of a table starts from a
-2 ns bracket, and every later point from a 20 ps bracket centred on the plane through its three
+4 ns bracket, and every later point from a 20 ps bracket centred on the plane through its three
 solved neighbours (left, above and above left), or where they are not all solved on its left
 neighbour's result (the row's first point on the point above), moved and doubled at most eight times
 while it holds no transition. A point may take 30 transients; one that needs more, a bracket that still holds no
@@ -202,6 +202,45 @@ The transients that begin in reset (constraints, pulse widths, clock tables) sta
 operating point that the static run found for their input levels, also through ``.nodeset``, so the
 operating point no longer falls back to gmin stepping. The reset state is unique, and the Liberty
 came out unchanged in every entry.
+
+The leakage of each input state is the operating point of a run that holds the stored state of the
+clear tables at that state's clock level as ``.nodeset``, one run for CLK low and one for CLK high. An
+operating point from no start found dicesync_hv_plain's loops balanced between their states at typ
+with CLK, D and RESET_B high, drawing 0.8 mW. The start moved leakage entries of dfrbp_hv_1 by up to
+4.9% and of rstsync_hv by up to 10% (at slow), the recovery and removal entries of dfrbp_hv_1 by up to
+14 ps and the energy of its Q falling at slow by up to 2.3%, because the transients that begin in reset
+start from these operating points. The other entries of the three older cells moved by less than 1%
+or 0.5 ps (a full characterisation on eight cores, compared entry by entry with the committed
+Liberty of 459ef06).
+
+Slow cells
+----------
+
+dicesync_hv_plain writes its master through the master's own loop and its slave through passes, and
+its outputs move later than those of dfrbp_hv_1. The stimulus leaves room for such a cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - rule
+     - why
+   * - data of the next edge
+     - changes a quarter of the quiet spacing after the falling clock edge
+     - the master has the low phase to settle
+   * - low phase of the clock
+     - twice the quiet spacing
+     - a rising D at slow needed 0.7 ns, at a 40 ps ramp, before the rising edge
+   * - spacing after an edge
+     - grown by the overrun: the delay at no load (the line through the two least loads of the
+       max_capacitance search) and one slew, less 0.5 ns and four slews, where that is positive
+     - dicesync_hv_plain's Q fell 1.1 ns after the clock at slow, past the window
+   * - first bracket of a constraint
+     - -2 to 2 ns; 2 ns is also the generous value of the settled run
+     - the setup of a rising D at slow with 1.6 ns slews is 1.1 ns
+
+tests/test_sequential.py holds the overrun at a case inside the spacing and one 1 ps past it, in
+either order of two curves, and refuses a line through one load.
 
 The clock-to-output tables keep their clocked start, every edge of the sequence in one transient. A
 stored-state start gave delays within 0.4 ps of it, but moved the energy of dfrbp_hv_1's second edge

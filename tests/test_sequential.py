@@ -520,3 +520,36 @@ def test_a_start_from_an_operating_point_the_static_run_did_not_take_fails():
     flop.operating = {(0, 0, 0): {"q": 0.0, "x1.m": 3.3}, (0, 1, 0): {"q": 0.0, "x1.m": 0.0}}
     assert flop.start_state(trial) == {"q": 0.0, "x1.m": 3.3}
     assert stimulus.nodeset_lines(flop.start_state(trial)) == [".nodeset v(q)=0", ".nodeset v(x1.m)=3.3"]
+
+
+# overrun of a slow cell's outputs past the stimulus spacing
+
+NS = 1e-9
+
+
+def test_overrun_is_none_for_an_output_inside_the_spacing():
+    # 0.45 ns at no load and a 0.1 ns slew: 0.55 ns, inside 0.5 ns and four slews
+    assert sequential.overrun({0: [(1e-12, 0.46 * NS), (2e-12, 0.47 * NS)]}, 0.1 * NS) == 0.0
+
+
+def test_overrun_just_past_the_spacing():
+    # the line through the two least loads meets no load at 0.801 ns; with a 0.1 ns slew that is 1 ps late
+    late = sequential.overrun({0: [(1e-12, 0.811 * NS), (2e-12, 0.821 * NS), (9e-12, 5 * NS)]}, 0.1 * NS)
+    assert late == pytest.approx(1e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overrun_takes_the_latest_curve_in_either_order(order):
+    curves = [[(1e-12, 0.9 * NS), (2e-12, 1.0 * NS)], [(1e-12, 1.4 * NS), (2e-12, 1.5 * NS)]][::order]
+    late = sequential.overrun(dict(enumerate(curves)), 0.1 * NS)
+    assert late == pytest.approx((1.3 + 0.1 - 0.5 - 0.4) * NS)
+
+
+def test_overrun_needs_two_loads():
+    with pytest.raises(CheckFailed, match="two loads"):
+        sequential.overrun({0: [(1e-12, 0.9 * NS), (1e-12, 1.0 * NS)]}, 0.1 * NS)
+
+
+def test_data_changes_early_in_a_low_phase_of_twice_the_quiet_spacing():
+    assert sequential.data_time(3 * NS, 1 * NS) == pytest.approx(3.25 * NS)
+    assert sequential.next_rise(3 * NS, 1 * NS) == pytest.approx(5 * NS)

@@ -15,6 +15,31 @@ CONSTRAINTS = SETUP_HOLD + ("recovery", "removal")
 PULSES = ("clock_high", "clock_low", "clear_low")
 
 
+def data_time(fall: float, quiet: float) -> float:
+    """The data of the next clock edge changes a quarter of the quiet spacing after the falling edge."""
+    return fall + quiet / 4
+
+
+def overrun(delays: dict, slew: float) -> float:
+    """Time by which the slowest output, at no load, crosses its far threshold later than the spacing's
+    0.5 ns and four slews allow: the delay at no load, from the line through each curve's two least
+    loads, and one slew, against 0.5 ns and four slews."""
+    late = 0.0
+    for points in delays.values():
+        (load_1, delay_1), (load_2, delay_2) = sorted(points)[:2]
+        if load_1 == load_2:
+            raise CheckFailed(f"the delay line needs two loads, got {load_1:g} F twice")
+        unloaded = delay_1 - (delay_2 - delay_1) / (load_2 - load_1) * load_1
+        late = max(late, unloaded + slew - 0.5e-9 - 4 * slew)
+    return late
+
+
+def next_rise(fall: float, quiet: float) -> float:
+    """The clock stays low twice the quiet spacing, so that a master written through its own loop, as
+    the DICE flop's, which took 0.8 ns at slow, settles before the rising edge."""
+    return fall + 2 * quiet
+
+
 @dataclass
 class Figures:
     """What the sequential characterisation adds to a cell's Liberty."""
@@ -154,6 +179,7 @@ class Sequential:
         self.where = f"{spec.name} at {cell.corner.name}"
         self.result = Figures()
         self.fit = None
+        self.overrun = 0.0
         self.operating = {}
         self.stored = {}
         self.lock = threading.Lock()
@@ -169,9 +195,10 @@ class Sequential:
 
     def spacing(self, load: float, *slews) -> float:
         """Time between stimulus events: the ramps, then four output slews expected at the load (before
-        the max_capacitance search, 8 ns a pF, above the output inverter's slope)."""
+        the max_capacitance search, 8 ns a pF, above the output inverter's slope), and the overrun of a
+        cell whose outputs move later than 0.5 ns and two slews after the clock."""
         expected = 0.3e-9 + 8e3 * load if self.fit is None else self.fit[0] + self.fit[1] * load
-        return 0.5e-9 + max(slews) / RAMP + 4 * expected
+        return 0.5e-9 + max(slews) / RAMP + 4 * expected + self.overrun
 
     def run(self, name: str, trials: dict, control=(), expected: int = 0, state=None, sources=None) -> dict:
         control = list(control)
@@ -254,11 +281,11 @@ class Sequential:
         rises, falls = [release + quiet], []
         for moved in self.moves[:-1]:
             falls.append(rises[-1] + (gap if moved else quiet))
-            rises.append(falls[-1] + quiet)
+            rises.append(next_rise(falls[-1], quiet))
         stop = rises[-1] + gap
         events = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
         waves = {self.clear: Wave(QUIET, 0, [(release, 1)]),
-                 **self.data_waves(self.sequence, [fall + quiet / 2 for fall in falls]),
+                 **self.data_waves(self.sequence, [data_time(fall, quiet) for fall in falls]),
                  self.clock: Wave(clock_slew, 0, events)}
         measures = []
         for number, moved in enumerate(self.moves):
@@ -300,14 +327,14 @@ class Sequential:
         release = 0.2e-9 + clear_slew / RAMP
         rises, falls = [], []
         for moved in self.moves[:len(self.setting)]:
-            rises.append(release + quiet if not falls else falls[-1] + quiet)
+            rises.append(release + quiet if not falls else next_rise(falls[-1], quiet))
             falls.append(rises[-1] + (gap if moved else quiet))
         clear = falls[-1] + quiet
         stop = clear + gap
         ramp = clear_slew / RAMP
         events = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls[:-1 if clock_high else None]])
         waves = {self.clear: Wave(clear_slew, 0, [(release, 1), (clear, 0)]),
-                 **self.data_waves(self.setting, [fall + quiet / 2 for fall in falls[:-1]]),
+                 **self.data_waves(self.setting, [data_time(fall, quiet) for fall in falls[:-1]]),
                  self.clock: Wave(QUIET, 0, events)}
         measures = []
         for port, edge in self.cleared:
@@ -586,16 +613,8 @@ class Sequential:
         release = 1e-9
         trials = {}
         states = list(itertools.product((0, 1), repeat=len(self.pins)))
-        # leakage at the operating point of each input state, as for the combinational cells
         nodes = self.nodes()
         probes = " ".join(f"$&v({node})" for node in nodes)
-        leak_control = []
-        for number, levels in enumerate(states):
-            # a fresh operating point for each state, so that none starts from the last one's solution
-            for pin, level in zip(self.pins, levels):
-                leak_control += param_levels(pin, level, self.vdd)
-            leak_control += ["reset", "op", f"echo \"yd leak{number} $&i(vvdd)\"", f"echo \"yd node{number} {probes}\"",
-                             "destroy all"]
         ramp = slew / RAMP
         first = release + gap
         second = first + gap
@@ -643,12 +662,29 @@ class Sequential:
         for high in (0, 1):
             reference = self.clear_edge(first, load, bool(high))
             trials[f"clear{high}"] = self.probe(reference, {f"clear{high}": reference.times["clear"] - ramp})
-        results = self.run("static", trials, leak_control, 2 * len(states), sources=sources)
-        # the operating point of each input state, a start for the transients that begin in it
-        self.operating = {levels: dict(zip(nodes, results[f"node{number}"])) for number, levels in enumerate(states)}
+        results = self.run("static", trials, sources=sources)
         self.stored = {}
         for label in ("clear0", "clear1"):
             self.stored.update(self.states_of(trials[label], results[label]))
+
+        # leakage at the operating point of each input state, started by .nodeset from the stored state
+        # that the clear tables start from at that clock level: an operating point from no start found
+        # dicesync_hv_plain's loops balanced between their states, drawing 0.8 mW at typ
+        clock = self.pins.index(self.clock)
+        for high in (0, 1):
+            leak_control = []
+            for number, levels in enumerate(states):
+                if levels[clock] != high:
+                    continue
+                # a fresh operating point for each state, so that none starts from the last one's solution
+                for pin, level in zip(self.pins, levels):
+                    leak_control += param_levels(pin, level, self.vdd)
+                leak_control += ["reset", "op", f"echo \"yd leak{number} $&i(vvdd)\"",
+                                 f"echo \"yd node{number} {probes}\"", "destroy all"]
+            results.update(self.run(f"leakage{high}", {}, leak_control, 2 * sum(
+                levels[clock] == high for levels in states), state=self.stored[f"clear{high}"], sources=sources))
+        # the operating point of each input state, a start for the transients that begin in it
+        self.operating = {levels: dict(zip(nodes, results[f"node{number}"])) for number, levels in enumerate(states)}
 
         figures = self.cell.figures
         for number, levels in enumerate(states):
@@ -700,9 +736,12 @@ class Sequential:
                         figures = self.edge_figures(trials[label], results[label], 0.0)
                     else:
                         figures = self.clear_figures(trials[label], results[label])
-                    found[curve].append(figures[curves[curve][1:]][1] * 1e-9)
+                    delay, slew = figures[curves[curve][1:]]
+                    found[curve].append(slew * 1e-9)
+                    delays.setdefault(curve, []).append((loads_of[number], delay * 1e-9))
             return found
 
+        delays = {}
         found = search(measure, {curve: [20 * fanout, 100 * fanout] for curve in range(len(curves))}, target,
                        self.values["max_capacitance_tolerance"], self.values["max_capacitance_rounds"], self.where)
         limits, slope, offset = {}, 0.0, 0.0
@@ -711,6 +750,7 @@ class Sequential:
             limits[output] = min(limits.get(output, math.inf), load)
             slope, offset = max(slope, curve_slope), max(offset, curve_offset)
         self.fit = (offset, slope)
+        self.overrun = overrun(delays, offset)
         return {output: math.floor(value * 1e16) / 1e4 for output, value in limits.items()}
 
     # delay, slew and energy tables
