@@ -83,10 +83,12 @@ BLOCK_RESULTS := build/block/results/yarrow_hv/yarrow_block/base
 BLOCK_SOURCES := $(wildcard flow/block/*) $(wildcard flow/platform/*) $(wildcard lef/*.lef) $(BLOCK_LIBERTY)
 
 # tapcell spaces inner-row taps by twice its distance, rounded down to whole tap widths, so the
-# distance is the least that leaves the widest tapless cell room between two taps
+# distance is the least that leaves the widest tapless cell room between two taps; a cell wider
+# than the tapless cap is placed as the composed cells are, with a tap at each end
 BLOCK_TEMPLATE := from pathlib import Path; from yarrow_deck import cells, rules, template; \
 	t = template.derive(rules.load("rules/sg13g2_hv.toml")); \
-	composed = ",".join(c.name for c in cells.library(Path("cells/library.toml")) if c.kind == "composed"); \
+	wide = lambda c: float(Path(f"lef/{c.name}.lef").read_text().split(" SIZE ")[1].split()[0]) * 1000 > t.tapless_sites * t.site; \
+	composed = ",".join(c.name for c in cells.library(Path("cells/library.toml")) if c.kind == "composed" or (c.kind != "fill" and c.kind != "tap" and wide(c))); \
 	print(f"TAP_DISTANCE={t.tapcell_distance() / 1000:g} RAIL_WIDTH={t.rail / 1000:g} COMPOSED_CELLS={composed}")
 
 block: build/block/6_final.gds

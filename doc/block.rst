@@ -5,10 +5,12 @@ Routed block
 and no tie cell. A chain of 48 inv_hv_1 runs from the input port ``A`` to the output port ``Y``, so
 ``Y`` follows ``A``. A Johnson counter of four dfrbp_hv_1 and one inv_hv_1 runs from the clock port
 ``CLK`` and drives the ports ``Q0`` to ``Q3``, and the reset synchroniser rstsync_hv clears it from
-the port ``RESET_B``. OpenROAD-flow-scripts places and routes the structural netlist
-``flow/block/yarrow_block.v`` as it stands (``SYNTH_NETLIST_FILES``, no synthesis). rstsync_hv is a
-composed cell and is placed first, tapcell places tap_hv, and fill_hv_4, fill_hv_2 and fill_hv_1
-fill every gap, so the block holds every row cell drawn today. Signoff's ``routed`` check reads the
+the port ``RESET_B``. The DICE flop dicesync_hv_plain (``dice0``) samples the input port ``S`` on
+``CLK``, drives ``QS`` and is cleared by the same ``RST_B``. OpenROAD-flow-scripts places and routes
+the structural netlist ``flow/block/yarrow_block.v`` as it stands (``SYNTH_NETLIST_FILES``, no
+synthesis). rstsync_hv, a composed cell, and dicesync_hv_plain, wider than the tapless cap, are
+placed first, tapcell places tap_hv, and fill_hv_4, fill_hv_2 and fill_hv_1 fill every gap, so the
+block holds every row cell drawn today. Signoff's ``routed`` check reads the
 block from ``[routed]`` in ``signoff/yarrow_hv.toml``.
 
 ``make block`` builds it, ``make hardening`` checks its taps (see Taps), and ``make`` (``all``) does
@@ -37,6 +39,12 @@ Ports
      - Metal2, on the die's edge
    * - Q0, Q1, Q2, Q3
      - output, the counter's state
+     - Metal2 or Metal3, on the die's edge
+   * - S
+     - input, sampled by dicesync_hv_plain
+     - Metal2 or Metal3, on the die's edge
+   * - QS
+     - output, the Q of dicesync_hv_plain
      - Metal2 or Metal3, on the die's edge
    * - VDD, VSS
      - supply
@@ -97,8 +105,9 @@ The testbench ``tests/cases/block/counter_bench.v`` simulates the block with Ica
 cells' models in verilog/, rstsync_hv's included, on a 20 ns clock. It drives ``A`` low and then
 high and prints ``Y``. It releases ``RESET_B`` between two clock edges and counts 14 rising edges,
 then pulls ``RESET_B`` low 5 ns after an edge for 4 ns and counts four edges after the second
-release. ``RST_B`` and the four Q are printed 3 ns after every counted edge and 1 ns after
-``RESET_B`` falls. ``tests/test_block_counter.py`` runs the bench on ``flow/block/yarrow_block.v``,
+release. ``S`` toggles 5 ns after every rising edge. ``RST_B``, the four Q and ``QS`` are printed 3 ns
+after every counted edge and 1 ns after ``RESET_B`` falls; ``QS`` is low while ``RST_B`` is and takes
+``S`` from the third edge after each release. ``tests/test_block_counter.py`` runs the bench on ``flow/block/yarrow_block.v``,
 on the routed netlist (``6_final.v``, see Results), and on the routed netlist with the models' path
 delays (``-gspecify``). It compares every printed line with the expected one: the states of the
 table above, ``Y`` equal to ``A``, and ``RST_B`` and every Q low 1 ns after ``RESET_B`` falls.
@@ -224,14 +233,15 @@ The flow leaves these unjudged while the clock goes without a tree:
 Floorplan, tracks and power
 ---------------------------
 
-The die is 44.16 by 53.76 um. The core is six rows of 80 sites (38.40 by 40.32 um), from
-(2.88, 6.72) to (41.28, 47.04). The floorplan snaps the core's lower edge to whole rows from the die
+The die is 51.84 by 53.76 um. The core is six rows of 96 sites (46.08 by 40.32 um), from
+(2.88, 6.72) to (48.96, 47.04). A row must hold dicesync_hv_plain (81 sites) with a tap_hv against
+each end between its own end taps, 85 sites, and 96 keep the other cells within ``PLACE_DENSITY``. The floorplan snaps the core's lower edge to whole rows from the die
 origin, so the core starts one row height up. Rows alternate N and FS.
 
 A dfrbp_hv_1 (30 sites) fits only between the taps of an inner row (see Taps). Six rows give four
 inner rows with six such places for the four flip-flops, where four rows would give two inner rows
-and three places. rstsync_hv and its two taps take 66 sites of the first row, whose taps are too
-close together for a flip-flop anyway (see Composed cells). The other cells then need 69 % of the
+and three places. dicesync_hv_plain and its two taps take 83 sites of the first row, and rstsync_hv
+and its two taps 66 sites of the second (see Composed cells). The other cells then need 69 % of the
 sites that the fixed cells leave free, so ``PLACE_DENSITY`` is 0.70. At 0.60 global placement
 warns (GPL-0302) and raises the density to 0.69 by itself.
 
@@ -269,7 +279,8 @@ A composed cell is wider than any gap that tapcell leaves between two taps. rsts
 tapcell's distance until it fits would leave tapless cells past the tap distance (second review of
 the plan, case 1). The composed cells are therefore placed and fixed before tapcell, each with a
 tap_hv against both ends, and tapcell taps the rest of each row. The Makefile hands the flow every
-cell of kind ``composed`` in cells/library.toml as ``COMPOSED_CELLS`` (rstsync_hv today), and the
+cell of kind ``composed`` in cells/library.toml, and every other cell whose LEF is wider than the
+tapless cap, as ``COMPOSED_CELLS`` (rstsync_hv and dicesync_hv_plain today), and the
 netlist's instances are found by their master, so a block may hold any number of each. A composed
 cell that is not placed first is left to the hardening deck's taps check on the block (see Taps),
 which judges the distances of whatever placement the flow made.
@@ -297,18 +308,30 @@ master without X symmetry.
      - master
      - row
      - x (um)
-   * - ``reset_sync_tap_left``
+   * - ``dice0_tap_left``
      - tap_hv
+     - 6.72, N
+     - 5.28
+   * - ``dice0``
+     - dicesync_hv_plain
      - 6.72, N
      - 6.24
-   * - ``reset_sync``
-     - rstsync_hv
-     - 6.72, N
-     - 7.20
-   * - ``reset_sync_tap_right``
+   * - ``dice0_tap_right``
      - tap_hv
      - 6.72, N
-     - 36.96
+     - 45.12
+   * - ``reset_sync_tap_left``
+     - tap_hv
+     - 13.44, FS
+     - 10.08
+   * - ``reset_sync``
+     - rstsync_hv
+     - 13.44, FS
+     - 11.04
+   * - ``reset_sync_tap_right``
+     - tap_hv
+     - 13.44, FS
+     - 40.80
 
 The order rests on how the installed OpenROAD (26Q2) treats fixed instances. A recent public
 version of its tapcell source was read, since the installation holds no source, and each point was

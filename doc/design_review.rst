@@ -280,13 +280,20 @@ and ties, and the budgets. The plan was changed for each.
      - medium
      - The DICE circuit is sized once, and a wider device is drawn as parallel fingers, each at or
        above the width floor.
-     - With the DICE cells (pending ``yarrow-deck:cell:dicesync_hv_plain`` and the two other
-       variants): a test that holds the three CDL bodies equal, and signoff lvs on each variant.
+     - cdl/dicesync_hv_plain.cdl: every device is within one ring finger (nmos 0.86 um, pmos
+       1.1 um) and at or above the width floor, and the output stage's wider devices are written as
+       parallel fingers (MN35 and MN36, MP35 and MP36). signoff lvs passes on dicesync_hv_plain. Still
+       open: the test that holds the three CDL bodies equal and signoff lvs on the ring variants,
+       which are not drawn (pending ``yarrow-deck:cell:dicesync_hv_ring`` and
+       ``dicesync_hv_interleaved``).
    * - PR5
      - With CLK low, D high and RESET_B low, the DICE master's write fights its reset, and a rising
        CLK during reset lets the slave write against its own, so Q can rise while RESET_B is low.
      - medium
      - The master's write is forced to the reset value while RESET_B is low, and Q is driven through
        a stage that RESET_B holds.
-     - With the DICE cells (pending): the DICE bench raises CLK during reset with D high and holds
-       Q low, and signoff's logic check.
+     - cdl/dicesync_hv_plain.cdl: the master's data comes from NAND gates of D and RESET_B, and
+       the output stage takes RESET_B. The bench's reset case (benches/dicesync_hv.py, spec row
+       dicesync_reset_clk_high) raises CLK during reset with D high, from CLK low and from CLK high,
+       on the extracted netlist at typ and slow, and holds Q low; signoff's logic check covers the
+       cell, and the Liberty's leakage of the state CLK&D&!RESET_B is that of a settled reset.

@@ -114,6 +114,20 @@ def test_deck_agrees_with_spacing_on_check_rows(tmp_path):
     assert summary["verdict"] == "pass"
 
 
+DICE_PAIRS = ROOT / "pairs/dice_sync.toml"
+
+
+@pytest.mark.parametrize("cell", sorted(tomllib.loads(DICE_PAIRS.read_text())))
+def test_deck_agrees_with_spacing_on_the_dice_cells(tmp_path, cell):
+    gds = ROOT / f"build/gds/{cell}.gds"
+    assert gds.is_file(), f"{gds.relative_to(ROOT)} is missing; run make first"
+    summary = hardening.run(gds, tmp_path / "dice.json", DICE_PAIRS)
+    result = summary["cells"][cell]
+    assert len(result["pairs"]["items"]) == 4
+    assert_agree(result, spacing.measure(gds, cell, spacing.read_pairs(DICE_PAIRS, cell)))
+    assert summary["verdict"] == "pass"
+
+
 @pytest.mark.xfail(strict=True, reason="rstsync_hv alone fails the taps check, 14.54 um from its own tap_hv, "
                    "because a composed cell relies on the taps placed against its ends "
                    "(pending yarrow-deck:deck:composed_taps)")
@@ -178,8 +192,16 @@ def one_cell(cases_gds, cell, path):
 
 
 def test_exit_codes(cases_gds, tmp_path):
-    assert run_cli(tmp_path, one_cell(cases_gds, "tap_single_9995", tmp_path / "pass.gds")) == 0
-    assert run_cli(tmp_path, one_cell(cases_gds, "tap_single_10005", tmp_path / "fail.gds")) == 1
+    # a pairs file of no cell, as the library's declares cells that these cases lack
+    none = tmp_path / "none.toml"
+    none.write_text("")
+    assert run_cli(tmp_path, one_cell(cases_gds, "tap_single_9995", tmp_path / "pass.gds"), none) == 0
+    assert run_cli(tmp_path, one_cell(cases_gds, "tap_single_10005", tmp_path / "fail.gds"), none) == 1
+
+
+def test_default_pairs_file_needs_its_cells(cases_gds, tmp_path, capsys):
+    assert run_cli(tmp_path, one_cell(cases_gds, "tap_single_9995", tmp_path / "pass.gds")) == 2
+    assert "dicesync_hv_plain" in capsys.readouterr().err
 
 
 def run_cli(tmp_path, gds, pairs=None):

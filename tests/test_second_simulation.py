@@ -193,6 +193,11 @@ def synchroniser(tmp_path_factory, corner):
     return Bench(tmp_path_factory.mktemp(f"rstsync_hv_{corner}"), "rstsync_hv", corner)
 
 
+@pytest.fixture(scope="module")
+def dice(tmp_path_factory, corner):
+    return Bench(tmp_path_factory.mktemp(f"dicesync_hv_plain_{corner}"), "dicesync_hv_plain", corner)
+
+
 def pulse_slew() -> float:
     with SETTINGS.open("rb") as file:
         return float(tomllib.load(file)["pulse_slew"]["value"]) * NS
@@ -201,7 +206,8 @@ def pulse_slew() -> float:
 # pulse stimuli, each giving whether the cell did what the pulse is for
 
 def clear_flop(bench: Bench, name: str, width: float, clock_high: bool) -> bool:
-    """dfrbp_hv_1 stores 1, then RESET_B is low for width with CLK held: Q must fall and stay low."""
+    """The flip-flop (dfrbp_hv_1 or dicesync_hv_plain) stores 1, then RESET_B is low for width with CLK held:
+    Q must fall and stay low."""
     vdd, slew = bench.vdd, pulse_slew()
     fall = 6 * NS
     rise = fall + width
@@ -238,7 +244,7 @@ def clear_synchroniser(bench: Bench, name: str, width: float, clock_high: bool) 
 
 
 def flop_clock_high(bench: Bench, name: str, width: float, _state=None) -> bool:
-    """dfrbp_hv_1 out of reset with D high, and one CLK high pulse of width: Q must store 1."""
+    """The flip-flop out of reset with D high, and one CLK high pulse of width: Q must store 1."""
     vdd, slew = bench.vdd, pulse_slew()
     edge = 3 * NS
     stop = edge + width + 5 * NS
@@ -251,7 +257,7 @@ def flop_clock_high(bench: Bench, name: str, width: float, _state=None) -> bool:
 
 
 def flop_clock_low(bench: Bench, name: str, width: float, _state=None) -> bool:
-    """dfrbp_hv_1 stores 1, D falls while CLK is high, and CLK is low for width: Q must store 0."""
+    """The flip-flop stores 1, D falls while CLK is high, and CLK is low for width: Q must store 0."""
     vdd, slew = bench.vdd, pulse_slew()
     fall = 5 * NS
     stop = fall + width + 5 * NS
@@ -300,7 +306,11 @@ PULSES = {
     ("rstsync_hv", "RESET_B", "low"): (clear_synchroniser, {"clock_low": False, "clock_high": True}),
     ("rstsync_hv", "CLK", "high"): (synchroniser_clock_high, {"single": None}),
     ("rstsync_hv", "CLK", "low"): (synchroniser_clock_low, {"single": None}),
+    ("dicesync_hv_plain", "RESET_B", "low"): (clear_flop, {"clock_low": False, "clock_high": True}),
+    ("dicesync_hv_plain", "CLK", "high"): (flop_clock_high, {"single": None}),
+    ("dicesync_hv_plain", "CLK", "low"): (flop_clock_low, {"single": None}),
 }
+BENCHES = {"dfrbp_hv_1": "flop", "rstsync_hv": "synchroniser", "dicesync_hv_plain": "dice"}
 WIDTHS = list(PULSES)
 
 
@@ -364,7 +374,7 @@ def test_every_least_pulse_width_has_a_bench(corner):
 def test_least_pulse_width(request, corner, cell, pin, level):
     """The cell does what the pulse is for at the Liberty width in every state, and fails in at least one
     state 30% short of it."""
-    bench = request.getfixturevalue("flop" if cell == "dfrbp_hv_1" else "synchroniser")
+    bench = request.getfixturevalue(BENCHES[cell])
     stimulus, states = PULSES[(cell, pin, level)]
     width = pulse_width(corner, cell, pin, level)
     short = disturbed(width)

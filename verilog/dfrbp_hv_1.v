@@ -15,15 +15,15 @@ module dfrbp_hv_1 (CLK, D, RESET_B, Q, Q_N);
   assign Q_N = ~IQ;
   specify
     // Q rise: cell_rise values[2][2] of CLK to Q; Q fall: cell_fall values[2][2] of CLK to Q (index_1 0.1 ns, index_2 0.02227 pF)
-    (posedge CLK => (Q +: D)) = (0.468058, 0.531341);
+    (posedge CLK => (Q +: D)) = (0.468057, 0.531327);
     // Q rise: repeats fall, no cell_rise in the clear arc; Q fall: cell_fall values[2][2] of RESET_B to Q (index_1 0.1 ns, index_2 0.02227 pF)
     (RESET_B => Q) = (0.296083, 0.296083);
     // Q_N rise: cell_rise values[2][2] of CLK to Q_N; Q_N fall: cell_fall values[2][2] of CLK to Q_N (index_1 0.1 ns, index_2 0.02227 pF)
-    (posedge CLK => (Q_N -: D)) = (0.661371, 0.600638);
+    (posedge CLK => (Q_N -: D)) = (0.661357, 0.600637);
     // Q_N rise: cell_rise values[2][2] of RESET_B to Q_N; Q_N fall: repeats rise, no cell_fall in the clear arc (index_1 0.1 ns, index_2 0.02227 pF)
     (RESET_B => Q_N) = (0.426265, 0.426265);
     // setup: rise_constraint values[1][1] of setup_rising CLK to D; hold: rise_constraint values[1][1] of hold_rising CLK to D (index_1 0.4 ns, index_2 0.4 ns)
-    $setuphold(posedge CLK, posedge D, 0.0469922, -0.0119141);
+    $setuphold(posedge CLK, posedge D, 0.0469922, -0.0125391);
     // setup: fall_constraint values[1][1] of setup_rising CLK to D; hold: fall_constraint values[1][1] of hold_rising CLK to D (index_1 0.4 ns, index_2 0.4 ns)
     $setuphold(posedge CLK, negedge D, 0.0250391, 0.0891797);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
@@ -33,7 +33,7 @@ module dfrbp_hv_1 (CLK, D, RESET_B, Q, Q_N);
     // width: min_pulse_width_low of CLK
     $width(negedge CLK, 0.222721);
     // width: min_pulse_width_low of RESET_B
-    $width(negedge RESET_B, 0.406413);
+    $width(negedge RESET_B, 0.404264);
   endspecify
 endmodule
 `endcelldefine

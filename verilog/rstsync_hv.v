@@ -17,7 +17,7 @@ module rstsync_hv (CLK, RESET_B, RST_B);
   assign RST_B = IQ2;
   specify
     // RST_B rise: cell_rise values[2][2] of CLK to RST_B; RST_B fall: repeats rise, no cell_fall in the rising_edge arc (index_1 0.1 ns, index_2 0.04381 pF)
-    (posedge CLK => (RST_B +: IQ1)) = (0.534512, 0.534512);
+    (posedge CLK => (RST_B +: IQ1)) = (0.534509, 0.534509);
     // RST_B rise: repeats fall, no cell_rise in the clear arc; RST_B fall: cell_fall values[2][2] of RESET_B to RST_B (index_1 0.1 ns, index_2 0.04381 pF)
     (RESET_B => RST_B) = (0.368422, 0.368422);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
@@ -25,7 +25,7 @@ module rstsync_hv (CLK, RESET_B, RST_B);
     // width: min_pulse_width_high of CLK
     $width(posedge CLK, 0.234538);
     // width: min_pulse_width_low of CLK
-    $width(negedge CLK, 0.174382);
+    $width(negedge CLK, 0.175456);
     // width: min_pulse_width_low of RESET_B
     $width(negedge RESET_B, 0.412858);
   endspecify

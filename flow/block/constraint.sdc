@@ -1,5 +1,6 @@
 create_clock -name clk -period 20 [get_ports CLK]
-set_output_delay 2 -clock clk [get_ports {Q0 Q1 Q2 Q3}]
+set_output_delay 2 -clock clk [get_ports {Q0 Q1 Q2 Q3 QS}]
+set_input_delay 2 -clock clk [get_ports S]
 
 # RESET_B comes from off the block with no relation to CLK and only reaches rstsync_hv, whose
 # release into the counter is timed from CLK as recovery and removal
@@ -10,5 +11,5 @@ create_clock -name vclk -period 20
 set_input_delay 2 -clock vclk [get_ports A]
 set_output_delay 2 -clock vclk [get_ports Y]
 
-set_input_transition 0.2 [get_ports {A CLK RESET_B}]
-set_load 0.01 [get_ports {Y Q0 Q1 Q2 Q3}]
+set_input_transition 0.2 [get_ports {A CLK RESET_B S}]
+set_load 0.01 [get_ports {Y Q0 Q1 Q2 Q3 QS}]

@@ -1,9 +1,11 @@
-module yarrow_block (A, Y, CLK, RESET_B, Q0, Q1, Q2, Q3);
+module yarrow_block (A, Y, CLK, RESET_B, Q0, Q1, Q2, Q3, S, QS);
   input A;
   output Y;
   input CLK;
   input RESET_B;
   output Q0, Q1, Q2, Q3;
+  input S;
+  output QS;
 
   wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, n11, n12,
        n13, n14, n15, n16, n17, n18, n19, n20, n21, n22, n23, n24,
@@ -70,4 +72,7 @@ module yarrow_block (A, Y, CLK, RESET_B, Q0, Q1, Q2, Q3);
   dfrbp_hv_1 ff2 (.CLK(CLK), .D(Q1), .RESET_B(rst_b), .Q(Q2), .Q_N());
   dfrbp_hv_1 ff3 (.CLK(CLK), .D(Q2), .RESET_B(rst_b), .Q(Q3), .Q_N());
   inv_hv_1 ring (.A(Q3), .Y(feedback));
+
+  // DICE flop sampling an outside input
+  dicesync_hv_plain dice0 (.CLK(CLK), .D(S), .RESET_B(rst_b), .Q(QS));
 endmodule
