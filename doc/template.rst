@@ -175,8 +175,7 @@ subcircuit, so signoff's lvs compares the flattened layout with it. Every device
 part, or the generator stops with exit 2.
 
 A part's ports are the cell's ports among its nets and the nets that it shares with another part.
-Only the cell's ports get pins in a part; a shared net gets one only where the part's ``pins`` names
-it. Each ``edges`` entry ``NET SIDE TRACK`` draws a Via1 landing of a shared net at the part's outer
+Only the cell's ports get pins in a part. Each ``edges`` entry ``NET SIDE TRACK`` draws a Via1 landing of a shared net at the part's outer
 site on that side, which the part's router joins to the net, and the cell's router then joins the
 landings on the two sides of a tap along that track. ``sites`` centres a part in at least that many
 sites, so that the landings and the part's own wires have room at its sides. Inside a part, as over a

@@ -293,3 +293,16 @@ def test_bad_edges_are_refused(tmp_path, edge, words):
     (tmp_path / "buf_split_hv.toml").write_text(hints)
     with pytest.raises(InputError, match=re.escape(words)):
         cells.build(ROOT / "rules/sg13g2_hv.toml", tmp_path / "build", tmp_path / "library.toml", tmp_path)
+
+
+@pytest.mark.parametrize("labels, words", [
+    ('["Y"]', "label Y names no inner net"),
+    ('["q"]', "label q names no inner net"),
+])
+def test_labels_that_name_no_inner_net_are_refused(tmp_path, labels, words):
+    for name in ("library.toml", "buf_split_hv.cdl", "tap_hv.cdl"):
+        (tmp_path / name).write_text((SPLIT / name).read_text())
+    hints = (SPLIT / "buf_split_hv.toml").read_text().replace('labels = ["x"]', f"labels = {labels}")
+    (tmp_path / "buf_split_hv.toml").write_text(hints)
+    with pytest.raises(InputError, match=re.escape(words)):
+        cells.build(ROOT / "rules/sg13g2_hv.toml", tmp_path / "build", tmp_path / "library.toml", tmp_path)

@@ -182,7 +182,7 @@ def _split(plan, name, cell_schematic, hints, where, out, drawings, tap_name):
     devices = {device.name: device for device in cell_schematic.devices}
     chosen = []
     for number, part in enumerate(parts, 1):
-        keys = {"name", "columns", "pins", "edges", "sites"}
+        keys = {"name", "columns", "edges", "sites"}
         unknown = sorted(set(part) - keys) if isinstance(part, dict) else ["?"]
         if unknown or not NAME.fullmatch(str(part.get("name", ""))) or not isinstance(part.get("columns"), list):
             raise InputError(f"{where}: part {number} needs a name and columns, and no key but {sorted(keys)}")
@@ -217,8 +217,8 @@ def _split(plan, name, cell_schematic, hints, where, out, drawings, tap_name):
         part_name = f"{name}_{part['name']}"
         part_schematic = schematic.Schematic(part_name, tuple(ports), directions,
                                              tuple(devices[device] for device in sorted(names)))
-        # a shared net gets a pin only where the part names it, so that the cell's router can reach it
-        pinned = [net for net in ports if net in cell_schematic.ports or net.lower() in part.get("pins", [])]
+        # only the cell's ports get pins; a shared net is reached at the part's edges
+        pinned = [net for net in ports if net in cell_schematic.ports]
         stubs = []
         for entry in part.get("edges", []):
             words = str(entry).split()
