@@ -143,15 +143,22 @@ wiring is 63.1 fF (``dicesync_hv_plain.wiring_fF``), against 23.8 fF in dfrbp_hv
      - 193.54
      - not met, 35% over
 
-Three things set the width, none of which the layout can drop: four taps' worth of parts (3 tap_hv,
-2.88 um), the sites that centre each part so that its landings have room (7 sites, 3.36 um), and 30
-poly columns, against 15 in dfrbp_hv_1. The in-cell router could not join the loops in two parts of
-at most 39 sites each, nor route a slave of loop and write in one part; each attempt ended with two
-nets still sharing a crossing after the router's 20 rounds. The order and the landings' tracks were
-found by a search over orders and tracks that kept the first that the router completes.
+Three things set the width: the three tap_hv between the parts (6 sites, 2.88 um), the sites that
+widen the data, slave and output parts past their columns so that their landings have room (8
+sites, 3.84 um), and 31 poly columns, against 15 in dfrbp_hv_1. In the orders tried, the in-cell
+router did not complete two parts of at most 39 sites each, and a slave of loop and write in one
+part routed but left the cell's own router unable to reach its nets; each failure ended with two nets
+still sharing a crossing after the router's 20 rounds, or a net it could not reach. The order and the
+landings' tracks were found by a search that ran outside the project and is not committed: an annealing of each part's
+column order against the count of nets crossing each column boundary, then trials of landing tracks
+and part widths with ``yarrow-deck cells``, keeping the first that the router completed. The data
+part's and the slave's orders came from the annealing; the master's and the output's were written by
+hand.
 
 The hardening deck, run by ``python3 -m yarrow_deck drc build/gds/dicesync_hv_plain.gds --deck
-hardening --report build/hard_dice.json`` (``make hardening``), reports the cell as class plain:
+hardening --report REPORT`` on the build of a89f056, reports the cell as class plain. ``make
+hardening`` gives the same entry for the cell in build/hard_rows.json and build/hard_block.json,
+because the default pairs file declares it:
 
 .. list-table::
    :header-rows: 1
