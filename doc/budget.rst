@@ -6,6 +6,51 @@ budget for 2 cores first, because a parallel step there takes about four times a
 (review finding DR8). ``.ci/run`` prints the wall time of every step, and ``make test`` prints the
 time of pytest and of the signoff run inside it.
 
+With dicesync_hv_plain
+----------------------
+
+A two-core run on a fresh clone of main at f63016b, the DICE flop's first signed-off commit, with an
+empty HOME (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``). A six-core run of a later commit ran
+on the other cores at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - measured, 2 cores
+     - before the DICE flop (7281959, below)
+   * - characterisation, two corners
+     - 605 s (94 ngspice runs, 1201.5 s of ngspice time)
+     - 373 s (56 runs, 740 s)
+   * - routed block
+     - 641 s
+     - 134 s
+   * - build (``make``), in all
+     - 1272 s
+     - 525 s
+   * - own tests (pytest)
+     - 202 s (797 passed, 3 expected failures)
+     - 175 s
+   * - signoff run, whole
+     - 210 s, SIGNOFF PASS
+     - 111 s
+   * - total (``real`` of the run)
+     - 28 min 8 s
+     - 13 min 36 s
+
+dicesync_hv_plain took 230.8 s of ngspice time at typ and 296.0 s at slow, 15 runs at each, 1.7
+and 2.2 times dfrbp_hv_1 (136.4 s and 133.5 s). The other cells took two more runs each, the
+leakage runs at CLK low and high (Characterisation, section Sequential cells). The second
+simulations took 30 runs and 31.4 s at typ, 29 runs and 32.3 s at slow.
+
+The routed block took 641 s against 134 s. In its logs, the pin access of global routing and of
+detailed routing took about 5 minutes each, on one thread, after dicesync_hv_plain joined the
+block; its RESET_B pin is 79 rectangles across the whole cell, against 26 for rstsync_hv. The
+first release's projection below counts three DICE flops at this flop's characterisation cost, about
+27 minutes of characterisation on two cores; with the block's pin access growing as well, the 60
+minutes hold only if the pin access of the DICE cells is brought down before the ring and interleaved
+cells join the block.
+
 Measured
 --------
 
@@ -162,6 +207,12 @@ corner, 2720 s at both corners, or about 23 minutes of wall time on two workers 
 27. The buffers and tie cells add about inv_hv_1's cost each. A DICE flop has twice the flip-flop's
 storage transistors, so it may cost more than dfrbp_hv_1, and the projection is checked again when
 the first one is characterised.
+
+The two-core run of f63016b (section With dicesync_hv_plain) measured the first one at 263.4 s a
+corner on average, against 135.0 s for dfrbp_hv_1 and 198.5 s for rstsync_hv in the same run. With
+the three DICE flops at dicesync_hv_plain's cost, sync2_hv at rstsync_hv's, sync3_hv at 1.5 times it,
+and the buffers and tie cells at 4 s each, the first release comes to about 1640 s a corner, 3290 s
+at both corners, or about 27 minutes of wall time on two workers, the plan's 27.
 
 Second simulations
 ------------------

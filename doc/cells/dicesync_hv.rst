@@ -205,10 +205,14 @@ table gives the rows of the next section with the values of that run.
 
 .. include:: tables/dicesync_hv_plain.rst
 
-The cell is slower than dfrbp_hv_1 at every step. Its master is written through its own loop, so a
-rising D at slow with 1.6 ns slews needs 1.1 ns of setup (measured by a sweep of the extracted
-netlist), and the slave's high nodes are lifted by pmos of the floor's width through 63 fF of
-wiring.
+The cell is slower than dfrbp_hv_1. In the committed typical Liberty, at a 0.1 ns clock slew and
+37.5 fF, CLK to Q is 0.815 ns rising and 0.850 ns falling, against 0.468 and 0.531 ns for dfrbp_hv_1,
+and at 0.4 ns slews the setup of D is 0.440 ns rising and 0.490 ns falling, against 0.047 and
+0.025 ns (the specify blocks of verilog/, which name these entries). Its master is written through
+its own loop, so a rising D at slow with 1.6 ns slews needs 1.1 ns of setup (a sweep of the extracted
+netlist), and the slave's high nodes are lifted by pmos of the floor's width through 63 fF of wiring.
+RESET_B takes 24.6 fF at typ, six times CLK's 4.4 fF, because it reaches ten gates across all four
+parts.
 
 Specification
 -------------
