@@ -206,12 +206,13 @@ came out unchanged in every entry.
 The leakage of each input state is the operating point of a run that holds the stored state of the
 clear tables at that state's clock level as ``.nodeset``, one run for CLK low and one for CLK high. An
 operating point from no start found dicesync_hv_plain's loops balanced between their states at typ
-with CLK, D and RESET_B high, drawing 0.8 mW. The start moved leakage entries of dfrbp_hv_1 by up to
-4.9% and of rstsync_hv by up to 10% (at slow), the recovery and removal entries of dfrbp_hv_1 by up to
-14 ps and the energy of its Q falling at slow by up to 2.3%, because the transients that begin in reset
-start from these operating points. The other entries of the three older cells moved by less than 1%
-or 0.5 ps (a full characterisation on eight cores, compared entry by entry with the committed
-Liberty of 459ef06).
+with CLK, D and RESET_B high, drawing 0.8 mW. Against the committed Liberty of 459ef06, compared
+entry by entry after a full characterisation on eight cores, this start, the wider first bracket and
+the slow-cell stimulus below moved these entries of the older cells by more than both 1% and 0.0005
+in the Liberty's units (0.5 ps for a time): leakage of dfrbp_hv_1 by up to 4.9% (typ) and of rstsync_hv by up to
+10% (slow); dfrbp_hv_1's recovery and removal of RESET_B by up to 14 ps and its setup and hold of D
+by up to 1.9 ps; and the energy of its Q falling at slow by up to 2.9% (28 entries). The transients
+that begin in reset start from these operating points. No other entry moved by more than both.
 
 Slow cells
 ----------
