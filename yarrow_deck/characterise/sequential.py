@@ -36,7 +36,7 @@ def overrun(delays: dict, slew: float) -> float:
 
 def next_rise(fall: float, quiet: float) -> float:
     """The clock stays low twice the quiet spacing, so that a master written through its own loop, as
-    the DICE flop's, which took 0.8 ns at slow, settles before the rising edge."""
+    the DICE flop's, which needed 0.7 ns at slow, settles before the rising edge."""
     return fall + 2 * quiet
 
 
@@ -196,7 +196,7 @@ class Sequential:
     def spacing(self, load: float, *slews) -> float:
         """Time between stimulus events: the ramps, then four output slews expected at the load (before
         the max_capacitance search, 8 ns a pF, above the output inverter's slope), and the overrun of a
-        cell whose outputs move later than 0.5 ns and two slews after the clock."""
+        cell whose outputs cross their far threshold later than that allows."""
         expected = 0.3e-9 + 8e3 * load if self.fit is None else self.fit[0] + self.fit[1] * load
         return 0.5e-9 + max(slews) / RAMP + 4 * expected + self.overrun
 
