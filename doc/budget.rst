@@ -10,8 +10,8 @@ With dicesync_hv_plain
 ----------------------
 
 A two-core run on a fresh clone of main at f63016b, the DICE flop's first signed-off commit, with an
-empty HOME (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``). A six-core run of a later commit ran
-on the other cores at the same time.
+empty HOME (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``). Two CI runs of later commits ran on
+the other six cores for most of its time.
 
 .. list-table::
    :header-rows: 1
