@@ -255,18 +255,24 @@ def test_inner_net_is_labelled_on_its_metal1_and_is_obstruction(split):
     assert "  OBS" in written
 
 
+def build_split_with(tmp_path, old, new):
+    """Build the parts case with one line of its hints file changed."""
+    for name in ("library.toml", "buf_split_hv.cdl", "tap_hv.cdl"):
+        (tmp_path / name).write_text((SPLIT / name).read_text())
+    hints = (SPLIT / "buf_split_hv.toml").read_text()
+    assert old in hints, f"the parts case has no {old!r}"
+    (tmp_path / "buf_split_hv.toml").write_text(hints.replace(old, new))
+    cells.build(ROOT / "rules/sg13g2_hv.toml", tmp_path / "build", tmp_path / "library.toml", tmp_path)
+
+
 @pytest.mark.parametrize("columns, words", [
     ('["N1:X P1:X", "N2:Y P2:Y"]', "N2 is in two parts"),
     ('["N1:X -"]', "P1 is in no part"),
     ('["N1:X P1:X", "N9:Y -"]', "names N9, not a device"),
 ])
 def test_parts_that_miss_or_repeat_a_device_are_refused(tmp_path, columns, words):
-    for name in ("library.toml", "buf_split_hv.cdl", "tap_hv.cdl"):
-        (tmp_path / name).write_text((SPLIT / name).read_text())
-    hints = (SPLIT / "buf_split_hv.toml").read_text().replace('columns = ["N1:X P1:X"]', f"columns = {columns}")
-    (tmp_path / "buf_split_hv.toml").write_text(hints)
     with pytest.raises(InputError, match=words):
-        cells.build(ROOT / "rules/sg13g2_hv.toml", tmp_path / "build", tmp_path / "library.toml", tmp_path)
+        build_split_with(tmp_path, 'columns = ["N1:X P1:X"]', f"columns = {columns}")
 
 
 def test_edge_landing_sits_on_its_track_at_the_outer_site(split):
@@ -287,12 +293,8 @@ def test_edge_landing_sits_on_its_track_at_the_outer_site(split):
     ("x right", "is not 'NET SIDE TRACK' of its net"),
 ])
 def test_bad_edges_are_refused(tmp_path, edge, words):
-    for name in ("library.toml", "buf_split_hv.cdl", "tap_hv.cdl"):
-        (tmp_path / name).write_text((SPLIT / name).read_text())
-    hints = (SPLIT / "buf_split_hv.toml").read_text().replace('edges = ["x right 5"]', f'edges = ["{edge}"]')
-    (tmp_path / "buf_split_hv.toml").write_text(hints)
     with pytest.raises(InputError, match=re.escape(words)):
-        cells.build(ROOT / "rules/sg13g2_hv.toml", tmp_path / "build", tmp_path / "library.toml", tmp_path)
+        build_split_with(tmp_path, 'edges = ["x right 5"]', f'edges = ["{edge}"]')
 
 
 @pytest.mark.parametrize("labels, words", [
@@ -300,9 +302,5 @@ def test_bad_edges_are_refused(tmp_path, edge, words):
     ('["q"]', "label q names no inner net"),
 ])
 def test_labels_that_name_no_inner_net_are_refused(tmp_path, labels, words):
-    for name in ("library.toml", "buf_split_hv.cdl", "tap_hv.cdl"):
-        (tmp_path / name).write_text((SPLIT / name).read_text())
-    hints = (SPLIT / "buf_split_hv.toml").read_text().replace('labels = ["x"]', f"labels = {labels}")
-    (tmp_path / "buf_split_hv.toml").write_text(hints)
     with pytest.raises(InputError, match=re.escape(words)):
-        cells.build(ROOT / "rules/sg13g2_hv.toml", tmp_path / "build", tmp_path / "library.toml", tmp_path)
+        build_split_with(tmp_path, 'labels = ["x"]', f"labels = {labels}")
