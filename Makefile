@@ -61,7 +61,7 @@ build/hard_rows.json: build/.cells $(DECK_SOURCES)
 build/hard_block.json: build/block/6_final.gds $(DECK_SOURCES)
 	@$(call timed,$(PYTHON) -m yarrow_deck drc $< --deck hardening --report $@,hardening deck on the routed block)
 
-test: build/.lib build/block/6_final.gds build/hard_rows.json build/hard_block.json
+test: build/.lib build/block/6_final.gds build/block/sta_typ.txt build/hard_rows.json build/hard_block.json
 	rm -f build/second_simulation.txt
 	@$(call timed,$(PYTHON) -m pytest -q -rx tests,pytest)
 	@echo "second simulations, ngspice time by corner:" && cat build/second_simulation.txt
@@ -91,7 +91,7 @@ BLOCK_TEMPLATE := from pathlib import Path; from yarrow_deck import cells, rules
 	composed = ",".join(c.name for c in cells.library(Path("cells/library.toml")) if c.kind == "composed" or (c.kind != "fill" and c.kind != "tap" and wide(c))); \
 	print(f"TAP_DISTANCE={t.tapcell_distance() / 1000:g} RAIL_WIDTH={t.rail / 1000:g} COMPOSED_CELLS={composed}")
 
-block: build/block/6_final.gds
+block: build/block/6_final.gds build/block/sta_typ.txt
 
 build/block/6_final.gds: build/.cells $(BLOCK_SOURCES)
 	rm -rf $(BLOCK_PLATFORM) build/block
@@ -100,7 +100,7 @@ build/block/6_final.gds: build/.cells $(BLOCK_SOURCES)
 	cp $(BLOCK_LIBERTY) $(BLOCK_PLATFORM)/lib/
 	# the library GDS holds each cell once; a composed cell's own file repeats its parts
 	cp build/cells.gds $(BLOCK_PLATFORM)/gds/
-	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,sg13g2.lyt sg13g2.lyp sg13g2.map setRC.tcl) $(BLOCK_PLATFORM)/
+	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,sg13g2.lyt sg13g2.lyp sg13g2.map setRC.tcl rcx_patterns.rules) $(BLOCK_PLATFORM)/
 	cp flow/platform/config.mk flow/platform/*.tcl $(BLOCK_PLATFORM)/
 	values=$$($(PYTHON) -c '$(BLOCK_TEMPLATE)') && start=$$(date +%s) && \
 	$(MAKE) -f $(FLOW_HOME)/Makefile finish FLOW_HOME=$(FLOW_HOME) \
@@ -108,6 +108,12 @@ build/block/6_final.gds: build/.cells $(BLOCK_SOURCES)
 		WORK_HOME=$(CURDIR)/build/block NUM_CORES=$$(nproc) OR_SEED=7 $$values && \
 	echo "routed block: $$(( $$(date +%s) - start )) s"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+# setup and hold slack of the routed block at typ, from OpenSTA on its extracted parasitics
+build/block/sta_typ.txt: build/block/6_final.gds flow/block/sta.tcl $(BLOCK_LIBERTY)
+	LIBERTY=$(BLOCK_LIBERTY) NETLIST=$(BLOCK_RESULTS)/6_final.v SDC=$(BLOCK_RESULTS)/6_final.sdc \
+		SPEF=$(BLOCK_RESULTS)/6_final.spef sta -no_init -no_splash -exit flow/block/sta.tcl > $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build

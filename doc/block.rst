@@ -1,20 +1,26 @@
 Routed block
 ============
 
-``yarrow_block`` is the library's placed and routed block. It holds two circuits that share no net
-and no tie cell. A chain of 48 inv_hv_1 runs from the input port ``A`` to the output port ``Y``, so
-``Y`` follows ``A``. A Johnson counter of four dfrbp_hv_1 and one inv_hv_1 runs from the clock port
-``CLK`` and drives the ports ``Q0`` to ``Q3``, and the reset synchroniser rstsync_hv clears it from
-the port ``RESET_B``. The DICE flop dicesync_hv_plain (``dice0``) samples the input port ``S`` on
-``CLK``, drives ``QS`` and is cleared by the same ``RST_B``. OpenROAD-flow-scripts places and routes
-the structural netlist ``flow/block/yarrow_block.v`` as it stands (``SYNTH_NETLIST_FILES``, no
-synthesis). rstsync_hv, a composed cell, and dicesync_hv_plain, wider than the tapless cap, are
-placed first, tapcell places tap_hv, and fill_hv_4, fill_hv_2 and fill_hv_1 fill every gap, so the
-block holds every row cell drawn today. Signoff's ``routed`` check reads the
-block from ``[routed]`` in ``signoff/yarrow_hv.toml``.
+``yarrow_block`` is the library's placed and routed block. A chain of 48 inv_hv_1 runs from the
+input port ``A`` through the buf_hv_4 ``out_y`` to the output port ``Y``, so ``Y`` follows ``A``. A
+Johnson counter of four dfrbp_hv_1 and one inv_hv_1 runs from the clock port ``CLK`` and drives the
+ports ``Q0`` to ``Q3``, and the reset synchroniser rstsync_hv clears it from the port ``RESET_B``.
+The DICE flop dicesync_hv_plain (``dice0``) samples the input port ``S`` on ``CLK``, drives ``QS``
+and is cleared by the same ``RST_B``. Beside it the dfrbp_hv_1 ``sample`` takes ``S`` as well and
+drives ``QP``, and it is never reset, because the tiehi_hv ``tie_hi`` holds its ``RESET_B`` high. A
+spare inv_hv_1 (``spare``) has its input held low by the tielo_hv ``tie_lo`` and its output open. A
+buf_hv_1 drives each of the ports ``Q0`` to ``Q3``, ``QS`` and ``QP``. Clock-tree synthesis builds
+the tree of ``CLK`` from buf_hv_4 and buf_hv_1.
 
-``make block`` builds it, ``make hardening`` checks its taps (see Taps), and ``make`` (``all``) does
-both after the Liberty. The flow reads the typical Liberty ``lib/yarrow_hv_typ.lib`` (``BLOCK_LIBERTY``).
+OpenROAD-flow-scripts places and routes the structural netlist ``flow/block/yarrow_block.v`` as it
+stands (``SYNTH_NETLIST_FILES``, no synthesis). rstsync_hv, a composed cell, and dicesync_hv_plain,
+wider than the tapless cap, are placed first, tapcell places tap_hv, and fill_hv_4, fill_hv_2 and
+fill_hv_1 fill every gap, so the block holds every row cell drawn today. Signoff's ``routed`` check
+reads the block from ``[routed]`` in ``signoff/yarrow_hv.toml``.
+
+``make block`` builds it and times it with OpenSTA (see Results), ``make hardening`` checks its taps
+(see Taps), and ``make`` (``all``) does both after the Liberty. The flow reads the typical Liberty
+``lib/yarrow_hv_typ.lib`` (``BLOCK_LIBERTY``).
 
 Ports
 -----
@@ -46,6 +52,9 @@ Ports
    * - QS
      - output, the Q of dicesync_hv_plain
      - Metal2 or Metal3, on the die's edge
+   * - QP
+     - output, the Q of ``sample``
+     - Metal2 or Metal3, on the die's edge
    * - VDD, VSS
      - supply
      - TopMetal1, the power straps
@@ -58,7 +67,8 @@ Counter
 
 The counter is a ring of four flip-flops, ``ff0`` to ``ff3``, on one clock net and one reset net.
 Each of ``ff1`` to ``ff3`` takes the Q of the flip-flop before it, and ``ff0`` takes Q3 through the
-inv_hv_1 ``ring``. The Q outputs are the ports ``Q0`` to ``Q3``, and every Q_N is left open.
+inv_hv_1 ``ring``. The Q outputs (nets ``state0`` to ``state3``) reach the ports ``Q0`` to ``Q3``
+through the buf_hv_1 ``out_q0`` to ``out_q3``, and every Q_N is left open.
 
 The port ``RESET_B`` drives only the reset synchroniser ``reset_sync`` (rstsync_hv), which is
 clocked by ``CLK``. Its output ``RST_B`` (net ``rst_b``) is the reset net of the four flip-flops.
@@ -105,12 +115,14 @@ The testbench ``tests/cases/block/counter_bench.v`` simulates the block with Ica
 cells' models in verilog/, rstsync_hv's included, on a 20 ns clock. It drives ``A`` low and then
 high and prints ``Y``. It releases ``RESET_B`` between two clock edges and counts 14 rising edges,
 then pulls ``RESET_B`` low 5 ns after an edge for 4 ns and counts four edges after the second
-release. ``S`` toggles 5 ns after every rising edge. ``RST_B``, the four Q and ``QS`` are printed 3 ns
-after every counted edge and 1 ns after ``RESET_B`` falls; ``QS`` is low while ``RST_B`` is and takes
-``S`` from the third edge after each release. ``tests/test_block_counter.py`` runs the bench on ``flow/block/yarrow_block.v``,
+release. ``S`` toggles 5 ns after every rising edge. ``RST_B``, the four Q, ``QS`` and ``QP`` are
+printed 3 ns after every counted edge and 1 ns after ``RESET_B`` falls. ``QS`` is low while
+``RST_B`` is and takes ``S`` from the third edge after each release. ``QP`` is unknown (``x``) until
+the first edge, takes ``S`` at every edge and is not cleared by ``RESET_B``. ``tests/test_block_counter.py`` runs the bench on ``flow/block/yarrow_block.v``,
 on the routed netlist (``6_final.v``, see Results), and on the routed netlist with the models' path
 delays (``-gspecify``). It compares every printed line with the expected one: the states of the
-table above, ``Y`` equal to ``A``, and ``RST_B`` and every Q low 1 ns after ``RESET_B`` falls.
+table above, ``Y`` equal to ``A``, ``RST_B`` and every Q low 1 ns after ``RESET_B`` falls, and
+``QP`` as above.
 Icarus warns that it does not support timing checks and leaves the models' ``$setuphold``,
 ``$recrem`` and ``$width`` out. A fourth case swaps in a model of rstsync_hv whose ``RST_B`` rises
 on the first edge, and the bench must see the change. The test fails when iverilog is missing and
@@ -129,7 +141,9 @@ The constraints (``flow/block/constraint.sdc``) time the two circuits against th
      - value
    * - ``clk``
      - 20 ns, on the port ``CLK``
-   * - output delay of ``Q0`` to ``Q3``
+   * - output delay of ``Q0`` to ``Q3``, ``QS`` and ``QP``
+     - 2 ns against ``clk``
+   * - input delay of ``S``
      - 2 ns against ``clk``
    * - ``RESET_B``
      - false path from the port (to rstsync_hv only)
@@ -137,7 +151,7 @@ The constraints (``flow/block/constraint.sdc``) time the two circuits against th
      - 20 ns, virtual, for the chain
    * - input delay of ``A``, output delay of ``Y``
      - 2 ns against ``vclk``
-   * - input transition of ``A``, ``CLK`` and ``RESET_B``
+   * - input transition of ``A``, ``CLK``, ``RESET_B`` and ``S``
      - 0.2 ns
    * - load on every output
      - 0.01 pF
@@ -168,10 +182,10 @@ passes it to the flow as ``PLATFORM_DIR``. The flow works in ``build/block`` and
      - the project's typical Liberty, or the file that ``BLOCK_LIBERTY`` names
    * - ``gds/cells.gds``
      - the library GDS written by ``yarrow-deck cells`` (build/cells.gds), each cell defined once
-   * - ``sg13g2.lyt``, ``sg13g2.lyp``, ``sg13g2.map``, ``setRC.tcl``
+   * - ``sg13g2.lyt``, ``sg13g2.lyp``, ``sg13g2.map``, ``setRC.tcl``, ``rcx_patterns.rules``
      - copied from the flow's ihp-sg13g2 platform at run time, never committed
    * - ``config.mk``, ``make_tracks.tcl``, ``tapcell.tcl``, ``composed_cells.tcl``, ``pdn.tcl``,
-       ``buffers.tcl``
+       ``keep.tcl``
      - the project's own, in ``flow/platform``
 
 The merged GDS is streamed from the project's cell GDS and not from the kit's. The layer map
@@ -183,67 +197,99 @@ the platform is given the library GDS instead. In the routed block (see Results)
 tap_hv, inv_hv_1 and rstsync_hv each hold as many shapes as in the library GDS, counted once with
 KLayout.
 
-The library has no buffer, tie cell or antenna diode yet, and the flow's resizer and CTS stop
-without a buffer. The platform therefore skips tie fan-out repair, port buffering, timing-driven
-placement, the timing repairs after CTS and global routing, and antenna repair. ``buffers.tcl``
-leaves out ``repair_design`` and CTS while no Liberty cell is a buffer (see Clock). The flow's metal
-density fill (``USE_FILL``) is off.
+The platform names the library's buffers and tie cells to the flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - value
+     - used by
+   * - ``CTS_BUF_LIST``
+     - ``buf_hv_4 buf_hv_1``
+     - clock-tree synthesis
+   * - ``MIN_BUF_CELL_AND_PORTS``
+     - ``buf_hv_1 A X``
+     - the flow's buffer for feed-through wires
+   * - ``TIEHI_CELL_AND_PORT``, ``TIELO_CELL_AND_PORT``
+     - ``tiehi_hv HI``, ``tielo_hv LO``
+     - the resizer's tie fan-out repair in the floorplan step
+   * - ``REMOVE_ABC_BUFFERS``
+     - 0
+     - the floorplan step, which then repairs setup with unbuffering, sizing and swaps instead of
+       removing every buffer
+   * - ``PRE_FLOORPLAN_TCL``
+     - ``keep.tcl``
+     - the floorplan step, before dead-logic removal
+   * - ``RCX_RULES``
+     - ``rcx_patterns.rules``
+     - the final report's extraction, which writes ``6_final.spef``
+
+The netlist is given through ``SYNTH_NETLIST_FILES``, so Yosys's ``hilomap`` never runs, and no step
+of the flow turns a constant in a netlist into a tie cell (OpenROAD links ``1'b1`` and ``1'b0`` as
+driverless nets). The netlist therefore instantiates ``tie_hi`` and ``tie_lo`` itself, and the
+floorplan's ``repair_tie_fanout`` finds them by the names above. ``keep.tcl`` puts dont_touch on
+every netlist instance whose master is a buffer or a tie cell, and on every instance whose outputs
+drive nothing (``spare``), because the floorplan's timing repair, the resizer and dead-logic removal
+would otherwise remove them and the block would no longer use every row cell (design review, finding
+PR2). On this block it marks the seven output buffers, ``spare``, ``tie_hi`` and ``tie_lo``, and the
+floorplan log prints the list. It joins every instance's ``VDD`` and ``VSS`` to the supply nets before
+it marks any, because ``global_connect`` passes over a dont_touch instance (ODB-0383). In a run
+without that, the ten kept instances had no supply nets in the final netlist, and signoff's routed
+check failed its LVS. The resizer may still insert buffers of its own and size the cells
+that are not marked.
+
+The library has no antenna diode yet, so antenna repair is skipped. Timing-driven placement is off,
+and ``DONT_BUFFER_PORTS`` keeps the resizer from buffering the ports, which the netlist's own
+buffers drive. The flow's metal density fill (``USE_FILL``) is off.
 
 Clock
 -----
 
-With no buffer there is no clock tree. While no Liberty cell is a buffer, ``buffers.tcl`` puts a
-check in the place of ``clock_tree_synthesis``, and the clock net is then routed by the global and
-detailed routers with the signal nets, with no non-default rule and no shield. The check stops the
-flow with an error that names the clock when any clock with a source breaks one of these rules:
+Clock-tree synthesis (``4_1_cts.log``) builds the tree of ``CLK`` from the two buffers of
+``CTS_BUF_LIST``. It chose buf_hv_4 as root and sink buffer, so buf_hv_1 takes no part in the tree
+of this run. In an earlier run of the same netlist, whose inner nets had other names, its dummy load
+was a buf_hv_1.
 
-* The clock starts at an input port of the block.
-* The port's net reaches register clock pins only, and no other port.
-* With the clock propagated and the parasitics estimated from placement, the net meets every max
-  slew, max capacitance and max fanout limit of the Liberty and the constraints.
+.. list-table::
+   :header-rows: 1
 
-A virtual clock is passed over. When every clock passes, the CTS log (``4_1_cts.log``) says what was
-left out. On this block it reads:
+   * - item
+     - value
+   * - sinks
+     - 7 (the five dfrbp_hv_1, dicesync_hv_plain and rstsync_hv)
+   * - clock buffers
+     - 3 buf_hv_4 (``clkbuf_0_CLK`` at the root, ``clkbuf_1_0__f_CLK`` and ``clkbuf_1_1__f_CLK``)
+   * - buffers from the port to a sink
+     - 2 on every path
+   * - dummy loads
+     - 1, the buf_hv_4 ``clkload0`` on the second leaf net, to balance the two leaves
+   * - insertion delay at typ, least and greatest
+     - 0.356 to 0.361 ns (rising), 0.358 to 0.365 ns (falling), from ``report_clock_latency``
+   * - skew at typ
+     - 0.01 ns in ``6_finish.rpt``, 0.005 ns setup and hold in ``report_clock_skew`` of the OpenSTA run
 
-.. code-block:: text
-
-   clock_tree_synthesis left out: the library holds no buffer, so clock clk is routed from port CLK
-   to its 5 register clock pins as one net, with no tree, no skew balancing and no timing repair
-
-The fifth register clock pin is rstsync_hv's ``CLK``, which its Liberty marks as a clock. Each of
-these cases, planted one at a time on the placed block before rstsync_hv joined it, stopped the
-flow: a clock on an inner pin (a generated clock on ``ff0/Q``), a clock on ``A`` (which reaches
-``inv0/A``), a clock net that also drives the output port ``Q0``, a Liberty without dfrbp_hv_1, and
-a Liberty whose clock pin allows 0.1 ns of slew. No committed test covers it.
-
-The flow leaves these unjudged while the clock goes without a tree:
-
-* Clock skew. Nothing balances the arrival of ``clk`` at the four flip-flops and rstsync_hv. The
-  check leaves the clock propagated, so the timing reports from then on include the skew that the
-  wire gives, but no tool bounds it or mends it, and the hold and removal margins are all that
-  cover it.
-* The clock tree. Buffer placement, insertion delay, the tree's own slew and power, and the flow's
-  clock net repair are not exercised. The port itself is an ideal driver with the 0.2 ns transition
-  of the constraints, so the check bounds the slew that the wire adds and not the load that the
-  port drives.
-* Timing repairs. ``repair_design`` and the repairs after CTS and global routing are off, so a setup,
-  hold, slew or capacitance violation is reported in ``6_finish.rpt`` and never mended, and no
-  check of signoff reads that report.
+The insertion delay and skew are those of the flow's final report (``6_finish.rpt``, typical
+Liberty, parasitics of the final extraction) and of the OpenSTA run of Results, which agree. The
+repairs after CTS ran and found no setup or hold violation.
 
 Floorplan, tracks and power
 ---------------------------
 
-The die is 51.84 by 53.76 um. The core is six rows of 96 sites (46.08 by 40.32 um), from
-(2.88, 6.72) to (48.96, 47.04). A row must hold dicesync_hv_plain (81 sites) with a tap_hv against
-each end between its own end taps, 85 sites, and 96 keep the other cells within ``PLACE_DENSITY``. The floorplan snaps the core's lower edge to whole rows from the die
-origin, so the core starts one row height up. Rows alternate N and FS.
+The die is 51.84 by 67.20 um. The core is eight rows of 96 sites (46.08 by 53.76 um), from
+(2.88, 6.72) to (48.96, 60.48). A row must hold dicesync_hv_plain (81 sites) with a tap_hv against
+each end between its own end taps, 85 sites, and 96 keep the other cells within ``PLACE_DENSITY``.
+The floorplan snaps the core's lower edge to whole rows from the die origin, so the core starts one
+row height up. Rows alternate N and FS.
 
-A dfrbp_hv_1 (30 sites) fits only between the taps of an inner row (see Taps). Six rows give four
-inner rows with six such places for the four flip-flops, where four rows would give two inner rows
-and three places. dicesync_hv_plain and its two taps take 83 sites of the first row, and rstsync_hv
-and its two taps 66 sites of the second (see Composed cells). The other cells then need 69 % of the
-sites that the fixed cells leave free, so ``PLACE_DENSITY`` is 0.70. At 0.60 global placement
-warns (GPL-0302) and raises the density to 0.69 by itself.
+A dfrbp_hv_1 (30 sites) fits only between the taps of an inner row (see Taps), in one place on an
+inner N row and in two on an inner FS row. dicesync_hv_plain and its two taps take 83 sites of the
+first row, and rstsync_hv and its two taps 66 sites of the second (see Composed cells). With six
+rows, as before ``sample`` and the buffers joined, the cells filled 94 % of the core and detailed
+placement failed to place one flip-flop (DPL-0036). Eight rows give six inner rows. The second row
+holds rstsync_hv, and the other five give seven places for the five flip-flops, and the design fills 64 % of the core after the floorplan and 78 %
+after CTS, before the fill cells (``2_1_floorplan.log`` and ``5_2_route.log``). ``PLACE_DENSITY``
+stays 0.70.
 
 ``make_tracks.tcl`` derives the tracks from the core origin, the site and the technology LEF.
 Metal1, Metal3 and Metal5 are horizontal in the technology LEF, Metal2 and Metal4 vertical.
@@ -358,8 +404,8 @@ tap and the next checkerboard tap is at most the pitch less one tap width, as in
 composed cell (40 sites on inner rows, 18 on the first and last). A checkerboard tap that ends at
 an end tap, or one that would overlap it and is moved, abuts it. That costs a tap's width and is
 kept, because removing the checkerboard tap would widen the gap on its other side to as much as 42
-sites. It does not happen on this block, where the first row's checkerboard positions (12.48, 22.08
-and 31.68) all lie inside rstsync_hv.
+sites. It does not happen on this block, where the first row's checkerboard positions (12.48, 22.08,
+31.68 and 41.28) all lie inside dicesync_hv_plain.
 
 A trial that also named dfrbp_hv_1 in ``COMPOSED_CELLS`` (then a list in the platform's
 ``config.mk``), run before rstsync_hv was drawn and with a LEF abstract of the same size in its
@@ -391,7 +437,7 @@ tapcell's spacing and the flip-flops' places were read from the routed block (se
 
 .. code-block:: sh
 
-   awk '$3 == "tap_hv" || $3 == "dfrbp_hv_1" || $3 == "rstsync_hv" {
+   awk '$3 == "tap_hv" || $3 == "dfrbp_hv_1" || $3 == "rstsync_hv" || $3 == "dicesync_hv_plain" {
             for (i = 1; i < NF; i++) if ($i == "(") print $(i + 2) / 1000, $(i + 1) / 1000, $3, $2 }' \
        build/block/results/yarrow_hv/yarrow_block/base/6_final.def | sort -n -k1,1 -k2,2
 
@@ -403,47 +449,59 @@ tapcell's spacing and the flip-flops' places were read from the routed block (se
      - taps (x of the lower left corner)
      - spacing
      - gaps between taps (sites)
-     - dfrbp_hv_1 and rstsync_hv (x)
+     - dfrbp_hv_1, rstsync_hv and dicesync_hv_plain (x)
    * - 6.72, N
      - first
-     - 2.88, 6.24, 36.96, 40.32
-     - rstsync_hv's end taps, no checkerboard tap
-     - 5, rstsync_hv, 5
-     - reset_sync (7.20)
+     - 2.88, 5.28, 45.12, 48.00
+     - dicesync_hv_plain's end taps, no checkerboard tap
+     - 3, dicesync_hv_plain, 4
+     - dice0 (6.24)
    * - 13.44, FS
      - inner
-     - 2.88, 23.04, 40.32
-     - first tap 20.16 into the row
-     - 40, 34
-     - ff1 (8.64), ff2 (25.92)
+     - 2.88, 10.08, 40.80, 43.20, 48.00
+     - rstsync_hv's end taps, and a checkerboard tap 40.32 into the row
+     - 13, rstsync_hv, 3, 8
+     - reset_sync (11.04)
    * - 20.16, N
      - inner
-     - 2.88, 12.96, 33.12, 40.32
+     - 2.88, 12.96, 33.12, 48.00
      - 20.16
-     - 19, 40, 13
-     - ff0 (17.28)
+     - 19, 40, 29
+     - ff3 (18.72)
    * - 26.88, FS
      - inner
-     - 2.88, 23.04, 40.32
+     - 2.88, 23.04, 43.20, 48.00
      - first tap 20.16 into the row
-     - 40, 34
-     - ff3 (25.92)
+     - 40, 40, 8
+     - ff0 (8.64), ff2 (28.80)
    * - 33.60, N
      - inner
-     - 2.88, 12.96, 33.12, 40.32
+     - 2.88, 12.96, 33.12, 48.00
      - 20.16
-     - 19, 40, 13
-     -
+     - 19, 40, 29
+     - ff1 (18.72)
    * - 40.32, FS
+     - inner
+     - 2.88, 23.04, 43.20, 48.00
+     - first tap 20.16 into the row
+     - 40, 40, 8
+     - sample (3.84)
+   * - 47.04, N
+     - inner
+     - 2.88, 12.96, 33.12, 48.00
+     - 20.16
+     - 19, 40, 29
+     -
+   * - 53.76, FS
      - last
-     - 2.88, 12.48, 22.08, 31.68, 40.32
+     - 2.88, 12.48, 22.08, 31.68, 41.28, 48.00
      - 9.60
-     - 18, 18, 18, 16
+     - 18, 18, 18, 18, 12
      -
 
-rstsync_hv holds its own tap_hv 14.40 um from its left edge (21.60 in the first row), so each of its
-flip-flops lies between two taps with no gap. The end taps of the rows are at 2.88 and 40.32. The
-kit notes' reading of tapcell (twice the distance on inner rows, once on the first and last rows)
+rstsync_hv holds its own tap_hv 14.40 um from its left edge, so each of its flip-flops lies between
+two taps with no gap, and dicesync_hv_plain holds three between its parts. The end taps of the rows
+are at 2.88 and 48.00. The kit notes' reading of tapcell (twice the distance on inner rows, once on the first and last rows)
 holds with one refinement. tapcell rounds each pitch down to whole widths of the tap cell, which is
 0.96 um here. The inner rows get 2 x 10.08 = 20.16 um, which is exactly 21 tap widths, but the first
 and last rows get 9.60 um and not 10.08 um. A first run at a distance of 9.84 um (half of the cap
@@ -452,8 +510,8 @@ is rounded up to whole tap widths. The first tap of a row lies one pitch in on t
 rows, half the inner pitch in on inner N rows and a whole inner pitch in on inner FS rows. Without
 the end taps an inner FS row would start with 20.16 um untapped.
 
-dfrbp_hv_1 is 30 sites wide, under the tapless cap, so it fits in the 40-site and 34-site gaps of
-the inner rows and in no gap of the first and last rows. The taps are fixed before placement and no
+dfrbp_hv_1 is 30 sites wide, under the tapless cap, so it fits in the 40-site gaps of the inner rows
+and in no gap of the first and last rows. The taps are fixed before placement and no
 gap is wider than 40 sites, so every placement keeps each of its Activ within the bound above.
 
 ``make hardening`` (part of ``make``) runs the hardening deck's taps check (doc/hardening.rst) on
@@ -465,10 +523,10 @@ the block's GDS, and a failure stops the build:
 
 It measures every transistor diffusion of the block, from its farthest point to the tap Activ of
 its own well, against the 10 um of the hardening table. Taps of the neighbouring rows count, because
-two rows that share a VDD rail share one NWell polygon and every ptap lies in the substrate. In a
-``make`` run of a0980af it judged 140 diffusions (67 nmos, 73 pmos) and passed, with the farthest
-7.56 um from a tap: a pmos diffusion whose bounding box starts at (11.00, 14.06). tapcell's distance
-therefore stays at 10.08 um.
+two rows that share a VDD rail share one NWell polygon and every ptap lies in the substrate. The
+same command on the block of Results judged 194 diffusions (96 nmos, 98 pmos) and passed, with the
+farthest 7.145 um from a tap: an nmos diffusion of dicesync_hv_plain whose bounding box starts at
+(14.525, 6.99). tapcell's distance therefore stays at 10.08 um.
 
 The routed check of signoff runs the kit's LU.a and LU.b (20 um from a diffusion to a tap of its own
 well). Both categories are in its reports on the routed block (``front.lyrdb`` holds LU.b and
@@ -477,11 +535,9 @@ well). Both categories are in its reports on the routed block (``front.lyrdb`` h
 Results
 -------
 
-The figures below come from the integration build of issue 5, the routed block built with
-rstsync_hv's first views (its layout, Liberty and Verilog model). It is ``make block`` on the tree
-of commit a80cf39 with the branch of rstsync_hv's models (``issue5-models``) merged, and with the
-default ``BLOCK_LIBERTY``. The instances were counted in the final DEF
-(``build/block/results/yarrow_hv/yarrow_block/base/6_final.def``) with:
+The figures below come from ``make block`` on the working tree of the commit that added the buffers
+and tie cells, with the default ``BLOCK_LIBERTY``. The instances were counted
+in the final DEF (``build/block/results/yarrow_hv/yarrow_block/base/6_final.def``) with:
 
 .. code-block:: sh
 
@@ -493,88 +549,77 @@ default ``BLOCK_LIBERTY``. The instances were counted in the final DEF
 
    * - item
      - value
-   * - rstsync_hv
-     - 1, fixed
+   * - dicesync_hv_plain, rstsync_hv
+     - 1 each, fixed
    * - dfrbp_hv_1
-     - 4
+     - 5 (the counter and ``sample``)
    * - inv_hv_1
-     - 49 (48 in the chain, 1 in the counter)
+     - 50 (48 in the chain, ``ring`` and ``spare``)
+   * - buf_hv_4
+     - 5 (``out_y``, three clock buffers and the clock's dummy load)
+   * - buf_hv_1
+     - 6 (the output buffers of ``Q0`` to ``Q3``, ``QS`` and ``QP``)
+   * - tiehi_hv, tielo_hv
+     - 1 each (``tie_hi``, ``tie_lo``)
    * - tap_hv
-     - 23 (12 at row ends, 2 against rstsync_hv, 9 from the checkerboard)
+     - 35 (16 at row ends, 5 against the fixed cells, 14 from the checkerboard)
    * - fill_hv_4, fill_hv_2, fill_hv_1
-     - 19, 7, 15
+     - 29, 17, 19
    * - instances
-     - 118
+     - 170
    * - routing violations after detailed routing
-     - 0 after the second iteration, 1 (Metal2 spacing) after the first (``DRT-0199`` in
-       ``5_2_route.log``)
+     - 0 after the third iteration, 2 (Metal2 shorts) after the first and the second (``DRT-0199``
+       in ``5_2_route.log``)
    * - antenna violations
      - 0 nets, 0 pins (``ANT-0001``, ``ANT-0002``)
    * - wire length
-     - Metal2 226 um, Metal3 129 um, Metal4 11 um
+     - Metal2 378 um, Metal3 299 um, Metal4 76 um
 
-The timing was read from the routed block at the typical and the slow corner with the OpenSTA
-commands below, run as ``openroad -no_init -exit FILE``, once as shown and once with
-``lib/yarrow_hv_typ.lib``. The parasitics are estimated from placement, and ``clk`` is propagated.
-
-.. code-block:: tcl
-
-   read_liberty lib/yarrow_hv_slow.lib
-   read_db build/block/6_final.odb
-   read_sdc build/block/results/yarrow_hv/yarrow_block/base/6_final.sdc
-   source build/platform/yarrow_hv/setRC.tcl
-   set_propagated_clock [get_clocks clk]
-   estimate_parasitics -placement
-   report_checks -path_delay max -group_path_count 3 -format end
-   report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] -format end
-   report_checks -path_delay min -group_path_count 3 -format end
-   report_checks -path_delay max -to [get_pins ff*/RESET_B] -format end
-   report_checks -path_delay min -to [get_pins ff*/RESET_B] -format end
-   report_clock_skew
+``make block`` also runs OpenSTA (``sta``) on the routed block at the typical corner, with
+``flow/block/sta.tcl``: the typical Liberty, the final netlist and constraints, the parasitics that
+the final report extracts (``6_final.spef``) and a propagated ``clk``. It writes
+``build/block/sta_typ.txt``, which ends in the worst setup slack (recovery included) and the worst
+hold slack (removal included), and tests/test_block_sta.py fails on a negative one, on a missing or
+garbled line, and on a slack of OpenSTA's infinity, which stands for a path that was never timed.
 
 .. list-table::
    :header-rows: 1
 
-   * - slack (ns)
-     - typical
-     - slow
-   * - ``clk`` setup, flip-flop to output port (``Q0`` to ``Q3``)
-     - 17.44
-     - 17.18
-   * - ``clk`` setup, flip-flop to flip-flop (``ff3`` through ``ring`` to ``ff0``)
-     - 19.34
-     - 19.01
-   * - ``clk`` hold, flip-flop to flip-flop (``ff1`` to ``ff2``)
-     - 0.47
-     - 0.71
-   * - ``clk`` recovery, ``reset_sync`` to ``ff0`` to ``ff3``
-     - 19.72
-     - 19.58
-   * - ``clk`` removal, ``reset_sync`` to ``ff0`` to ``ff3``
-     - 0.09
-     - 0.13
+   * - path, typical corner
+     - slack (ns)
+   * - ``clk`` recovery, ``reset_sync`` to ``dice0``
+     - 18.968
+   * - ``clk`` setup, ``dice0`` to the output port ``QS``
+     - 16.783
+   * - ``clk`` hold, ``ff1`` to ``ff2``
+     - 0.422
+   * - ``clk`` removal, ``reset_sync`` to ``ff3``
+     - 0.139
    * - ``vclk`` setup, ``A`` to ``Y``
-     - 13.67
-     - 12.60
+     - 13.579
+   * - ``vclk`` hold, ``A`` to ``Y``
+     - 6.418
+   * - worst setup, worst hold (the file's last lines)
+     - 13.579, 0.139
 
-The skew of ``clk`` rounds to 0.00 ns at both corners. The flow's own final report
-(``6_finish.rpt``, typical corner, parasitics from global routing) gives 17.44 ns, 19.32 ns,
-0.48 ns, 19.71 ns and 0.10 ns for the five ``clk`` paths and 13.06 ns for the chain, and no slew,
-capacitance or fanout violation. The removal margin is the smallest. ``RST_B`` rises 0.55 ns after
-the clock edge at the typical corner and 0.82 ns at the slow one, against a removal time of 0.46 ns
-and 0.69 ns at the flip-flops, and no clock tree bounds the skew that would eat into the margin (see
-Clock).
+The removal margin is the smallest. ``RST_B`` rises 0.58 ns after the clock reaches ``reset_sync``,
+against a removal time of about 0.45 ns at the flip-flops, and the tree's skew of 0.005 ns takes
+almost nothing from it. ``report_check_types`` finds no slew, capacitance or fanout violation. The
+flow's own final report (``6_finish.rpt``) gives a worst setup slack (``wns``) of 0.00 ns, because
+it reports only violations, and the same skew.
 
-``make block`` printed 294 s for the flow, in one run from an empty ``build/block``, pinned to three
-of the machine's 8 cores and sharing them with other jobs. The flow's table of its own tool runs
-adds up to 230 s, of which global routing took 116 s and detailed routing 108 s. Pin access took
-nearly all of each (116 s and 105 s, with about as much CPU time), and every other step took
-under 5 s. The rest lies between the tool runs, about 3 s around each step. The tap check was not
-timed.
+``make block`` printed 1347 s for the flow, on a machine with 8 cores that pytest shared for the first
+six minutes. The flow's table of its own tool runs gives global routing 609 s and detailed routing
+649 s, of which pin access took 609 s and 643 s (``DRT-0267``, 12 and 13 minutes of CPU). Every other
+step took under 20 s.
 
-The full signoff run (``signoff run signoff/yarrow_hv.toml``) in the same build passed the routed
-check on this block, 9 of 9 items. Each of dfrbp_hv_1, inv_hv_1, rstsync_hv, tap_hv, fill_hv_1,
-fill_hv_2 and fill_hv_4 is used as now drawn, the kit's KLayout deck finds no violation, and LVS
-matches 278 devices. The figure ``routed_instances`` equals the instance count above. Run alone
-(``--only routed -v``) on copies of the block, pinned to three cores, the check took 15 s. It does
-not judge the block's timing, antennas or metal density.
+Pin access was measured for each master alone, with ``pin_access`` in ``openroad`` on an earlier
+build's ``4_cts.odb`` with every other instance removed, runs made once, four at a time, and not
+committed: buf_hv_1,
+buf_hv_4, tiehi_hv, tielo_hv and inv_hv_1 together 4.9 s, dfrbp_hv_1 31 s (two orientations),
+rstsync_hv 93 s, and dicesync_hv_plain 687 s. dicesync_hv_plain's pin access is therefore nearly all
+of both routing steps, and the new cells add seconds.
+
+The full signoff run (``signoff run signoff/yarrow_hv.toml``) on this block passed the routed check
+(see the closing run in doc/budget.rst). It does not judge the block's timing, antennas or metal
+density, which is why the OpenSTA run above stands beside it.

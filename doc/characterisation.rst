@@ -87,6 +87,20 @@ corner and fails past that count. For inv_hv_1 it takes six at each corner: one 
 and leakage, three for the max_capacitance search and one for each output edge. The run counts and
 their time are printed for every cell and corner, and their totals are in doc/budget.rst.
 
+Tie cells
+---------
+
+A cell with no input (tiehi_hv, tielo_hv) takes one run at each corner, its operating point. Each
+output must rest within 2% of VDD (``settle``) of the rail of its constant function, and a function
+other than 0 or 1 is refused. The Liberty holds that function, the leakage and the output's
+max_capacitance, which is ``tie_max_capacitance`` (0.2 pF) at every corner, and no timing arc or
+internal energy. At the operating point of a tie no device has a voltage across it, and the VDD
+current was rounding noise of either sign, between -9.3e-18 and 1.4e-18 A, in the runs of this
+library. A leakage whose size is under ``leakage_floor`` (0.001 pW) is therefore written as 0, and
+a more negative one still fails the cell, as it does for every other cell. The floor is 700 times
+under the least leakage of inv_hv_1. The tie bench of the specification (benches/tie_hv.sp) loads
+each output with as many inv_hv_1 inputs as the slow max_capacitance allows.
+
 Flip-flops
 ----------
 

@@ -264,8 +264,11 @@ and ties, and the budgets. The plan was changed for each.
      - high
      - The netlist instantiates tiehi_hv and tielo_hv, ``REMOVE_ABC_BUFFERS`` is 0 with dont_touch
        on the netlist's buffers, and the platform names the tie cells for the resizer.
-     - With the buffers and tie cells (pending ``yarrow-deck:cell:buf_hv_1``, ``tiehi_hv``,
-       ``tielo_hv``): signoff's routed check with every row cell used.
+     - Signoff's routed check with every row cell used, on the block whose netlist holds
+       ``tie_hi`` (tiehi_hv, on the ``RESET_B`` of the flop ``sample``, which is never reset),
+       ``tie_lo`` (tielo_hv, on the input of the spare inverter ``spare``), ``out_y`` (buf_hv_4)
+       and ``out_q0`` to ``out_q3``, ``out_qs`` and ``out_qp`` (buf_hv_1), each kept by the
+       platform's ``keep.tcl`` (Routed block, section Platform).
    * - PR3
      - A ring whose Activ keeps only half of Act.b from the cell side puts its pSD closer than
        pSD.b to tap_hv's ptap pSD and to a mirrored ring cell.

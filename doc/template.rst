@@ -200,6 +200,18 @@ Cells
      - 1.44 (3 sites)
      - 9.677
      - nmos 1.0 / 0.45, pmos 2.5 / 0.40
+   * - buf_hv_1
+     - 2.40 (5 sites)
+     - 16.128
+     - two inverters, the second inv_hv_1's pair (doc/cells/buf_hv.rst)
+   * - buf_hv_4
+     - 4.80 (10 sites)
+     - 32.256
+     - inv_hv_1's pair driving four fingers of it that share diffusion (doc/cells/buf_hv.rst)
+   * - tiehi_hv, tielo_hv
+     - 1.44 (3 sites)
+     - 9.677
+     - an output device and a diode-connected device on one poly column (doc/cells/tie_hv.rst)
    * - tap_hv
      - 0.96 (2 sites)
      - 6.451
@@ -216,6 +228,10 @@ Cells
      - 29.76 (62 sites)
      - 199.987
      - two dfrbp_hv_1 and a tap_hv, composed (doc/cells/rstsync_hv.rst)
+   * - dicesync_hv_plain
+     - 38.88 (81 sites)
+     - 261.274
+     - 30 nmos and 24 pmos in four parts with three tap_hv between them (doc/cells/dicesync_hv.rst)
 
 The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/yarrow_hv.toml`` (the run in
 ``.ci/run`` recorded in doc/budget.rst). inv_hv_1 is 1.78 times the kit's sg13g2_inv_1 (5.44 um2 from

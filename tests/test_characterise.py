@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from yarrow_deck import liberty
+from yarrow_deck import cells, liberty
 from yarrow_deck.characterise import combinational, command, ngspice, search, sequential, settings
 from yarrow_deck.characterise import liberty as writer
 from yarrow_deck.errors import CheckFailed, InputError
@@ -15,6 +15,7 @@ from yarrow_deck.errors import CheckFailed, InputError
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = ROOT / "cells/characterisation.toml"
 LIMITS = ROOT / "signoff/yarrow_hv.limits.toml"
+CANNED = ROOT / "tests/cases/characterise"
 
 
 def settings_edited(tmp_path, old, new):
@@ -77,10 +78,25 @@ def test_settings_load():
     ("[widenings]\nvalue = 8", "[widenings]\nvalue = -1", "out of range"),
     ("[pulse_margin]\nvalue = 0.1", "[pulse_margin]\nvalue = -0.001", "out of range"),
     ("[edge_margin]\nvalue = 0.1", "[edge_margin]\nvalue = -0.001", "out of range"),
+    ("[tie_max_capacitance]\nvalue = 0.2\n", "[tie_max_capacitance]\n", "no value for tie_max_capacitance"),
+    ("[tie_max_capacitance]\nvalue = 0.2", "[tie_max_capacitance]\nvalue = 0", "out of range"),
+    ("[tie_max_capacitance]\nvalue = 0.2", "[tie_max_capacitance]\nvalue = -0.2", "out of range"),
+    ("[tie_max_capacitance]\nvalue = 0.2", "[tie_max_capacitance]\nvalue = \"0.2\"", "must be a float"),
+    ("[leakage_floor]\nvalue = 0.001\n", "[leakage_floor]\n", "no value for leakage_floor"),
+    ("[leakage_floor]\nvalue = 0.001", "[leakage_floor]\nvalue = 0", "out of range"),
+    ("[leakage_floor]\nvalue = 0.001", "[leakage_floor]\nvalue = -0.001", "out of range"),
 ])
 def test_settings_refused(tmp_path, old, new, message):
     with pytest.raises(InputError, match=message):
         settings.settings(settings_edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("[tie_max_capacitance]\nvalue = 0.2", "[tie_max_capacitance]\nvalue = 1e-9", "tie_max_capacitance"),
+    ("[leakage_floor]\nvalue = 0.001", "[leakage_floor]\nvalue = 1e-9", "leakage_floor"),
+])
+def test_settings_take_a_small_positive_limit(tmp_path, old, new, key):
+    assert settings.settings(settings_edited(tmp_path, old, new))[key] == 1e-9
 
 
 def test_settings_missing_file(tmp_path):
@@ -147,6 +163,119 @@ def test_settled_just_inside_and_just_past_the_limit():
     assert not combinational.settled([0.067], 3.3, 0.02)
     assert not combinational.settled([3.3 - 0.067], 3.3, 0.02)
     assert not combinational.settled([1.65], 3.3, 0.02)
+
+
+# static runs and tie cells, on canned results
+class Canned:
+    """Stand-in for the ngspice runner: every run returns the same results."""
+
+    def __init__(self, results):
+        self.results = results
+        self.runs = []
+
+    def header(self, title, corner, netlist):
+        return [f"* {title}"]
+
+    def run(self, key, name, deck, expected):
+        self.runs.append(name)
+        assert len(self.results) == expected, f"{name}: {len(self.results)} canned results, {expected} expected"
+        return self.results
+
+
+def canned_cell(name, functions, results):
+    values = settings.settings(SETTINGS)
+    corner = settings.corners(LIMITS)[0]
+    spec = cells.CellSpec(name, "logic", functions=functions)
+    return combinational.Cell(spec, corner, values, Canned(results), CANNED, CANNED, CANNED)
+
+
+def vdd_current(power, vdd=3.3):
+    """The VDD current in A of an operating point that leaks power in pW."""
+    return -power / vdd * 1e-12
+
+
+def inverter_results(power):
+    # 10 fF on each edge, Y low with A high and high with A low
+    return {"leak0": [vdd_current(power), 3.3], "leak1": [vdd_current(5.0), 0.0],
+            "cap_A": [-0.01e-12 * 3.3, 0.01e-12 * 3.3, 0.0, 3.3]}
+
+
+@pytest.mark.parametrize("share, written", [(-0.9, 0.0), (0.9, 0.0), (1.1, 1.1)])
+def test_leakage_floor_just_under_and_over(share, written):
+    floor = settings.settings(SETTINGS)["leakage_floor"]
+    cell = canned_cell("inv", {"Y": "!A"}, inverter_results(share * floor))
+    cell.static()
+    (low, power), high = cell.figures.leakage
+    assert low == "!A" and power == pytest.approx(written * floor, rel=1e-9)
+    assert high == ("A", pytest.approx(5.0))
+    assert cell.figures.capacitance["A"] == pytest.approx((0.01, 0.01))
+
+
+def test_leakage_past_the_floor_below_zero_fails():
+    floor = settings.settings(SETTINGS)["leakage_floor"]
+    cell = canned_cell("inv", {"Y": "!A"}, inverter_results(-1.1 * floor))
+    with pytest.raises(CheckFailed, match="VDD takes in 0.0011 pW in state 0"):
+        cell.static()
+
+
+@pytest.mark.parametrize("function", ["1", "0"], ids=["tiehi", "tielo"])
+@pytest.mark.parametrize("where, good", [("inside", True), ("past", False), ("wrong_rail", False)])
+def test_tie_output_against_its_rail(function, where, good):
+    values = settings.settings(SETTINGS)
+    vdd, settle = 3.3, values["settle"]
+    high = function == "1"
+    edge = vdd * (1 - settle) if high else vdd * settle
+    toward_rail = 0.001 if high else -0.001
+    level = {"inside": edge + toward_rail, "past": edge - toward_rail, "wrong_rail": 0.0 if high else vdd}[where]
+    cell = canned_cell("tie", {"HI": function}, {"leak0": [vdd_current(0.5), level]})
+    if good:
+        cell.static()
+        assert cell.figures.leakage == [("", pytest.approx(0.5))]
+    else:
+        with pytest.raises(CheckFailed, match="HI rests at"):
+            cell.static()
+
+
+@pytest.mark.parametrize("functions, message", [
+    ({"HI": "!0"}, "function '!0', not 0 or 1"),
+    ({"HI": "A"}, "names A, not an input"),
+    ({"HI": " "}, "empty function"),
+], ids=["not_0_or_1", "names_a_pin", "empty"])
+def test_tie_refuses_a_function_other_than_0_or_1(functions, message):
+    cell = canned_cell("tie", functions, {"leak0": [vdd_current(0.5), 3.3]})
+    with pytest.raises(InputError, match=message):
+        cell.static()
+
+
+def test_tie_refuses_a_missing_output_level():
+    cell = canned_cell("tie", {"HI": "1"}, {"leak0": [vdd_current(0.5)]})
+    with pytest.raises(CheckFailed, match="HI"):
+        cell.static()
+
+
+@pytest.mark.parametrize("power, written", [(0.5, 0.5), (-0.0009, 0.0)], ids=["leaks", "under_the_floor"])
+def test_tie_figures_and_their_liberty(tmp_path, power, written):
+    values = settings.settings(SETTINGS)
+    corner = settings.corners(LIMITS)[0]
+    cell = canned_cell("tie", {"HI": "1"}, {"leak0": [vdd_current(power), 3.3]})
+    figures = cell.characterise()
+    assert cell.runner.runs == ["tie.typ.static"]
+    assert figures.arcs == [] and figures.tables == {} and figures.loads == {}
+    assert figures.max_capacitance == {"HI": values["tie_max_capacitance"]}
+    assert figures.leakage == [("", pytest.approx(written))]
+
+    path = tmp_path / "tie.lib"
+    path.write_text(writer.text(corner, values, [figures], "cells"))
+    assert "when" not in path.read_text()
+    tie = liberty.cells(liberty.read(path))["tie"]
+    assert liberty.number(tie, "cell_leakage_power") == pytest.approx(written)
+    assert not tie.subgroups("leakage_power")
+    pins = liberty.pins(tie)
+    assert list(pins) == ["HI"]
+    assert pins["HI"].value("direction") == "output"
+    assert pins["HI"].value("function") == "1"
+    assert liberty.number(pins["HI"], "max_capacitance") == values["tie_max_capacitance"]
+    assert liberty.timings(pins["HI"]) == [] and not pins["HI"].subgroups("internal_power")
 
 
 # max_capacitance search
@@ -283,6 +412,21 @@ echo "slews $&fall_low $&fall_high $&rise_low $&rise_high"
     fall, rise = (fall_low - fall_high) * 1e9, (rise_high - rise_low) * 1e9
     assert max(fall, rise) == pytest.approx(slew, rel=0.02)
     assert max(fall, rise) <= slew * 1.005
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_committed_tie_cells_read_back(corner):
+    values = settings.settings(SETTINGS)
+    found = liberty.cells(liberty.read(ROOT / "lib" / f"yarrow_hv_{corner}.lib"))
+    for name, port, function in (("tiehi_hv", "HI", "1"), ("tielo_hv", "LO", "0")):
+        assert name in sorted(found), f"no {name} in lib/yarrow_hv_{corner}.lib"
+        pins = liberty.pins(found[name])
+        assert list(pins) == [port]
+        assert pins[port].value("function") == function
+        assert liberty.number(pins[port], "max_capacitance") == values["tie_max_capacitance"]
+        assert liberty.timings(pins[port]) == [] and not pins[port].subgroups("internal_power")
+        assert not found[name].subgroups("leakage_power")
+        assert liberty.number(found[name], "cell_leakage_power") >= 0
 
 
 # liberty of a cell with two ffs

@@ -31,17 +31,17 @@ EDGES = Template("""library (edges) {
     index_1 ("0.01, 1.0");
     index_2 ("0.001, 0.1");
   }
-  cell (inv) {
+  cell ($cell) {
     pin (A) {
       direction : input;
       capacitance : 0.002;
     }
-    pin (Y) {
+    pin ($output) {
       direction : output;
-      function : "!A";
+      function : "$function";
       timing () {
         related_pin : "A";
-        timing_sense : negative_unate;
+        timing_sense : $sense;
         cell_rise (delay_2x2) {
           values ($cell_rise);
         }
@@ -81,8 +81,9 @@ def plane(coefficients, scale) -> str:
     return ", ".join(f'"{row}"' for row in rows)
 
 
-def edge_liberty(rise_scale, fall_scale) -> str:
+def edge_liberty(rise_scale, fall_scale, cell="inv", output="Y", function="!A", sense="negative_unate") -> str:
     return EDGES.substitute(
+        cell=cell, output=output, function=function, sense=sense,
         cell_rise=plane(DELAY, rise_scale), rise_transition=plane(TRANSITION, rise_scale),
         rise_power=plane(ENERGY, rise_scale), cell_fall=plane(DELAY, fall_scale),
         fall_transition=plane(TRANSITION, fall_scale), fall_power=plane(ENERGY, fall_scale))
@@ -141,8 +142,113 @@ def test_fo4_takes_each_edge_after_the_other(tmp_path, rise_scale, fall_scale):
     assert found.total == pytest.approx(internal + 0.008 * 1.5 ** 2, abs=1e-6)
 
 
+def buffer_liberty(tmp_path, rise_scale, fall_scale, sense="positive_unate"):
+    path = tmp_path / "buffer.lib"
+    path.write_text(edge_liberty(rise_scale, fall_scale, cell="buf", output="X", function="A", sense=sense))
+    return path
+
+
+def test_fo4_of_a_buffer_by_hand(tmp_path):
+    """Rising tables twice the planes, falling ones equal to them: at 0.008 pF the rising slew meets
+    0.12 + s/2 at 0.24 ns and the falling one 0.06 + s/4 at 0.08 ns."""
+    found = fo4.fo4(buffer_liberty(tmp_path, 2, 1), "buf")
+    assert found.sense == "positive_unate"
+    assert found.capacitance == 0.002
+    assert found.load == pytest.approx(0.008)
+    assert found.rise_slew == pytest.approx(0.24, abs=1e-6)
+    assert found.fall_slew == pytest.approx(0.08, abs=1e-6)
+    # 2 (0.058 + 0.24 / 5) and 0.058 + 0.08 / 5
+    assert found.rise == pytest.approx(0.212, abs=1e-6)
+    assert found.fall == pytest.approx(0.074, abs=1e-6)
+    assert found.delay == pytest.approx(0.143, abs=1e-6)
+    # 2 (0.005 + 0.24 / 250) + 0.005 + 0.08 / 250, and 0.008 pF at 1.5 V
+    assert found.internal == pytest.approx(0.01724, abs=1e-7)
+    assert found.total == pytest.approx(0.01724 + 0.018, abs=1e-7)
+
+
+@pytest.mark.parametrize("rise_scale, fall_scale", [(2, 1), (1, 2)], ids=["rise_slower", "fall_slower"])
+def test_fo4_of_a_buffer_takes_each_edge_after_its_own(tmp_path, rise_scale, fall_scale):
+    """The inverter's planes as above; a buffer's rising output follows a rising input, so each slew settles
+    on its own edge's transition table alone."""
+    found = fo4.fo4(buffer_liberty(tmp_path, rise_scale, fall_scale), "buf")
+
+    rise_slew = rise_scale * 0.06 / (1 - rise_scale / 4)
+    fall_slew = fall_scale * 0.06 / (1 - fall_scale / 4)
+    rise = rise_scale * (0.058 + rise_slew / 5)
+    fall = fall_scale * (0.058 + fall_slew / 5)
+    internal = rise_scale * (0.005 + rise_slew / 250) + fall_scale * (0.005 + fall_slew / 250)
+
+    # the crossed edges of an inverter would give numbers well apart from these
+    crossed_rise_slew = rise_scale * 0.06 * (1 + fall_scale / 4) / (1 - rise_scale * fall_scale / 16)
+    crossed_fall_slew = fall_scale * (0.06 + crossed_rise_slew / 4)
+    assert abs(crossed_rise_slew - rise_slew) > 0.1 * rise_slew
+    assert abs(crossed_fall_slew - fall_slew) > 0.1 * fall_slew
+    assert abs(rise_scale * (0.058 + crossed_fall_slew / 5) - rise) > 0.01 * rise
+
+    assert found.rise_slew == pytest.approx(rise_slew, abs=1e-6)
+    assert found.fall_slew == pytest.approx(fall_slew, abs=1e-6)
+    assert found.rise == pytest.approx(rise, abs=1e-6)
+    assert found.fall == pytest.approx(fall, abs=1e-6)
+    assert found.internal == pytest.approx(internal, abs=1e-6)
+    assert found.total == pytest.approx(internal + 0.008 * 1.5 ** 2, abs=1e-6)
+
+
+def second_arc(text: str) -> str:
+    start = text.index("      timing () {")
+    end = text.index("      internal_power () {")
+    return text[:end] + text[start:end] + text[end:]
+
+
+def second_input(text: str) -> str:
+    pin = "    pin (A) {\n      direction : input;\n      capacitance : 0.002;\n    }\n"
+    assert pin in text
+    return text.replace(pin, pin + pin.replace("(A)", "(B)"), 1)
+
+
+def no_sense(text: str) -> str:
+    line = "        timing_sense : positive_unate;\n"
+    assert line in text
+    return text.replace(line, "", 1)
+
+
+@pytest.mark.parametrize("sense, edit, message", [
+    ("non_unate", None, "needs one negative_unate or positive_unate arc from A to X"),
+    ("positive_unate", no_sense, "needs one negative_unate or positive_unate arc from A to X"),
+    ("positive_unate", second_arc, "needs one negative_unate or positive_unate arc from A to X"),
+    ("positive_unate", second_input, "buf has 2 input pins"),
+], ids=["non_unate", "no_sense", "two_arcs", "two_inputs"])
+def test_fo4_refuses_a_cell_that_is_no_inverter_or_buffer(tmp_path, sense, edit, message):
+    path = buffer_liberty(tmp_path, 1, 1, sense)
+    if edit:
+        path.write_text(edit(path.read_text()))
+    with pytest.raises(InputError, match=message):
+        fo4.fo4(path, "buf")
+    assert fo4.main([str(path), "buf"]) == 2
+
+
+def test_fo4_takes_given_pins(tmp_path):
+    path = buffer_liberty(tmp_path, 1, 1)
+    path.write_text(second_input(path.read_text()))
+    assert fo4.fo4(path, "buf", "A", "X").rise_slew == pytest.approx(0.08, abs=1e-6)
+    with pytest.raises(InputError, match="buf has no pin Y"):
+        fo4.fo4(path, "buf", "A", "Y")
+    with pytest.raises(InputError, match="arc from B to X"):
+        fo4.fo4(path, "buf", "B", "X")
+
+
+def test_flop_refuses_a_buffer_for_its_inverter(tmp_path):
+    with pytest.raises(InputError, match="buf is not an inverter"):
+        fo4.flop(buffer_liberty(tmp_path, 1, 1), "dff", "buf")
+
+
+def test_fo4_command_prints_a_buffer(tmp_path, capsys):
+    assert fo4.main([str(LINEAR), "inv", str(buffer_liberty(tmp_path, 2, 1)), "buf"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].split() == ["buf", "1.50", "2.00", "212.0", "74.0", "143.0", "160.0", "17.24", "35.24"]
+
+
 @pytest.mark.parametrize("cell, message", [
-    ("buf", "negative_unate"),
+    ("buf", "internal_power"),
     ("swapped", "axes"),
     ("none", "no cell none"),
 ])
@@ -214,14 +320,16 @@ def test_agrees_refuses_a_broken_number(value, reference, bound):
         fo4.agrees(value, reference, bound)
 
 
-def test_fo4_of_inv_hv_1_against_a_chain(tmp_path):
-    """The Liberty FO4 point of inv_hv_1 at typ beside a chain of extracted inverters, each driving four."""
-    found = fo4.fo4(ROOT / "lib/yarrow_hv_typ.lib", "inv_hv_1")
-    netlist = ROOT / "build/extracted/inv_hv_1.spice"
+@pytest.mark.parametrize("cell, sense", [("inv_hv_1", "negative_unate"), ("buf_hv_1", "positive_unate")])
+def test_fo4_against_a_chain(tmp_path, cell, sense):
+    """The Liberty FO4 point at typ beside a chain of the extracted cell, each stage driving four."""
+    found = fo4.fo4(ROOT / "lib/yarrow_hv_typ.lib", cell)
+    assert found.sense == sense
+    netlist = ROOT / f"build/extracted/{cell}.spice"
     assert netlist.is_file(), "run make first: signoff extract writes the netlist"
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
     shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
-    (tmp_path / "chain.sp").write_text((CASES / "inv_hv_1_chain.sp").read_text().replace("{netlist}", str(netlist)))
+    (tmp_path / "chain.sp").write_text((CASES / f"{cell}_chain.sp").read_text().replace("{netlist}", str(netlist)))
     result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=tmp_path, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     match = re.search(r"^fo4 (\S+) (\S+) (\S+)$", result.stdout, re.M)

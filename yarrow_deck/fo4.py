@@ -25,6 +25,7 @@ class Fo4:
     fall_slew: float
     internal: float
     total: float
+    sense: str
 
     @property
     def delay(self) -> float:
@@ -74,45 +75,62 @@ def lookup(table: liberty.Table, slew: float, load: float, axes=DELAY_AXES) -> f
             + (1 - u) * v * values[i0][j1] + u * v * values[i1][j1])
 
 
-def fo4(path, cell_name: str, input_pin: str = "A", output_pin: str = "Y") -> Fo4:
-    """An inverter driving four of itself, its input slews equal to its own output slews."""
+def _one_pin(pins: dict, direction: str, path, cell_name: str) -> str:
+    found = [name for name, group in pins.items() if group.value("direction") == direction]
+    if len(found) != 1:
+        raise InputError(f"{path}: {cell_name} has {len(found)} {direction} pins, not one")
+    return found[0]
+
+
+def fo4(path, cell_name: str, input_pin: str | None = None, output_pin: str | None = None) -> Fo4:
+    """An inverter or a buffer driving four of itself, its input slews equal to its own output slews.
+    The pins are the cell's one input and one output unless given."""
     library = liberty.read(path)
     voltage = _positive(library, "nom_voltage")
     cells = liberty.cells(library)
     if cell_name not in cells:
         raise InputError(f"{path}: no cell {cell_name}")
     pins = liberty.pins(cells[cell_name])
+    input_pin = input_pin or _one_pin(pins, "input", path, cell_name)
+    output_pin = output_pin or _one_pin(pins, "output", path, cell_name)
     for name in (input_pin, output_pin):
         if name not in pins:
             raise InputError(f"{path}: {cell_name} has no pin {name}")
     capacitance = _positive(pins[input_pin], "capacitance")
     arcs = [timing for timing in liberty.timings(pins[output_pin]) if timing.related_pins == (input_pin,)]
-    if len(arcs) != 1 or arcs[0].sense != "negative_unate":
-        raise InputError(f"{path}: {cell_name} needs one negative_unate arc from {input_pin} to {output_pin}")
+    if len(arcs) != 1 or arcs[0].sense not in ("negative_unate", "positive_unate"):
+        raise InputError(f"{path}: {cell_name} needs one negative_unate or positive_unate arc from {input_pin} "
+                         f"to {output_pin}")
     timing = arcs[0].group
+    sense = arcs[0].sense
     powers = [group for group in pins[output_pin].subgroups("internal_power")
               if group.value("related_pin") == input_pin]
     if len(powers) != 1:
         raise InputError(f"{path}: {cell_name} needs one internal_power group from {input_pin}")
     load = 4 * capacitance
 
+    # an inverter's rising output follows the previous stage's falling one, a buffer's its rising one
+    def inputs(rise_slew, fall_slew):
+        return (fall_slew, rise_slew) if sense == "negative_unate" else (rise_slew, fall_slew)
+
     rise_slew = fall_slew = 0.1
     for _ in range(STEPS):
-        # a rising output follows a falling input, whose slew is the previous stage's falling one
-        new_rise = lookup(liberty.table(timing, "rise_transition"), fall_slew, load)
-        new_fall = lookup(liberty.table(timing, "fall_transition"), rise_slew, load)
+        rise_input, fall_input = inputs(rise_slew, fall_slew)
+        new_rise = lookup(liberty.table(timing, "rise_transition"), rise_input, load)
+        new_fall = lookup(liberty.table(timing, "fall_transition"), fall_input, load)
         if abs(new_rise - rise_slew) < 1e-7 and abs(new_fall - fall_slew) < 1e-7:
             break
         rise_slew, fall_slew = new_rise, new_fall
     else:
         raise CheckFailed(f"{cell_name}: the FO4 slews did not settle in {STEPS} steps")
 
-    rise = lookup(liberty.table(timing, "cell_rise"), fall_slew, load)
-    fall = lookup(liberty.table(timing, "cell_fall"), rise_slew, load)
-    internal = (lookup(liberty.table(powers[0], "rise_power"), fall_slew, load, ENERGY_AXES)
-                + lookup(liberty.table(powers[0], "fall_power"), rise_slew, load, ENERGY_AXES))
+    rise_input, fall_input = inputs(rise_slew, fall_slew)
+    rise = lookup(liberty.table(timing, "cell_rise"), rise_input, load)
+    fall = lookup(liberty.table(timing, "cell_fall"), fall_input, load)
+    internal = (lookup(liberty.table(powers[0], "rise_power"), rise_input, load, ENERGY_AXES)
+                + lookup(liberty.table(powers[0], "fall_power"), fall_input, load, ENERGY_AXES))
     return Fo4(cell_name, voltage, capacitance, load, rise, fall, rise_slew, fall_slew, internal,
-               internal + load * voltage * voltage)
+               internal + load * voltage * voltage, sense)
 
 
 CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
@@ -142,6 +160,8 @@ def flop(path, cell_name: str, inverter: str, clock: str = "CLK", data: str = "D
     """Clock-to-Q, setup and hold at the library's own FO4 point: the clock and data slews those of its
     inverter in a fanout-of-four chain, and Q loaded by four of that inverter."""
     point = fo4(path, inverter)
+    if point.sense != "negative_unate":
+        raise InputError(f"{path}: {inverter} is not an inverter")
     slew = (point.rise_slew + point.fall_slew) / 2
     library = liberty.read(path)
     cells = liberty.cells(library)
@@ -169,7 +189,7 @@ def main(argv=None) -> int:
     parser.add_argument("--flop", action="store_true",
                         help="each Liberty file is followed by a flip-flop and an inverter of it")
     parser.add_argument("pairs", nargs="+", metavar="LIBERTY CELL",
-                        help="Liberty files, each followed by the name of an inverter in it")
+                        help="Liberty files, each followed by the name of an inverter or a buffer in it")
     args = parser.parse_args(argv)
     size = 3 if args.flop else 2
     if len(args.pairs) % size:

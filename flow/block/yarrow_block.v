@@ -1,17 +1,17 @@
-module yarrow_block (A, Y, CLK, RESET_B, Q0, Q1, Q2, Q3, S, QS);
+module yarrow_block (A, Y, CLK, RESET_B, Q0, Q1, Q2, Q3, S, QS, QP);
   input A;
   output Y;
   input CLK;
   input RESET_B;
   output Q0, Q1, Q2, Q3;
   input S;
-  output QS;
+  output QS, QP;
 
   wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, n11, n12,
        n13, n14, n15, n16, n17, n18, n19, n20, n21, n22, n23, n24,
        n25, n26, n27, n28, n29, n30, n31, n32, n33, n34, n35, n36,
        n37, n38, n39, n40, n41, n42, n43, n44, n45, n46, n47;
-  wire feedback, rst_b;
+  wire feedback, rst_b, state0, state1, state2, state3, dice_q, sample_q, chain_y, hi, lo;
 
   // inverter chain
   inv_hv_1 inv0 (.A(A), .Y(n1));
@@ -61,18 +61,35 @@ module yarrow_block (A, Y, CLK, RESET_B, Q0, Q1, Q2, Q3, S, QS);
   inv_hv_1 inv44 (.A(n44), .Y(n45));
   inv_hv_1 inv45 (.A(n45), .Y(n46));
   inv_hv_1 inv46 (.A(n46), .Y(n47));
-  inv_hv_1 inv47 (.A(n47), .Y(Y));
+  inv_hv_1 inv47 (.A(n47), .Y(chain_y));
 
   // reset synchroniser
   rstsync_hv reset_sync (.CLK(CLK), .RESET_B(RESET_B), .RST_B(rst_b));
 
   // johnson counter
-  dfrbp_hv_1 ff0 (.CLK(CLK), .D(feedback), .RESET_B(rst_b), .Q(Q0), .Q_N());
-  dfrbp_hv_1 ff1 (.CLK(CLK), .D(Q0), .RESET_B(rst_b), .Q(Q1), .Q_N());
-  dfrbp_hv_1 ff2 (.CLK(CLK), .D(Q1), .RESET_B(rst_b), .Q(Q2), .Q_N());
-  dfrbp_hv_1 ff3 (.CLK(CLK), .D(Q2), .RESET_B(rst_b), .Q(Q3), .Q_N());
-  inv_hv_1 ring (.A(Q3), .Y(feedback));
+  dfrbp_hv_1 ff0 (.CLK(CLK), .D(feedback), .RESET_B(rst_b), .Q(state0), .Q_N());
+  dfrbp_hv_1 ff1 (.CLK(CLK), .D(state0), .RESET_B(rst_b), .Q(state1), .Q_N());
+  dfrbp_hv_1 ff2 (.CLK(CLK), .D(state1), .RESET_B(rst_b), .Q(state2), .Q_N());
+  dfrbp_hv_1 ff3 (.CLK(CLK), .D(state2), .RESET_B(rst_b), .Q(state3), .Q_N());
+  inv_hv_1 ring (.A(state3), .Y(feedback));
 
   // DICE flop sampling an outside input
-  dicesync_hv_plain dice0 (.CLK(CLK), .D(S), .RESET_B(rst_b), .Q(QS));
+  dicesync_hv_plain dice0 (.CLK(CLK), .D(S), .RESET_B(rst_b), .Q(dice_q));
+
+  // a plain flop beside it, never reset
+  tiehi_hv tie_hi (.HI(hi));
+  dfrbp_hv_1 sample (.CLK(CLK), .D(S), .RESET_B(hi), .Q(sample_q), .Q_N());
+
+  // spare inverter, its input held low
+  tielo_hv tie_lo (.LO(lo));
+  inv_hv_1 spare (.A(lo), .Y());
+
+  // output buffers
+  buf_hv_4 out_y (.A(chain_y), .X(Y));
+  buf_hv_1 out_q0 (.A(state0), .X(Q0));
+  buf_hv_1 out_q1 (.A(state1), .X(Q1));
+  buf_hv_1 out_q2 (.A(state2), .X(Q2));
+  buf_hv_1 out_q3 (.A(state3), .X(Q3));
+  buf_hv_1 out_qs (.A(dice_q), .X(QS));
+  buf_hv_1 out_qp (.A(sample_q), .X(QP));
 endmodule

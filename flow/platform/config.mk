@@ -12,17 +12,21 @@ export TAP_CELL_NAME = tap_hv
 export FILL_CELLS = fill_hv_4 fill_hv_2 fill_hv_1
 export DONT_USE_CELLS = tap_hv fill_hv_1 fill_hv_2 fill_hv_4
 
-# no tie, buffer or antenna diode is drawn yet
-export SKIP_REPAIR_TIE_FANOUT = 1
-export REMOVE_ABC_BUFFERS = 1
+# buffers and ties for clock-tree synthesis, the resizer and the netlist's constants
+export TIEHI_CELL_AND_PORT = tiehi_hv HI
+export TIELO_CELL_AND_PORT = tielo_hv LO
+export MIN_BUF_CELL_AND_PORTS = buf_hv_1 A X
+export CTS_BUF_LIST = buf_hv_4 buf_hv_1
+
+# the netlist's own buffers, ties and spares stay (design review PR2)
+export REMOVE_ABC_BUFFERS = 0
+export PRE_FLOORPLAN_TCL = $(PLATFORM_DIR)/keep.tcl
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
+
+# no antenna diode is drawn yet
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-export PRE_RESIZE_TCL = $(PLATFORM_DIR)/buffers.tcl
-export PRE_CTS_TCL = $(PLATFORM_DIR)/buffers.tcl
 
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
@@ -38,6 +42,8 @@ export USE_FILL = 0
 
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
 export GDS_LAYER_MAP = $(PLATFORM_DIR)/sg13g2.map
+
+export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 
 export PWR_NETS_VOLTAGES = VDD 3.3
 export GND_NETS_VOLTAGES = VSS 0.0

@@ -120,7 +120,8 @@ class Cell:
         for number, levels in enumerate(states):
             for pin, level in zip(self.inputs, levels):
                 control += param_levels(pin, level, vdd)
-            control += ["reset", "op", f"echo \"yd leak{number} $&i(vvdd)\"", "destroy all"]
+            levels_out = " ".join(f"$&v({port})" for port in self.outputs)
+            control += ["reset", "op", f"echo \"yd leak{number} $&i(vvdd) {levels_out}\"", "destroy all"]
             expected += 1
         arcs_found = arcs(self.spec.name, self.inputs, self.outputs, self.figures.functions)
         for pin in self.inputs:
@@ -146,7 +147,12 @@ class Cell:
         results = self.runner.run(self.key, f"{self.spec.name}.{self.corner.name}.static",
                                   self.deck("pin capacitance and leakage", sources, control), expected)
         for number, levels in enumerate(states):
-            power = -results[f"leak{number}"][0] * vdd * 1e12
+            current, *ends = results[f"leak{number}"]
+            if not self.inputs:
+                self._constant(ends)
+            power = -current * vdd * 1e12
+            if abs(power) < self.values["leakage_floor"]:
+                power = 0.0
             if power < 0:
                 raise CheckFailed(f"{self.spec.name} at {self.corner.name}: VDD takes in {-power:.3g} pW in state {number}")
             when = "&".join(pin if level else f"!{pin}" for pin, level in zip(self.inputs, levels))
@@ -158,6 +164,22 @@ class Cell:
             if rise <= 0 or fall <= 0:
                 raise CheckFailed(f"{self.spec.name} at {self.corner.name}: {pin} takes no charge")
             self.figures.capacitance[pin] = (rise, fall)
+
+    def _constant(self, levels) -> None:
+        """A cell with no input: each output at the rail of its constant function."""
+        vdd = self.corner.vdd
+        if len(levels) != len(self.outputs):
+            raise CheckFailed(f"{self.spec.name} at {self.corner.name}: {len(levels)} output levels for the "
+                              f"outputs {', '.join(self.outputs)}")
+        for port, level in zip(self.outputs, levels):
+            function = self.figures.functions.get(port, "").strip()
+            if function not in ("0", "1"):
+                raise InputError(f"{self.spec.name}: output {port} of a cell with no input has the function "
+                                 f"{function!r}, not 0 or 1")
+            rail = vdd if function == "1" else 0.0
+            if abs(level - rail) > self.values["settle"] * vdd:
+                raise CheckFailed(f"{self.spec.name} at {self.corner.name}: {port} rests at {level:.4g} V, not "
+                                  f"within {self.values['settle']:.0%} of vdd from {rail:g} V")
 
     def _settled(self, levels, what: str) -> None:
         if not settled(levels, self.corner.vdd, self.values["settle"]):
@@ -290,6 +312,10 @@ class Cell:
             self.figures.sequential = cell.characterise()
             return self.figures
         self.static()
+        if not self.inputs:
+            # a tie cell: its constant, its leakage and a stated load limit, and no arc
+            self.figures.max_capacitance = {port: self.values["tie_max_capacitance"] for port in self.outputs}
+            return self.figures
         found = arcs(self.spec.name, self.inputs, self.outputs, self.figures.functions)
         self.figures.arcs = found
         self.figures.max_capacitance = self.max_capacitance(found)

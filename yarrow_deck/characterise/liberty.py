@@ -102,6 +102,8 @@ def _cell_lines(cell, values: dict) -> list:
         total = sum(power for _, power in cell.leakage) / len(cell.leakage)
         lines.append(f"  cell_leakage_power : {total:.6g};")
         for when, power in cell.leakage:
+            if not when:
+                continue
             lines += ["  leakage_power () {", f"    when : \"{when}\";", f"    value : {power:.6g};",
                       "    related_pg_pin : VDD;", "  }"]
     else:
@@ -124,10 +126,10 @@ def _cell_lines(cell, values: dict) -> list:
             lines += [f"  pin ({port}) {{", "    direction : output;", "    related_power_pin : VDD;",
                       "    related_ground_pin : VSS;", f"    function : \"{cell.functions[port]}\";",
                       f"    max_capacitance : {cell.max_capacitance[port]:.6g};"]
-            loads = cell.loads[port]
             for arc in cell.arcs:
                 if arc.output != port:
                     continue
+                loads = cell.loads[port]
                 rise = cell.tables[(arc.pin, port, "rise")]
                 fall = cell.tables[(arc.pin, port, "fall")]
                 lines += ["    timing () {", f"      related_pin : \"{arc.pin}\";",

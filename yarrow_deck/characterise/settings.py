@@ -10,7 +10,8 @@ SETTINGS = {
     "max_capacitance_tolerance": float, "settle": float, "runs_per_cell": int,
     "constraint_slews": list, "first_bracket": list, "neighbour_bracket": float, "widenings": int,
     "resolution": float, "trials_per_point": int, "pushout": float, "pulse_slew": float, "pulse_margin": float,
-    "edge_margin": float, "constraint_step": float,
+    "edge_margin": float, "constraint_step": float, "tie_max_capacitance": float,
+    "leakage_floor": float,
 }
 
 @dataclass(frozen=True)
@@ -54,9 +55,10 @@ def settings(path: Path) -> dict:
         raise InputError(f"{path}: resolution must be positive and under neighbour_bracket")
     if (values["widenings"] < 0 or values["trials_per_point"] < 3 or values["pushout"] <= 0
             or values["pulse_slew"] <= 0 or values["pulse_margin"] < 0 or values["edge_margin"] < 0
-            or values["constraint_step"] <= 0):
-        raise InputError(f"{path}: widenings, trials_per_point, pushout, pulse_slew, pulse_margin, edge_margin "
-                         "or constraint_step out of range")
+            or values["constraint_step"] <= 0 or values["tie_max_capacitance"] <= 0
+            or values["leakage_floor"] <= 0):
+        raise InputError(f"{path}: widenings, trials_per_point, pushout, pulse_slew, pulse_margin, edge_margin, "
+                         "constraint_step, tie_max_capacitance or leakage_floor out of range")
     for key in ("loads", "max_capacitance_rounds", "runs_per_cell"):
         if values[key] < 2:
             raise InputError(f"{path}: {key} must be at least 2")

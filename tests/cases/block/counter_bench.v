@@ -1,17 +1,17 @@
 `timescale 1ns/1ps
 module counter_bench;
   reg a = 0, clk = 0, reset_b = 0, counting = 0, s = 0;
-  wire y, q0, q1, q2, q3, qs;
+  wire y, q0, q1, q2, q3, qs, qp;
   integer edges = 0;
 
-  yarrow_block dut (.A(a), .Y(y), .CLK(clk), .RESET_B(reset_b), .Q0(q0), .Q1(q1), .Q2(q2), .Q3(q3), .S(s), .QS(qs));
+  yarrow_block dut (.A(a), .Y(y), .CLK(clk), .RESET_B(reset_b), .Q0(q0), .Q1(q1), .Q2(q2), .Q3(q3), .S(s), .QS(qs), .QP(qp));
 
   // rising edges at 10, 30, 50 ns and on; S, which the DICE flop samples, toggles 5 ns after each
   always #10 clk = ~clk;
   always @(posedge clk) #5 s = ~s;
 
   task show(input [47:0] label);
-    $display("%0s %0d %b %b%b%b%b %b", label, edges, dut.rst_b, q0, q1, q2, q3, qs);
+    $display("%0s %0d %b %b%b%b%b %b %b", label, edges, dut.rst_b, q0, q1, q2, q3, qs, qp);
   endtask
 
   task release_reset;

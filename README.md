@@ -15,7 +15,7 @@ time budget in [doc/budget.rst](doc/budget.rst).
 
 Two commands do all the set-up on a machine with the tools below:
 
-    make          # installs the Python packages, builds the cells and views, extracts and characterises them, routes the block, and runs the hardening deck on the check rows and the block
+    make          # installs the Python packages, builds the cells and views, extracts and characterises them, routes and times the block, and runs the hardening deck on the check rows and the block
     make test     # the project's tests, then signoff run signoff/yarrow_hv.toml
 
 `make test` fails when signoff says FAIL or ERROR. `.ci/run` installs the apt and Python packages
@@ -29,6 +29,7 @@ and calls `make test`.
 | IHP SG13G2 kit | in `$PDK_ROOT/ihp-sg13g2`: DRC rule files, layer definitions, technology LEF, ngspice models |
 | KLayout, Magic, Netgen, ngspice | run by signoff, by the characteriser and by the project's tests |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) | places and routes the block flow/block (`make block`) |
+| OpenSTA (`sta`) | times the routed block at the typical corner (`make block`, build/block/sta_typ.txt) |
 | Python 3.11 with gdstk, networkx, klayout, numpy, pytest | the generator, the deck's driver and their tests (installed by `make`) |
 
 ## Commands
@@ -38,7 +39,7 @@ and calls `make test`.
 | `yarrow-deck cells --rules rules/sg13g2_hv.toml --out build` | generates every cell's GDS (build/gds), the library GDS (build/cells.gds), the check rows (build/rows.gds), the transistor order (build/order) and the LEF and Verilog views (build/lef, build/verilog) |
 | `python3 -m yarrow_deck.characterise` | characterises every cell with transistors or parts at each corner of the locked limits file into build/lib, and adds specify blocks from the typical Liberty to build/verilog (doc/characterisation.rst) |
 | `python3 -m yarrow_deck.characterise.specify --liberty LIBERTY DIR` | the specify step alone; `--uncharacterised CELL` leaves a cell that the Liberty does not hold yet |
-| `python3 -m yarrow_deck.fo4 LIBERTY CELL ...` | the fanout-of-four delay and switching energy of inverters from their Liberty |
+| `python3 -m yarrow_deck.fo4 LIBERTY CELL ...` | the fanout-of-four delay and switching energy of inverters and buffers from their Liberty |
 | `python3 -m yarrow_deck.datasheet` | writes every cell's datasheet tables to doc/cells/tables from lib/, lef/ and the committed spec values, if any (`make datasheets`). `--check` compares them without writing, and `--take-spec build/signoff/yarrow_hv` copies a PASS or OPEN run's spec values to doc/cells/spec (`make spec-values`) |
 | `yarrow-deck drc GDS --deck hardening --report JSON [--pairs FILE] [--rules FILE]` | runs the hardening deck decks/hardening.drc (pairs, rings, taps) once for each top cell of the GDS, and writes the JSON report and the marker database (.lyrdb) beside it (doc/hardening.rst) |
 | `python3 -m yarrow_deck.spacing GDS --cell NAME [--pairs FILE]` | the pair and farthest tap distances of one cell, computed apart from the deck with gdstk and numpy |
@@ -53,6 +54,8 @@ build/verilog made by `make views`, and signoff's rebuilt check holds them equal
 | cell | function | width (um) |
 |---|---|---|
 | inv_hv_1 | Y = !A (doc/cells/inv_hv_1.rst) | 1.44 |
+| buf_hv_1, buf_hv_4 | X = A, with one or four output fingers of inv_hv_1's size (doc/cells/buf_hv.rst) | 2.40, 4.80 |
+| tiehi_hv, tielo_hv | HI = 1 and LO = 0, tie cells with no gate on a rail (doc/cells/tie_hv.rst) | 1.44 |
 | tap_hv | ntap to VDD, ptap to VSS (doc/cells/tap_hv.rst) | 0.96 |
 | fill_hv_1, fill_hv_2, fill_hv_4 | wells and rails (doc/cells/fill_hv.rst) | 0.48, 0.96, 1.92 |
 | dfrbp_hv_1 | rising-edge D flip-flop, asynchronous active-low reset (doc/cells/dfrbp_hv_1.rst) | 14.40 |
