@@ -71,7 +71,8 @@ inv_hv_1 ``ring``. The Q outputs (nets ``state0`` to ``state3``) reach the ports
 through the buf_hv_1 ``out_q0`` to ``out_q3``, and every Q_N is left open.
 
 The port ``RESET_B`` drives only the reset synchroniser ``reset_sync`` (rstsync_hv), which is
-clocked by ``CLK``. Its output ``RST_B`` (net ``rst_b``) is the reset net of the four flip-flops.
+clocked by ``CLK``. Its output ``RST_B`` (net ``rst_b``) is the reset net of the four flip-flops
+and of ``dice0``.
 ``RST_B`` falls as soon as ``RESET_B`` falls, with no clock, and every Q falls with it. ``RST_B``
 rises on the second rising edge of ``CLK`` after ``RESET_B`` rises, so the counter leaves 0000 on the
 third. It then steps through eight states and repeats them, so each port is a square wave of eight
@@ -287,9 +288,9 @@ inner N row and in two on an inner FS row. dicesync_hv_plain and its two taps ta
 first row, and rstsync_hv and its two taps 66 sites of the second (see Composed cells). With six
 rows, as before ``sample`` and the buffers joined, the cells filled 94 % of the core and detailed
 placement failed to place one flip-flop (DPL-0036). Eight rows give six inner rows. The second row
-holds rstsync_hv, and the other five give seven places for the five flip-flops, and the design fills 64 % of the core after the floorplan and 78 %
-after CTS, before the fill cells (``2_1_floorplan.log`` and ``5_2_route.log``). ``PLACE_DENSITY``
-stays 0.70.
+holds rstsync_hv, and the other five give seven places for the five flip-flops. The design then
+fills 64 % of the core after the floorplan and 78 % after CTS, before the fill cells
+(``2_1_floorplan.log`` and ``5_2_route.log``). ``PLACE_DENSITY`` stays 0.70.
 
 ``make_tracks.tcl`` derives the tracks from the core origin, the site and the technology LEF.
 Metal1, Metal3 and Metal5 are horizontal in the technology LEF, Metal2 and Metal4 vertical.
@@ -605,8 +606,9 @@ garbled line, and on a slack of OpenSTA's infinity, which stands for a path that
 The removal margin is the smallest. ``RST_B`` rises 0.58 ns after the clock reaches ``reset_sync``,
 against a removal time of about 0.45 ns at the flip-flops, and the tree's skew of 0.005 ns takes
 almost nothing from it. ``report_check_types`` finds no slew, capacitance or fanout violation. The
-flow's own final report (``6_finish.rpt``) gives a worst setup slack (``wns``) of 0.00 ns, because
-it reports only violations, and the same skew.
+flow's own final report (``6_finish.rpt``), which reads the same parasitics through OpenROAD and
+rounds to 10 ps, gives a worst setup slack of 13.58 ns and 0.14 ns for the least slack of its min
+paths, and tests/test_block_sta.py holds both of the OpenSTA run's figures within 6 ps of it.
 
 ``make block`` printed 1347 s for the flow, on a machine with 8 cores that pytest shared for the first
 six minutes. The flow's table of its own tool runs gives global routing 609 s and detailed routing

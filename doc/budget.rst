@@ -6,6 +6,74 @@ budget for 2 cores first, because a parallel step there takes about four times a
 (review finding DR8). ``.ci/run`` prints the wall time of every step, and ``make test`` prints the
 time of pytest and of the signoff run inside it.
 
+With the buffers and tie cells
+------------------------------
+
+A run on a fresh clone of main at f8b2cd1, the buffers' and tie cells' first signed-off commit,
+with an empty HOME, pinned to six of the machine's 8 cores (``HOME=$(mktemp -d) taskset -c 2-7 bash
+.ci/run``). A two-core run of the same commit ran on the other two cores for all of its time. This
+machine is slower than the one that measured the runs below: in the two-core runs dfrbp_hv_1 took
+239.9 s of ngspice time at typ here against 136.4 s there, with the same runs and transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - measured, 6 cores
+     - with dicesync_hv_plain, 2 cores (f63016b, below)
+   * - characterisation, two corners
+     - 489 s (120 ngspice runs, 2487.3 s of ngspice time)
+     - 605 s (94 runs, 1201.5 s)
+   * - routed block
+     - 1214 s
+     - 641 s
+   * - build (``make``), in all
+     - 1747 s
+     - 1272 s
+   * - own tests (pytest)
+     - 295 s (893 passed, 3 expected failures)
+     - 202 s
+   * - signoff run, whole
+     - 143 s, SIGNOFF PASS
+     - 210 s
+   * - total (``real`` of the run)
+     - 36 min 34 s
+     - 28 min 8 s
+
+The two-core run of the same commit (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), beside the
+six-core run for its first 36 minutes, also passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - measured, 2 cores
+   * - characterisation, two corners
+     - 1111 s (120 ngspice runs, 2187.7 s of ngspice time)
+   * - routed block
+     - 1162 s
+   * - build (``make``), in all
+     - 2322 s
+   * - own tests (pytest)
+     - 386 s (893 passed, 3 expected failures)
+   * - signoff run, whole
+     - 459 s, SIGNOFF PASS
+   * - total (``real`` of the run)
+     - 52 min 56 s
+
+Of the 60 minutes that the smallest machine allows, 7 are left. The routed block is no faster on six
+cores than on two, because its pin access runs on one thread.
+
+The four new cells cost little to characterise: buf_hv_1 five runs and about 10 s of ngspice time at
+each corner, buf_hv_4 six runs and 21 to 24 s, and each tie cell one run of 0.4 s. The routed block
+takes most of the growth. In its logs the pin access of global and of detailed routing took 579 s
+and 576 s of the 1214 s. ``pin_access`` run alone on a one-instance design of dicesync_hv_plain
+took 527 s with its LEF as committed and 15 s with the LEF's obstructions removed (runs made once
+and not committed, in ``openroad`` on the block's tracks, beside the two CI runs). Its 494
+obstruction rectangles are the cost, as the plan expected, and the four new cells add seconds
+(doc/block.rst, section Results). The block is the step to bring down before the ring and
+interleaved DICE cells join it.
+
 With dicesync_hv_plain
 ----------------------
 

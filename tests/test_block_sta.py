@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import re
+
 import pytest
 
 from yarrow_deck import slack
@@ -8,6 +10,7 @@ from yarrow_deck.errors import CheckFailed, InputError
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "build/block/sta_typ.txt"
 CASES = ROOT / "tests/cases/sta"
+FINISH = ROOT / "build/block/reports/yarrow_hv/yarrow_block/base/6_finish.rpt"
 
 
 def test_routed_block_has_no_negative_slack_at_typ():
@@ -17,6 +20,21 @@ def test_routed_block_has_no_negative_slack_at_typ():
 def test_report_times_the_registers():
     text = REPORT.read_text()
     assert "Startpoint:" in text and "(rising edge-triggered flip-flop clocked by clk)" in text
+
+
+def test_slacks_agree_with_the_flows_final_report():
+    """The flow's own report rounds to 10 ps and reads the same parasitics through OpenROAD."""
+    slacks = slack.read(REPORT)
+    text = FINISH.read_text()
+    setup = re.search(r"^worst slack max (\S+)$", text, re.M)
+    assert setup, f"{FINISH}: no worst slack max"
+    section = text.split("finish report_checks -path_delay min\n", 1)
+    assert len(section) == 2, f"{FINISH}: no report_checks -path_delay min"
+    paths = section[1].split("\n=====", 1)[0]
+    holds = [float(value) for value in re.findall(r"^\s+(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)$", paths, re.M)]
+    assert holds, f"{FINISH}: no slack in the min path report"
+    assert abs(slacks["setup"] - float(setup[1])) <= 0.006
+    assert abs(slacks["hold"] - min(holds)) <= 0.006
 
 
 def write(tmp_path, setup, hold):
