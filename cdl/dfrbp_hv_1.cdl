@@ -36,10 +36,12 @@ MN13 sa ckb n13 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 MN12 n13 sb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 MP12 p12 sb VDD VDD sg13_hv_pmos w=0.5u l=0.40u ng=1 m=1
 MP13 sa ck p12 VDD sg13_hv_pmos w=0.5u l=0.40u ng=1 m=1
-* outputs: Q_N follows Q, so that neither moves while RESET_B is low, when sa may follow the
-* master for a moment after a clock edge
+* outputs: Q = !sb, and Q_N = !qi from an inverter qi = !sb of its own, so that a load on Q does not
+* reach Q_N; sb is held high while RESET_B is low, so neither output moves then
 MN14 Q sb VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 MP14 Q sb VDD VDD sg13_hv_pmos w=2.5u l=0.40u ng=1 m=1
-MN15 Q_N Q VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-MP15 Q_N Q VDD VDD sg13_hv_pmos w=2.5u l=0.40u ng=1 m=1
+MN16 qi sb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+MP16 qi sb VDD VDD sg13_hv_pmos w=1.25u l=0.40u ng=1 m=1
+MN15 Q_N qi VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+MP15 Q_N qi VDD VDD sg13_hv_pmos w=2.5u l=0.40u ng=1 m=1
 .ENDS

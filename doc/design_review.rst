@@ -300,3 +300,21 @@ and ties, and the budgets. The plan was changed for each.
        dicesync_reset_clk_high) raises CLK during reset with D high, from CLK low and from CLK high,
        on the extracted netlist at typ and slow, and holds Q low; signoff's logic check covers the
        cell, and the Liberty's leakage of the state CLK&D&!RESET_B is that of a settled reset.
+
+Faults found in the cells
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - rule for the part
+     - test or run
+   * - F1
+     - Q_N inverted Q, so a load on Q slowed Q_N to up to 3.5 times its Liberty delay.
+     - high
+     - Q_N has an inverter of its own from ``sb``.
+     - Spec row dfrbp_qn_delay_error, Q open and at max_capacitance, typ and slow.

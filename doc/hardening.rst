@@ -376,8 +376,8 @@ Library GDS
 
 On build/cells.gds the deck judges the five top cells. The fill cells hold no transistor and inv_hv_1
 holds no tap, so their taps check is not judged. rstsync_hv holds the tap_hv between its two
-flip-flops and fails alone: eight of its 14 diffusions lie farther than 10 um from that tap, the
-farthest 14.54 um (a pmos at its right end). A composed cell depends on the tap_hv that its placement
+flip-flops and fails alone: ten of its 18 diffusions lie farther than 10 um from that tap, the
+farthest 15.91 um (a pmos at its right end). A composed cell depends on the tap_hv that its placement
 puts against each end (doc/template.rst), and between two tap_hv in build/rows.gds it passes. The
 command therefore exits 1 on the library GDS, and signoff/pending holds the row
 ``yarrow-deck:deck:composed_taps`` until the composed cells either draw their own end taps or the

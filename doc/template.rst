@@ -158,11 +158,11 @@ from the next site's wire) and keeps two landings on the next site centres apart
 on one part keeps its access crossing free for the block's via. A port joined across parts (CLK and
 RESET_B of rstsync_hv) is reached on the Metal2 that joins it, which the LEF writes under the pin.
 
-In rstsync_hv the two dfrbp_hv_1 sit at 0 and 15.36 with tap_hv at 14.40 (62 sites, 29.76 by 6.72).
-The router joins CLK, RESET_B, S1 (the first Q to the second D) and the first D to VDD, with 8 Via1.
+In rstsync_hv the two dfrbp_hv_1 sit at 0 and 16.80 with tap_hv at 15.84 (68 sites, 32.64 by 6.72).
+The router joins CLK, RESET_B, S1 (the first Q to the second D) and the first D to VDD, with 11 Via1.
 build/order/rstsync_hv.txt lists the parts and each net's Metal1 and Metal2 length. Each part's far
-end lies 14.40 from the middle tap, so the cell's outer Activ relies on the tap that the block places
-against each end. No Activ of a part then lies more than 7.20 from a tap, half the part's width.
+end lies 15.84 from the middle tap, so the cell's outer Activ relies on the tap that the block places
+against each end. No Activ of a part then lies more than 7.92 from a tap, half the part's width.
 
 Cells drawn in parts
 --------------------
@@ -221,12 +221,12 @@ Cells
      - 3.226, 6.451, 12.902
      - wells, implant and rails
    * - dfrbp_hv_1
-     - 14.40 (30 sites)
-     - 96.768
-     - 15 nmos and 15 pmos, four split gates, routed (doc/cells/dfrbp_hv_1.rst)
+     - 15.84 (33 sites)
+     - 106.445
+     - 16 nmos and 16 pmos, four split gates, routed (doc/cells/dfrbp_hv_1.rst)
    * - rstsync_hv
-     - 29.76 (62 sites)
-     - 199.987
+     - 32.64 (68 sites)
+     - 219.341
      - two dfrbp_hv_1 and a tap_hv, composed (doc/cells/rstsync_hv.rst)
    * - dicesync_hv_plain
      - 38.88 (81 sites)
@@ -238,10 +238,10 @@ The areas are the figures ``CELL.area_um2`` of ``signoff run signoff/yarrow_hv.t
 the kit's typical Liberty). Both are 1.44 wide, so the ratio is that of the heights (6.72 against
 3.78), which the thick-oxide well gap and the wider devices set.
 
-dfrbp_hv_1 is 1.84 times the kit's sg13g2_dfrbp_1 (52.6 um2), against an aim of 1.6 times (26 sites).
-It stays within the tapless cap of 39 sites. Its width is set by the 15 columns and five diffusion
+dfrbp_hv_1 is 2.02 times the kit's sg13g2_dfrbp_1 (52.6 um2), against an aim of 1.6 times (26 sites).
+It stays within the tapless cap of 39 sites. Its width is set by the 16 columns and seven diffusion
 breaks of its column order, not by routing. Its routes use six Metal2 tracks (site centres at 3.60,
-4.08, 7.44, 7.92, 8.88 and 9.84) and 14 Via1. ``yarrow-deck cells --rules rules/sg13g2_hv.toml --out
+7.44, 7.92, 8.88, 12.72 and 14.16) and 13 Via1. ``yarrow-deck cells --rules rules/sg13g2_hv.toml --out
 build`` prints the router's time for the cell, which was 0.32 s and 0.43 s in the two fresh-clone CI
 runs pinned to two cores (``taskset -c 0,1``) after the flip-flop's last change. The router runs in
 one thread.

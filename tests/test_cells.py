@@ -157,12 +157,12 @@ def test_two_builds_give_equal_gds(built, tmp_path):
 def test_order_file_of_the_flip_flop(built):
     text = (built / "order" / "dfrbp_hv_1.txt").read_text()
     boundaries = [line for line in text.splitlines() if line.startswith("boundary ")]
-    assert len(boundaries) == 14
+    assert len(boundaries) == 15
     for line in boundaries:
         nets, clear = re.search(r": (\d+) nets .*, (\d+) clear tracks", line).groups()
         assert int(nets) <= int(clear), line
     routes = dict(re.findall(r"^route (\w+): (.*)$", text, re.M))
-    assert {"CK", "CKB", "MA", "MB", "SA", "SB", "RESET_B"} <= set(routes)
+    assert {"CK", "CKB", "MA", "MB", "SA", "SB", "QI", "RESET_B"} <= set(routes)
 
 
 # ff tables of the cell list

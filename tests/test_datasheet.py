@@ -69,11 +69,11 @@ def test_a_point_read_by_hand(root):
 
 def test_a_constraint_read_by_hand(root):
     """lib/yarrow_hv_slow.lib, dfrbp_hv_1, setup_rising of D: both axes are 0.05, 0.4 and 1.6, and the
-    middle of rise_constraint is 0.0904688 and of fall_constraint 0.0203906."""
+    middle of rise_constraint is 0.108828 and of fall_constraint 0.0246484."""
     found = rows(generate(only=["dfrbp_hv_1"])["dfrbp_hv_1"])
     assert found["slews of the constrained / related pin, index_1 / index_2 entry 2"][1] == "400 / 400 ps"
     setup = found["D to CLK (setup_rising), rising / falling D (rise_constraint / fall_constraint)"]
-    assert setup[1] == "90.5 / 20.4 ps"
+    assert setup[1] == "109 / 24.6 ps"
 
 
 @pytest.mark.parametrize("value, text", [

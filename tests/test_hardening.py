@@ -128,7 +128,7 @@ def test_deck_agrees_with_spacing_on_the_dice_cells(tmp_path, cell):
     assert summary["verdict"] == "pass"
 
 
-@pytest.mark.xfail(strict=True, reason="rstsync_hv alone fails the taps check, 14.54 um from its own tap_hv, "
+@pytest.mark.xfail(strict=True, reason="rstsync_hv alone fails the taps check, 15.91 um from its own tap_hv, "
                    "because a composed cell relies on the taps placed against its ends "
                    "(pending yarrow-deck:deck:composed_taps)")
 def test_library_gds_passes(tmp_path):

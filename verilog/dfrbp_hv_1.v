@@ -14,26 +14,26 @@ module dfrbp_hv_1 (CLK, D, RESET_B, Q, Q_N);
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    // Q rise: cell_rise values[2][2] of CLK to Q; Q fall: cell_fall values[2][2] of CLK to Q (index_1 0.1 ns, index_2 0.02227 pF)
-    (posedge CLK => (Q +: D)) = (0.468057, 0.531327);
-    // Q rise: repeats fall, no cell_rise in the clear arc; Q fall: cell_fall values[2][2] of RESET_B to Q (index_1 0.1 ns, index_2 0.02227 pF)
-    (RESET_B => Q) = (0.296083, 0.296083);
-    // Q_N rise: cell_rise values[2][2] of CLK to Q_N; Q_N fall: cell_fall values[2][2] of CLK to Q_N (index_1 0.1 ns, index_2 0.02227 pF)
-    (posedge CLK => (Q_N -: D)) = (0.661357, 0.600637);
-    // Q_N rise: cell_rise values[2][2] of RESET_B to Q_N; Q_N fall: repeats rise, no cell_fall in the clear arc (index_1 0.1 ns, index_2 0.02227 pF)
-    (RESET_B => Q_N) = (0.426265, 0.426265);
+    // Q rise: cell_rise values[2][2] of CLK to Q; Q fall: cell_fall values[2][2] of CLK to Q (index_1 0.1 ns, index_2 0.02265 pF)
+    (posedge CLK => (Q +: D)) = (0.460446, 0.540979);
+    // Q rise: repeats fall, no cell_rise in the clear arc; Q fall: cell_fall values[2][2] of RESET_B to Q (index_1 0.1 ns, index_2 0.02265 pF)
+    (RESET_B => Q) = (0.305034, 0.305034);
+    // Q_N rise: cell_rise values[2][2] of CLK to Q_N; Q_N fall: cell_fall values[2][2] of CLK to Q_N (index_1 0.1 ns, index_2 0.02265 pF)
+    (posedge CLK => (Q_N -: D)) = (0.612939, 0.542866);
+    // Q_N rise: cell_rise values[2][2] of RESET_B to Q_N; Q_N fall: repeats rise, no cell_fall in the clear arc (index_1 0.1 ns, index_2 0.02265 pF)
+    (RESET_B => Q_N) = (0.37629, 0.37629);
     // setup: rise_constraint values[1][1] of setup_rising CLK to D; hold: rise_constraint values[1][1] of hold_rising CLK to D (index_1 0.4 ns, index_2 0.4 ns)
-    $setuphold(posedge CLK, posedge D, 0.0469922, -0.0125391);
+    $setuphold(posedge CLK, posedge D, 0.0587109, -0.0167187);
     // setup: fall_constraint values[1][1] of setup_rising CLK to D; hold: fall_constraint values[1][1] of hold_rising CLK to D (index_1 0.4 ns, index_2 0.4 ns)
-    $setuphold(posedge CLK, negedge D, 0.0250391, 0.0891797);
+    $setuphold(posedge CLK, negedge D, 0.0282422, 0.0936328);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
-    $recrem(posedge RESET_B, posedge CLK, -0.308359, 0.553867);
+    $recrem(posedge RESET_B, posedge CLK, -0.294648, 0.582617);
     // width: min_pulse_width_high of CLK
-    $width(posedge CLK, 0.228092);
+    $width(posedge CLK, 0.235612);
     // width: min_pulse_width_low of CLK
-    $width(negedge CLK, 0.222721);
+    $width(negedge CLK, 0.233464);
     // width: min_pulse_width_low of RESET_B
-    $width(negedge RESET_B, 0.404264);
+    $width(negedge RESET_B, 0.421452);
   endspecify
 endmodule
 `endcelldefine

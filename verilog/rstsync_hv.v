@@ -16,18 +16,18 @@ module rstsync_hv (CLK, RESET_B, RST_B);
     end
   assign RST_B = IQ2;
   specify
-    // RST_B rise: cell_rise values[2][2] of CLK to RST_B; RST_B fall: repeats rise, no cell_fall in the rising_edge arc (index_1 0.1 ns, index_2 0.04381 pF)
-    (posedge CLK => (RST_B +: IQ1)) = (0.534509, 0.534509);
-    // RST_B rise: repeats fall, no cell_rise in the clear arc; RST_B fall: cell_fall values[2][2] of RESET_B to RST_B (index_1 0.1 ns, index_2 0.04381 pF)
-    (RESET_B => RST_B) = (0.368422, 0.368422);
+    // RST_B rise: cell_rise values[2][2] of CLK to RST_B; RST_B fall: repeats rise, no cell_fall in the rising_edge arc (index_1 0.1 ns, index_2 0.04384 pF)
+    (posedge CLK => (RST_B +: IQ1)) = (0.527234, 0.527234);
+    // RST_B rise: repeats fall, no cell_rise in the clear arc; RST_B fall: cell_fall values[2][2] of RESET_B to RST_B (index_1 0.1 ns, index_2 0.04384 pF)
+    (RESET_B => RST_B) = (0.377983, 0.377983);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
-    $recrem(posedge RESET_B, posedge CLK, -0.502945, 0.615785);
+    $recrem(posedge RESET_B, posedge CLK, -0.526746, 0.644188);
     // width: min_pulse_width_high of CLK
-    $width(posedge CLK, 0.234538);
+    $width(posedge CLK, 0.239909);
     // width: min_pulse_width_low of CLK
-    $width(negedge CLK, 0.175456);
+    $width(negedge CLK, 0.182975);
     // width: min_pulse_width_low of RESET_B
-    $width(negedge RESET_B, 0.412858);
+    $width(negedge RESET_B, 0.426823);
   endspecify
 endmodule
 `endcelldefine

@@ -134,18 +134,18 @@ wiring is 63.1 fF (``dicesync_hv_plain.wiring_fF``), against 23.8 fF in dfrbp_hv
      - area (um2)
      - against dicesync_hv_plain
    * - dfrbp_hv_1
-     - 96.77
-     - 2.70 times smaller
+     - 106.45
+     - 2.45 times smaller
    * - sg13g2_hv_dfrbp_1, the public 3.3 V library's (anchors)
      - 157.65
      - 1.66 times smaller
-   * - aim: twice dfrbp_hv_1
+   * - aim of the plan
      - 193.54
      - not met, 35% over
 
 Three things set the width: the three tap_hv between the parts (6 sites, 2.88 um), the sites that
 widen the data, slave and output parts past their columns so that their landings have room (8
-sites, 3.84 um), and 31 poly columns, against 15 in dfrbp_hv_1. In the orders tried, the in-cell
+sites, 3.84 um), and 31 poly columns, against 16 in dfrbp_hv_1. In the orders tried, the in-cell
 router did not complete two parts of at most 39 sites each, and a slave of loop and write in one
 part routed but left the cell's own router unable to reach its nets; each failure ended with two nets
 still sharing a crossing after the router's 20 rounds, or a net it could not reach. The order and the
@@ -206,9 +206,10 @@ table gives the rows of the next section with the values of that run.
 .. include:: tables/dicesync_hv_plain.rst
 
 The cell is slower than dfrbp_hv_1. In the committed typical Liberty, at a 0.1 ns clock slew and
-37.5 fF, CLK to Q is 0.815 ns rising and 0.850 ns falling, against 0.468 and 0.531 ns for dfrbp_hv_1,
-and at 0.4 ns slews the setup of D is 0.440 ns rising and 0.490 ns falling, against 0.047 and
-0.025 ns (the specify blocks of verilog/, which name these entries). Its master is written through
+37.5 fF, CLK to Q is 0.815 ns rising and 0.850 ns falling, against 0.460 and 0.541 ns for dfrbp_hv_1
+at 22.7 fF, the same entry of its own table, and at 0.4 ns slews the setup of D is 0.440 ns rising
+and 0.490 ns falling, against 0.059 and 0.028 ns (the specify blocks of verilog/, which name these
+entries). Its master is written through
 its own loop, so a rising D at slow with 1.6 ns slews needs 1.1 ns of setup (a sweep of the extracted
 netlist), and the slave's high nodes are lifted by pmos of the floor's width through 63 fF of wiring.
 RESET_B takes 24.6 fF at typ, six times CLK's 4.4 fF, because it reaches ten gates across all four
@@ -258,10 +259,10 @@ the cell in both rows.
 
 The least charges are bisected to 1%. The values of the spec run copied by ``make spec-values`` are
 in the last table of Figures and, for the least charge of dfrbp_hv_1, in its own datasheet. In that
-run the least pair charge of dicesync_hv_plain was 44.9 fC at typ and 35.9 fC at slow, against 31.3 fC
-and 24.6 fC on the master node of dfrbp_hv_1: a pair that is struck together flips the DICE flop at
-1.4 to 1.5 times the charge that flips the plain flop. No single-node pulse of 200 fC moved Q by more
-than 1.6% of VDD, and the bench's 200 fC is 6.4 times (typ) and 8.1 times (slow) the plain flop's
+run the least pair charge of dicesync_hv_plain was 44.9 fC at typ and 35.9 fC at slow, against 32.4 fC
+and 25.6 fC on the master node of dfrbp_hv_1: a pair that is struck together flips the DICE flop at
+1.4 times the charge that flips the plain flop. No single-node pulse of 200 fC moved Q by more
+than 1.6% of VDD, and the bench's 200 fC is 6.2 times (typ) and 7.8 times (slow) the plain flop's
 least charge.
 
 The charge was first 100 fC. On the extracted netlist at typ, the pulse pulling m0 and m2 down while
