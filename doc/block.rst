@@ -248,9 +248,8 @@ Clock
 -----
 
 Clock-tree synthesis (``4_1_cts.log``) builds the tree of ``CLK`` from the two buffers of
-``CTS_BUF_LIST``. It chose buf_hv_4 as root and sink buffer, so buf_hv_1 takes no part in the tree
-of this run. In an earlier run of the same netlist, whose inner nets had other names, its dummy load
-was a buf_hv_1.
+``CTS_BUF_LIST``. It chose buf_hv_4 as root and sink buffer, and buf_hv_1 serves only as the dummy
+load.
 
 .. list-table::
    :header-rows: 1
@@ -264,11 +263,11 @@ was a buf_hv_1.
    * - buffers from the port to a sink
      - 2 on every path
    * - dummy loads
-     - 1, the buf_hv_4 ``clkload0`` on the second leaf net, to balance the two leaves
+     - 1, the buf_hv_1 ``clkload0`` on the second leaf net, to balance the two leaves
    * - insertion delay at typ, least and greatest
-     - 0.356 to 0.361 ns (rising), 0.358 to 0.365 ns (falling), from ``report_clock_latency``
+     - 0.351 to 0.360 ns (rising), 0.353 to 0.363 ns (falling), from ``report_clock_latency``
    * - skew at typ
-     - 0.01 ns in ``6_finish.rpt``, 0.005 ns setup and hold in ``report_clock_skew`` of the OpenSTA run
+     - 0.01 ns in ``6_finish.rpt``, 0.008 ns setup and hold in ``report_clock_skew`` of the OpenSTA run
 
 The insertion delay and skew are those of the flow's final report (``6_finish.rpt``, typical
 Liberty, parasitics of the final extraction) and of the OpenSTA run of Results, which agree. The
@@ -283,13 +282,13 @@ each end between its own end taps, 85 sites, and 96 keep the other cells within 
 The floorplan snaps the core's lower edge to whole rows from the die origin, so the core starts one
 row height up. Rows alternate N and FS.
 
-A dfrbp_hv_1 (30 sites) fits only between the taps of an inner row (see Taps), in one place on an
-inner N row and in two on an inner FS row. dicesync_hv_plain and its two taps take 83 sites of the
-first row, and rstsync_hv and its two taps 66 sites of the second (see Composed cells). With six
+A dfrbp_hv_1 (33 sites) fits only between the taps of an inner row (see Taps), in one place on an
+inner N row and in two on an inner FS row. dicesync_hv_plain and its two taps take 85 sites of the
+first row, and rstsync_hv and its two taps 72 sites of the second (see Composed cells). With six
 rows, as before ``sample`` and the buffers joined, the cells filled 94 % of the core and detailed
 placement failed to place one flip-flop (DPL-0036). Eight rows give six inner rows. The second row
 holds rstsync_hv, and the other five give seven places for the five flip-flops. The design then
-fills 64 % of the core after the floorplan and 78 % after CTS, before the fill cells
+fills 66 % of the core after the floorplan and 80 % after CTS, before the fill cells
 (``2_1_floorplan.log`` and ``5_2_route.log``). ``PLACE_DENSITY`` stays 0.70.
 
 ``make_tracks.tcl`` derives the tracks from the core origin, the site and the technology LEF.
@@ -321,8 +320,8 @@ strap and a rail is a Via1 to TopVia1 stack. The straps are the block's supply p
 Composed cells
 --------------
 
-A composed cell is wider than any gap that tapcell leaves between two taps. rstsync_hv is 62 sites
-(29.76 um), two dfrbp_hv_1 with a tap_hv between them, against 40 sites for the widest gap. Raising
+A composed cell is wider than any gap that tapcell leaves between two taps. rstsync_hv is 68 sites
+(32.64 um), two dfrbp_hv_1 with a tap_hv between them, against 40 sites for the widest gap. Raising
 tapcell's distance until it fits would leave tapless cells past the tap distance (second review of
 the plan, case 1). The composed cells are therefore placed and fixed before tapcell, each with a
 tap_hv against both ends, and tapcell taps the rest of each row. The Makefile hands the flow every
@@ -370,15 +369,15 @@ master without X symmetry.
    * - ``reset_sync_tap_left``
      - tap_hv
      - 13.44, FS
-     - 10.08
+     - 8.64
    * - ``reset_sync``
      - rstsync_hv
      - 13.44, FS
-     - 11.04
+     - 9.60
    * - ``reset_sync_tap_right``
      - tap_hv
      - 13.44, FS
-     - 40.80
+     - 42.24
 
 The order rests on how the installed OpenROAD (26Q2) treats fixed instances. A recent public
 version of its tapcell source was read, since the installation holds no source, and each point was
@@ -402,11 +401,12 @@ Another OpenROAD version must be tried again before it is used.
 
 Because positions inside a composed cell are skipped and the pitch goes on, the gap between an end
 tap and the next checkerboard tap is at most the pitch less one tap width, as in a row without a
-composed cell (40 sites on inner rows, 18 on the first and last). A checkerboard tap that ends at
-an end tap, or one that would overlap it and is moved, abuts it. That costs a tap's width and is
-kept, because removing the checkerboard tap would widen the gap on its other side to as much as 42
-sites. It does not happen on this block, where the first row's checkerboard positions (12.48, 22.08,
-31.68 and 41.28) all lie inside dicesync_hv_plain.
+composed cell (40 sites on inner rows, 18 on the first and last). A checkerboard tap that lands
+against an end tap, or one that would overlap it and is moved, abuts it. That costs a tap's width
+and is kept, because removing the checkerboard tap would widen the gap on its other side to as much
+as 42 sites. On this block it happens once, in the second row, where the checkerboard position
+43.20 starts where ``reset_sync_tap_right`` ends. The first row's checkerboard positions (12.48,
+22.08, 31.68 and 41.28) all lie inside dicesync_hv_plain.
 
 A trial that also named dfrbp_hv_1 in ``COMPOSED_CELLS`` (then a list in the platform's
 ``config.mk``), run before rstsync_hv was drawn and with a LEF abstract of the same size in its
@@ -459,28 +459,28 @@ tapcell's spacing and the flip-flops' places were read from the routed block (se
      - dice0 (6.24)
    * - 13.44, FS
      - inner
-     - 2.88, 10.08, 40.80, 43.20, 48.00
+     - 2.88, 8.64, 42.24, 43.20, 48.00
      - rstsync_hv's end taps, and a checkerboard tap 40.32 into the row
-     - 13, rstsync_hv, 3, 8
-     - reset_sync (11.04)
+     - 10, rstsync_hv, 0, 8
+     - reset_sync (9.60)
    * - 20.16, N
      - inner
      - 2.88, 12.96, 33.12, 48.00
      - 20.16
      - 19, 40, 29
-     - ff3 (18.72)
+     - ff3 (17.28)
    * - 26.88, FS
      - inner
      - 2.88, 23.04, 43.20, 48.00
      - first tap 20.16 into the row
      - 40, 40, 8
-     - ff0 (8.64), ff2 (28.80)
+     - ff0 (7.20), ff2 (27.36)
    * - 33.60, N
      - inner
      - 2.88, 12.96, 33.12, 48.00
      - 20.16
      - 19, 40, 29
-     - ff1 (18.72)
+     - ff1 (17.28)
    * - 40.32, FS
      - inner
      - 2.88, 23.04, 43.20, 48.00
@@ -500,7 +500,7 @@ tapcell's spacing and the flip-flops' places were read from the routed block (se
      - 18, 18, 18, 18, 12
      -
 
-rstsync_hv holds its own tap_hv 14.40 um from its left edge, so each of its flip-flops lies between
+rstsync_hv holds its own tap_hv 15.84 um from its left edge, so each of its flip-flops lies between
 two taps with no gap, and dicesync_hv_plain holds three between its parts. The end taps of the rows
 are at 2.88 and 48.00. The kit notes' reading of tapcell (twice the distance on inner rows, once on the first and last rows)
 holds with one refinement. tapcell rounds each pitch down to whole widths of the tap cell, which is
@@ -511,7 +511,7 @@ is rounded up to whole tap widths. The first tap of a row lies one pitch in on t
 rows, half the inner pitch in on inner N rows and a whole inner pitch in on inner FS rows. Without
 the end taps an inner FS row would start with 20.16 um untapped.
 
-dfrbp_hv_1 is 30 sites wide, under the tapless cap, so it fits in the 40-site gaps of the inner rows
+dfrbp_hv_1 is 33 sites wide, under the tapless cap, so it fits in the 40-site gaps of the inner rows
 and in no gap of the first and last rows. The taps are fixed before placement and no
 gap is wider than 40 sites, so every placement keeps each of its Activ within the bound above.
 
@@ -525,7 +525,7 @@ the block's GDS, and a failure stops the build:
 It measures every transistor diffusion of the block, from its farthest point to the tap Activ of
 its own well, against the 10 um of the hardening table. Taps of the neighbouring rows count, because
 two rows that share a VDD rail share one NWell polygon and every ptap lies in the substrate. The
-same command on the block of Results judged 194 diffusions (96 nmos, 98 pmos) and passed, with the
+same command on the block of Results judged 208 diffusions (103 nmos, 105 pmos) and passed, with the
 farthest 7.145 um from a tap: an nmos diffusion of dicesync_hv_plain whose bounding box starts at
 (14.525, 6.99). tapcell's distance therefore stays at 10.08 um.
 
@@ -536,8 +536,8 @@ well). Both categories are in its reports on the routed block (``front.lyrdb`` h
 Results
 -------
 
-The figures below come from ``make block`` on the working tree of the commit that added the buffers
-and tie cells, with the default ``BLOCK_LIBERTY``. The instances were counted
+The figures below come from ``make block`` on the working tree of the commit that gave dfrbp_hv_1
+its own Q_N inverter, with the default ``BLOCK_LIBERTY``. The instances were counted
 in the final DEF (``build/block/results/yarrow_hv/yarrow_block/base/6_final.def``) with:
 
 .. code-block:: sh
@@ -557,24 +557,23 @@ in the final DEF (``build/block/results/yarrow_hv/yarrow_block/base/6_final.def`
    * - inv_hv_1
      - 50 (48 in the chain, ``ring`` and ``spare``)
    * - buf_hv_4
-     - 5 (``out_y``, three clock buffers and the clock's dummy load)
+     - 4 (``out_y`` and the three clock buffers)
    * - buf_hv_1
-     - 6 (the output buffers of ``Q0`` to ``Q3``, ``QS`` and ``QP``)
+     - 7 (the output buffers of ``Q0`` to ``Q3``, ``QS`` and ``QP``, and the clock's dummy load)
    * - tiehi_hv, tielo_hv
      - 1 each (``tie_hi``, ``tie_lo``)
    * - tap_hv
-     - 35 (16 at row ends, 5 against the fixed cells, 14 from the checkerboard)
+     - 35 (16 at row ends, 4 against the fixed cells, 15 from the checkerboard)
    * - fill_hv_4, fill_hv_2, fill_hv_1
-     - 29, 17, 19
+     - 29, 8, 21
    * - instances
-     - 170
+     - 163
    * - routing violations after detailed routing
-     - 0 after the third iteration, 2 (Metal2 shorts) after the first and the second (``DRT-0199``
-       in ``5_2_route.log``)
+     - 0 after the first iteration, the only one (``DRT-0199`` in ``5_2_route.log``)
    * - antenna violations
      - 0 nets, 0 pins (``ANT-0001``, ``ANT-0002``)
    * - wire length
-     - Metal2 378 um, Metal3 299 um, Metal4 76 um
+     - Metal2 366 um, Metal3 313 um, Metal4 70 um
 
 ``make block`` also runs OpenSTA (``sta``) on the routed block at the typical corner, with
 ``flow/block/sta.tcl``: the typical Liberty, the final netlist and constraints, the parasitics that
@@ -589,38 +588,39 @@ garbled line, and on a slack of OpenSTA's infinity, which stands for a path that
    * - path, typical corner
      - slack (ns)
    * - ``clk`` recovery, ``reset_sync`` to ``dice0``
-     - 18.968
+     - 18.990
    * - ``clk`` setup, ``dice0`` to the output port ``QS``
-     - 16.783
-   * - ``clk`` hold, ``ff1`` to ``ff2``
-     - 0.422
-   * - ``clk`` removal, ``reset_sync`` to ``ff3``
-     - 0.139
+     - 16.794
+   * - ``clk`` hold, ``ff3`` to ``ff0`` through ``ring``
+     - 0.414
+   * - ``clk`` removal, ``reset_sync`` to ``ff0``
+     - 0.092
    * - ``vclk`` setup, ``A`` to ``Y``
-     - 13.579
+     - 13.565
    * - ``vclk`` hold, ``A`` to ``Y``
-     - 6.418
+     - 6.434
    * - worst setup, worst hold (the file's last lines)
-     - 13.579, 0.139
+     - 13.565, 0.092
 
-The removal margin is the smallest. ``RST_B`` rises 0.58 ns after the clock reaches ``reset_sync``,
-against a removal time of about 0.45 ns at the flip-flops, and the tree's skew of 0.005 ns takes
-almost nothing from it. ``report_check_types`` finds no slew, capacitance or fanout violation. The
-flow's own final report (``6_finish.rpt``), which reads the same parasitics through OpenROAD and
-rounds to 10 ps, gives a worst setup slack of 13.58 ns and 0.14 ns for the least slack of its min
-paths, and tests/test_block_sta.py holds both of the OpenSTA run's figures within 6 ps of it.
+The removal margin is the smallest. ``RST_B`` reaches ``ff0`` 0.57 ns after the clock reaches
+``reset_sync``, against a removal time of 0.47 ns. ``ff0`` is on the other leaf net, so its clock
+arrives 0.008 ns after that of ``reset_sync``, which takes little from the margin.
+``report_check_types`` finds no slew, capacitance or fanout violation. The flow's own final report
+(``6_finish.rpt``), which reads the same parasitics through OpenROAD and rounds to 10 ps, gives a
+worst setup slack of 13.57 ns and 0.09 ns for the least slack of its min paths, and
+tests/test_block_sta.py holds both of the OpenSTA run's figures within 6 ps of it.
 
-``make block`` printed 1347 s for the flow, on a machine with 8 cores that pytest shared for the first
-six minutes. The flow's table of its own tool runs gives global routing 609 s and detailed routing
-649 s, of which pin access took 609 s and 643 s (``DRT-0267``, 12 and 13 minutes of CPU). Every other
-step took under 20 s.
+``make block`` printed 411 s for the flow, on a machine with 8 cores that it shared with a pytest
+run for part of that time and with ngspice runs. The flow's table of its own tool runs gives global
+routing 186 s and detailed routing 191 s, of which pin access took 185 s and 190 s (``DRT-0267``,
+about four minutes of CPU each). Every other step took under 3 s.
 
-Pin access was measured for each master alone, with ``pin_access`` in ``openroad`` on an earlier
-build's ``4_cts.odb`` with every other instance removed, runs made once, four at a time, and not
-committed: buf_hv_1,
-buf_hv_4, tiehi_hv, tielo_hv and inv_hv_1 together 4.9 s, dfrbp_hv_1 31 s (two orientations),
-rstsync_hv 93 s, and dicesync_hv_plain 687 s. dicesync_hv_plain's pin access is therefore nearly all
-of both routing steps, and the new cells add seconds.
+Pin access was measured for each master alone on an earlier build, whose routing steps took 609 s
+and 643 s of pin access on a slower machine, with ``pin_access`` in ``openroad`` on its
+``4_cts.odb`` with every other instance removed, runs made once, four at a time, and not committed:
+buf_hv_1, buf_hv_4, tiehi_hv, tielo_hv and inv_hv_1 together 4.9 s, dfrbp_hv_1 31 s (two
+orientations), rstsync_hv 93 s, and dicesync_hv_plain 687 s. dicesync_hv_plain's pin access was
+nearly all of that build's routing. This run's pin access was not measured master by master.
 
 The full signoff run (``signoff run signoff/yarrow_hv.toml``) on this block passed the routed check
 (see the closing run in doc/budget.rst). It does not judge the block's timing, antennas or metal

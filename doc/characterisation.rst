@@ -208,9 +208,10 @@ RESET_B falls. The table's ngspice process then holds those voltages as ``.nodes
 point, with RESET_B high, the clock at its level and the data at the setting's last value, settles
 in the stored state, and RESET_B falls 0.2 ns plus one ramp after the start. Each transient checks
 that the outputs stand at their stored levels before the clear and at their reset levels at the end,
-and fails the cell otherwise. A nodeset on the outputs alone loses the state (the operating point
-settles in another one, and the clear's measures fail), which is why every undriven net takes part.
-With one internal net left out, dfrbp_hv_1 still settles in the stored state.
+and fails the cell otherwise. A nodeset on RST_B alone loses rstsync_hv's state (the operating
+point settles in another one, and the clear's measures fail), which is why every undriven net takes
+part. dfrbp_hv_1 still settles in the stored state with a nodeset on its outputs alone, and with one
+internal net left out (tests/test_sequential.py).
 
 The transients that begin in reset (constraints, pulse widths, clock tables) start from the
 operating point that the static run found for their input levels, also through ``.nodeset``, so the

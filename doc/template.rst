@@ -242,9 +242,8 @@ dfrbp_hv_1 is 2.02 times the kit's sg13g2_dfrbp_1 (52.6 um2), against an aim of 
 It stays within the tapless cap of 39 sites. Its width is set by the 16 columns and seven diffusion
 breaks of its column order, not by routing. Its routes use six Metal2 tracks (site centres at 3.60,
 7.44, 7.92, 8.88, 12.72 and 14.16) and 13 Via1. ``yarrow-deck cells --rules rules/sg13g2_hv.toml --out
-build`` prints the router's time for the cell, which was 0.32 s and 0.43 s in the two fresh-clone CI
-runs pinned to two cores (``taskset -c 0,1``) after the flip-flop's last change. The router runs in
-one thread.
+build`` prints the router's time for the cell, which was 0.20 s and 0.26 s in two builds of the
+flip-flop's last change on the 8-core workplace. The router runs in one thread.
 
 The pmos width of inv_hv_1 comes from ``make sizing``, a schematic fanout-of-four sweep at the
 typical corner (tt, 3.3 V, 25 C) with a 100 ps input ramp and no wiring. At 2.5 um the falling and

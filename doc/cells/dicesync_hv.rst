@@ -125,7 +125,7 @@ hardening deck.
      - 12
 
 The cell is 81 sites, 38.88 x 6.72 um, 261.27 um2 (``dicesync_hv_plain.area_um2`` of signoff). Its
-wiring is 63.1 fF (``dicesync_hv_plain.wiring_fF``), against 23.8 fF in dfrbp_hv_1.
+wiring is 63.1 fF (``dicesync_hv_plain.wiring_fF``), against 25.0 fF in dfrbp_hv_1.
 
 .. list-table::
    :header-rows: 1
