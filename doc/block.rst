@@ -622,6 +622,6 @@ buf_hv_1, buf_hv_4, tiehi_hv, tielo_hv and inv_hv_1 together 4.9 s, dfrbp_hv_1 3
 orientations), rstsync_hv 93 s, and dicesync_hv_plain 687 s. dicesync_hv_plain's pin access was
 nearly all of that build's routing. This run's pin access was not measured master by master.
 
-The full signoff run (``signoff run signoff/yarrow_hv.toml``) on this block passed the routed check
-(see the closing run in doc/budget.rst). It does not judge the block's timing, antennas or metal
+The full signoff run (``signoff run signoff/yarrow_hv.toml``) on this block passed the routed check,
+in the run whose spec values the datasheets hold (doc/cells/spec/run.toml). It does not judge the block's timing, antennas or metal
 density, which is why the OpenSTA run above stands beside it.
