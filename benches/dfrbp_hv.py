@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.bench import FLOAT, MEASURED, SimulationFailed, environment, simulate as run_deck, time_unit  # noqa: E402
 from yarrow_deck import fo4, liberty  # noqa: E402
 from yarrow_deck.errors import InputError  # noqa: E402
 
@@ -30,13 +27,6 @@ STEP = 9.7e-12
 # Q_N's edge on each CLK edge: the first stores 1, the second 0
 EDGE_TABLES = (("fall", "cell_fall"), ("rise", "cell_rise"))
 Q_LOADS = ("open", "max")
-MEASURED = re.compile(r"^measured (\w+) (\S+)$", re.M)
-FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-class SimulationFailed(Exception):
-    """ngspice did not run, did not give a measure, or an output did not reach its level."""
-
 
 @dataclass(frozen=True)
 class Entries:
@@ -48,14 +38,6 @@ class Entries:
 
 
 # liberty
-
-def time_unit(library) -> float:
-    text = library.value("time_unit")
-    match = re.fullmatch(r"(1|10|100)(ps|ns|us)", text or "")
-    if not match:
-        raise InputError(f"{library.where}: time_unit {text!r} is not read")
-    return int(match.group(1)) * {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}[match.group(2)]
-
 
 def capacitance_unit(library) -> float:
     attribute = library.complex("capacitive_load_unit")
@@ -173,24 +155,9 @@ def measured(text: str, vdd: float, where: str) -> dict:
 
 
 def simulate(q_load: str, entries_: Entries, vdd: float, header, netlist, folder: Path) -> dict:
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not kit.is_file():
-        raise SimulationFailed(f"no kit .spiceinit at {kit}")
-    shutil.copy(kit, folder / ".spiceinit")
     name = f"q_{q_load}"
-    (folder / f"{name}.sp").write_text(deck(q_load, entries_, vdd, header, netlist))
-    try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=600)
-    except FileNotFoundError:
-        raise SimulationFailed("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"ngspice ran past 600 s on {name}.sp") from None
-    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SimulationFailed(f"ngspice exited with {run.returncode} on {folder / name}.sp")
-    return measured(run.stdout, vdd, f"{folder / name}.out")
+    text = run_deck(name, deck(q_load, entries_, vdd, header, netlist), folder)
+    return measured(text, vdd, f"{folder / name}.out")
 
 
 # figures
@@ -209,10 +176,7 @@ def main(argv=None) -> int:
                         help="Liberty file, {corner} standing for the corner's name (default %(default)s)")
     args = parser.parse_args(argv)
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner, vdd, header, netlist, folder = environment()
     except (KeyError, ValueError) as error_:
         print(f"{CELL} bench: signoff's environment is incomplete ({error_})", file=sys.stderr)
         return 2

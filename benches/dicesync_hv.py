@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 import itertools
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.bench import FLOAT, MEASURED, SimulationFailed, environment, simulate  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
@@ -30,8 +30,6 @@ CHECK = STRIKE + 1.5 * NS
 BATCH = 2
 PHASES = {"master": "high", "slave": "low"}
 PORTS = {DICE: ["clk", "d", "reset_b", "q", "vdd", "vss"], PLAIN: ["clk", "d", "reset_b", "q", "q_n", "vdd", "vss"]}
-MEASURED = re.compile(r"^measured (\w+) (\S+)$", re.M)
-FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # reset stimulus: CLK and RESET_B as (time, level) steps, D high throughout
 EDGE = 0.1 * NS
@@ -42,10 +40,6 @@ SETTLE = 1 * NS
 RESET_STOP = 13.5 * NS
 # (RESET_B falls, end of the window): with CLK low, then with CLK high
 RESET_WINDOWS = [(3 * NS, 6.5 * NS), (9.5 * NS, RESET_STOP)]
-
-
-class SimulationFailed(Exception):
-    """ngspice did not run, did not give a measure, or the cell did not hold its value before the pulse."""
 
 
 class BracketFailed(Exception):
@@ -263,27 +257,6 @@ def reset_deck(vdd: float, header, netlist) -> str:
 
 # ngspice
 
-def simulate(name: str, text: str, folder: Path) -> str:
-    """ngspice's output of one deck, run on one thread."""
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not kit.is_file():
-        raise SimulationFailed(f"no kit .spiceinit at {kit}")
-    shutil.copy(kit, folder / ".spiceinit")
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=600)
-    except FileNotFoundError:
-        raise SimulationFailed("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"ngspice ran past 600 s on {name}.sp") from None
-    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SimulationFailed(f"ngspice exited with {run.returncode} on {folder / name}.sp")
-    return run.stdout
-
-
 def measured(text: str, names: list, where: str) -> dict:
     found = {key: float(value) for key, value in MEASURED.findall(text) if FLOAT.fullmatch(value)}
     lost = [name for name in names if name not in found]
@@ -412,10 +385,8 @@ def run(vdd: float, header, netlist, folder: Path) -> tuple:
 
 def main() -> int:
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner, vdd, header, netlist, folder = environment()
+        header, netlist = Path(header), Path(netlist)
     except (KeyError, ValueError) as error:
         print(f"dicesync_hv bench: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 2

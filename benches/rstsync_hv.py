@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -12,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.bench import FLOAT, MEASURED, SimulationFailed, environment, simulate as run_deck, time_unit  # noqa: E402
 from yarrow_deck import liberty  # noqa: E402
 from yarrow_deck.errors import InputError  # noqa: E402
 
@@ -35,13 +32,6 @@ EDGES_PER_GROUP = 3
 ASSERT = 33 * NS
 RELEASE_AFTER_ASSERT = 38 * NS
 PULSE = 73 * NS
-MEASURED = re.compile(r"^measured (\w+) (\S+)$", re.M)
-FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-class SimulationFailed(Exception):
-    """ngspice did not run, or did not give the stimulus' own crossings."""
-
 
 @dataclass(frozen=True)
 class Release:
@@ -93,14 +83,6 @@ def least_reset_pulse(path) -> float:
     if not FLOAT.fullmatch(text) or not float(text) > 0:
         raise InputError(f"{pin.where}: min_pulse_width_low of RESET_B is {text!r}, not a positive number")
     return float(text) * time_unit(library)
-
-
-def time_unit(library) -> float:
-    text = library.value("time_unit")
-    match = re.fullmatch(r"(1|10|100)(ps|ns|us)", text or "")
-    if not match:
-        raise InputError(f"{library.where}: time_unit {text!r} is not read")
-    return int(match.group(1)) * {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}[match.group(2)]
 
 
 def pulse_slew(settings) -> float:
@@ -199,32 +181,14 @@ def deck(plan: Schedule, vdd: float, header, netlist) -> str:
 
 def simulate(plan: Schedule, vdd: float, header, netlist, folder: Path) -> dict:
     """Every measure of the deck that ngspice gave, by name."""
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not kit.is_file():
-        raise SimulationFailed(f"no kit .spiceinit at {kit}")
-    shutil.copy(kit, folder / ".spiceinit")
     name = f"clk_{plan.level}"
-    (folder / f"{name}.sp").write_text(deck(plan, vdd, header, netlist))
-    try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=600)
-    except FileNotFoundError:
-        raise SimulationFailed("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationFailed(f"ngspice ran past 600 s on {name}.sp") from None
-    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SimulationFailed(f"ngspice exited with {run.returncode} on {folder / name}.sp")
-    return measured(run.stdout, plan, f"{folder / name}.out")
+    text = run_deck(name, deck(plan, vdd, header, netlist), folder)
+    return measured(text, plan, f"{folder / name}.out")
 
 
 def measured(text: str, plan: Schedule, where: str) -> dict:
     """The measures that ngspice printed, which must hold every crossing of the stimulus."""
-    found = {}
-    for key, value in MEASURED.findall(text):
-        if FLOAT.fullmatch(value):
-            found[key] = float(value)
+    found = {key: float(value) for key, value in MEASURED.findall(text) if FLOAT.fullmatch(value)}
     stimulus = [f"clock{index}" for index in range(1, EDGES_PER_GROUP * len(CLOCK_GROUPS) + 1)]
     stimulus += [f"release{index}" for index in range(len(plan.releases))]
     lost = [key for key in stimulus if key not in found]
@@ -281,10 +245,7 @@ def main(argv=None) -> int:
                         help="Liberty file, {corner} standing for the corner's name (default %(default)s)")
     args = parser.parse_args(argv)
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner, vdd, header, netlist, folder = environment()
     except (KeyError, ValueError) as error:
         print(f"rstsync_hv bench: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 2

@@ -1,0 +1,57 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from yarrow_deck.errors import InputError
+
+MEASURED = re.compile(r"^measured (\w+) (\S+)$", re.M)
+FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+TIMEOUT = 600
+
+
+class SimulationFailed(Exception):
+    """ngspice did not run, or its output lacks what the bench needs."""
+
+
+def environment():
+    """Corner, vdd, header, netlist and run folder that signoff sets; KeyError or ValueError when one is
+    missing or garbled."""
+    return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
+
+
+def simulate(name: str, text: str, folder: Path) -> str:
+    """ngspice's output of one deck, run on one thread in the folder beside the kit's .spiceinit."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not kit.is_file():
+        raise SimulationFailed(f"no kit .spiceinit at {kit}")
+    shutil.copy(kit, folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise SimulationFailed("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"ngspice ran past {TIMEOUT} s on {name}.sp") from None
+    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SimulationFailed(f"ngspice exited with {run.returncode} on {folder / name}.sp")
+    return run.stdout
+
+
+def measures(text: str) -> dict:
+    """Every measure that the deck echoed as a number, by name."""
+    return {key: float(value) for key, value in MEASURED.findall(text) if FLOAT.fullmatch(value)}
+
+
+def time_unit(library) -> float:
+    """The Liberty's time_unit in seconds."""
+    text = library.value("time_unit")
+    match = re.fullmatch(r"(1|10|100)(ps|ns|us)", text or "")
+    if not match:
+        raise InputError(f"{library.where}: time_unit {text!r} is not read")
+    return int(match.group(1)) * {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}[match.group(2)]
