@@ -138,7 +138,11 @@ where Q must also end within 10% of its rail). The transient ends one time step 
 the reset is released late. A pulse succeeds when Q ends at the level the pulse sets. The RESET_B
 pulse is taken with CLK held low and again with CLK held high over it, and the wider is kept, because
 with CLK high the master is cleared only through its keeper: a short pulse then drops Q, which returns
-high when RESET_B rises. Every least width is grown by the pulse margin of cells/characterisation.toml
+high when RESET_B rises. A CLK pulse is taken storing 1 and again storing 0, and the wider is kept,
+because a flip-flop may write one level more slowly than the other (dicesync_hv_plain writes a 1 into
+its master through the master's own loop). The high pulse stores 1 after the release and stores 0
+after a wide edge has stored 1. The low pulse comes after an edge that stores 1 - D, with D moving
+while CLK is high. Every least width is grown by the pulse margin of cells/characterisation.toml
 (10%), so that a pulse of the written width clears or stores with room for a testbench whose edges
 fall elsewhere. Each value is bisected to 1 ps in one ngspice process in pipe mode. The first point of a table starts from a
 4 ns bracket, and every later point from a 20 ps bracket centred on the plane through its three
@@ -346,18 +350,15 @@ disturbed at 0.7 times its value and a negative one at 1.3 times. A value whose 
    * - figure
      - works when
      - states
-   * - RESET_B low width, dfrbp_hv_1
+   * - RESET_B low width, dfrbp_hv_1 and dicesync_hv_plain
      - Q falls from a stored 1 and stays low
      - CLK held low, CLK held high
    * - RESET_B low width, rstsync_hv
      - RST_B falls from 1, stays low through the next edge and rises on the second
      - CLK held low, CLK held high
-   * - CLK high width, dfrbp_hv_1
-     - one high pulse stores D = 1
-     - one
-   * - CLK low width, dfrbp_hv_1
-     - one low pulse after D has fallen stores 0
-     - one
+   * - CLK high and low width, dfrbp_hv_1 and dicesync_hv_plain
+     - one high pulse, or one low pulse after D has moved while CLK was high, stores D
+     - stores 1, stores 0
    * - CLK high width, rstsync_hv
      - after the release, two high pulses raise RST_B
      - one

@@ -318,3 +318,9 @@ Faults found in the cells
      - high
      - Q_N has an inverter of its own from ``sb``.
      - Spec row dfrbp_qn_delay_error, Q open and at max_capacitance, typ and slow.
+   * - F2
+     - A CLK low pulse of dicesync_hv_plain's Liberty width lost a rising D, because only pulses
+       storing 0 were taken.
+     - high
+     - Each clock pulse is taken storing 1 and storing 0, and the wider is written.
+     - tests/test_second_simulation.py, both states, typ and slow.

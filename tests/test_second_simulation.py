@@ -243,30 +243,38 @@ def clear_synchroniser(bench: Bench, name: str, width: float, clock_high: bool) 
     return found["highest"] < 0.1 * vdd and found["end"] > 0.9 * vdd
 
 
-def flop_clock_high(bench: Bench, name: str, width: float, _state=None) -> bool:
-    """The flip-flop out of reset with D high, and one CLK high pulse of width: Q must store 1."""
+def flop_clock_high(bench: Bench, name: str, width: float, value: int) -> bool:
+    """The flip-flop out of reset holding 1 - value, and one CLK high pulse of width with D at value: Q must
+    store value. Holding 1 takes a first edge of its own."""
     vdd, slew = bench.vdd, pulse_slew()
-    edge = 3 * NS
+    edge = 5 * NS
     stop = edge + width + 5 * NS
-    sources = [ramps("RESET_B", 0, [(1 * NS, 1)], slew, vdd), ramps("D", 1, [], slew, vdd),
-               ramps("CLK", 0, [(edge, 1), (edge + width, 0)], slew, vdd), *bench.outputs()]
+    clock = [(edge, 1), (edge + width, 0)]
+    data = []
+    if value == 0:
+        clock = [(2 * NS, 1), (3.5 * NS, 0)] + clock
+        data = [(3 * NS, 0)]
+    sources = [ramps("RESET_B", 0, [(1 * NS, 1)], slew, vdd), ramps("D", 1, data, slew, vdd),
+               ramps("CLK", 0, clock, slew, vdd), *bench.outputs()]
     found = bench.run(name, sources, stop, {"before": f"find v(Q) at={edge - 0.1 * NS:.6g}",
                                             "end": f"find v(Q) at={stop:.6g}"})
-    assert found["before"] < 0.1 * vdd, f"{name}: Q at {found['before']:.3g} V before the pulse"
-    return found["end"] > 0.9 * vdd
+    assert abs(found["before"] - (1 - value) * vdd) < 0.1 * vdd, f"{name}: Q at {found['before']:.3g} V before the pulse"
+    return abs(found["end"] - value * vdd) < 0.1 * vdd
 
 
-def flop_clock_low(bench: Bench, name: str, width: float, _state=None) -> bool:
-    """The flip-flop stores 1, D falls while CLK is high, and CLK is low for width: Q must store 0."""
+def flop_clock_low(bench: Bench, name: str, width: float, value: int) -> bool:
+    """The flip-flop stores 1 - value at a first edge, D moves to value while CLK is high, and CLK is low
+    for width: Q must store value at the edge that ends the pulse."""
     vdd, slew = bench.vdd, pulse_slew()
     fall = 5 * NS
     stop = fall + width + 5 * NS
-    sources = [ramps("RESET_B", 0, [(1 * NS, 1)], slew, vdd), ramps("D", 1, [(3.5 * NS, 0)], slew, vdd),
+    sources = [ramps("RESET_B", 0, [(1 * NS, 1)], slew, vdd),
+               ramps("D", 1 - value, [(3.5 * NS, value)], slew, vdd),
                ramps("CLK", 0, [(2 * NS, 1), (fall, 0), (fall + width, 1)], slew, vdd), *bench.outputs()]
     found = bench.run(name, sources, stop, {"before": f"find v(Q) at={fall - 0.1 * NS:.6g}",
                                             "end": f"find v(Q) at={stop:.6g}"})
-    assert found["before"] > 0.9 * vdd, f"{name}: Q at {found['before']:.3g} V before the pulse"
-    return found["end"] < 0.1 * vdd
+    assert abs(found["before"] - (1 - value) * vdd) < 0.1 * vdd, f"{name}: Q at {found['before']:.3g} V before the pulse"
+    return abs(found["end"] - value * vdd) < 0.1 * vdd
 
 
 def synchroniser_clock_high(bench: Bench, name: str, width: float, _state=None) -> bool:
@@ -298,17 +306,19 @@ def synchroniser_clock_low(bench: Bench, name: str, width: float, _state=None) -
 
 # every least pulse width of the library, none of which signoff's arcs check simulates. A clear pulse
 # is judged with CLK held low and held high over it, because with CLK high the master is cleared only
-# through its weak keeper and the Liberty width is the wider of the two.
+# through its weak keeper, and a clock pulse of a flip-flop storing 1 and storing 0, because a write of
+# 1 and of 0 take different paths; each Liberty width is the widest of its states.
+STORES = {"stores_1": 1, "stores_0": 0}
 PULSES = {
     ("dfrbp_hv_1", "RESET_B", "low"): (clear_flop, {"clock_low": False, "clock_high": True}),
-    ("dfrbp_hv_1", "CLK", "high"): (flop_clock_high, {"single": None}),
-    ("dfrbp_hv_1", "CLK", "low"): (flop_clock_low, {"single": None}),
+    ("dfrbp_hv_1", "CLK", "high"): (flop_clock_high, STORES),
+    ("dfrbp_hv_1", "CLK", "low"): (flop_clock_low, STORES),
     ("rstsync_hv", "RESET_B", "low"): (clear_synchroniser, {"clock_low": False, "clock_high": True}),
     ("rstsync_hv", "CLK", "high"): (synchroniser_clock_high, {"single": None}),
     ("rstsync_hv", "CLK", "low"): (synchroniser_clock_low, {"single": None}),
     ("dicesync_hv_plain", "RESET_B", "low"): (clear_flop, {"clock_low": False, "clock_high": True}),
-    ("dicesync_hv_plain", "CLK", "high"): (flop_clock_high, {"single": None}),
-    ("dicesync_hv_plain", "CLK", "low"): (flop_clock_low, {"single": None}),
+    ("dicesync_hv_plain", "CLK", "high"): (flop_clock_high, STORES),
+    ("dicesync_hv_plain", "CLK", "low"): (flop_clock_low, STORES),
 }
 BENCHES = {"dfrbp_hv_1": "flop", "rstsync_hv": "synchroniser", "dicesync_hv_plain": "dice"}
 WIDTHS = list(PULSES)

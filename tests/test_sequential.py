@@ -301,6 +301,52 @@ def test_pulses_of_the_synchroniser():
     assert clear.stored == 0
 
 
+def test_clock_pulses_of_the_synchroniser_have_one_state():
+    sync = offline(SYNC, {"RST_B": "IQ2"})
+    assert sync.pulse_states("clock_high") == [{"sequence": ((), ())}]
+    assert sync.pulse_states("clock_low") == [{"sequence": ((), ())}]
+    assert sync.pulse_states("clear_low") == [{"clock_high": False}, {"clock_high": True}]
+
+
+def test_clock_pulses_of_the_flop_store_1_and_store_0():
+    flop = offline(FLOP, {"Q": "IQ", "Q_N": "!IQ"}, ("CLK", "D", "RESET_B"))
+    assert flop.pulse_states("clock_high") == [{"sequence": ((1,),)}, {"sequence": ((1,), (0,))}]
+    assert flop.pulse_states("clock_low") == [{"sequence": ((1,), (0,))}, {"sequence": ((1,), (0,), (1,))}]
+    width = 0.3e-9
+    stored = [flop.pulse(kind, width, **state).stored
+              for kind in ("clock_high", "clock_low") for state in flop.pulse_states(kind)]
+    assert stored == [1, 0, 0, 1]
+
+
+def test_clock_high_pulse_storing_0_follows_a_wide_edge_that_stores_1():
+    flop = offline(FLOP, {"Q": "IQ", "Q_N": "!IQ"}, ("CLK", "D", "RESET_B"))
+    width = 0.3e-9
+    trial = flop.pulse("clock_high", width, sequence=((1,), (0,)))
+    events = trial.waves["CLK"].events
+    assert [level for _, level in events] == [1, 0, 1, 0]
+    first_high, last_high = events[1][0] - events[0][0], events[3][0] - events[2][0]
+    assert last_high == pytest.approx(width) and first_high > 3 * width
+    (change, level), = trial.waves["D"].events
+    assert level == 0 and events[1][0] < change < events[2][0]
+
+
+def test_clock_low_pulse_storing_1_takes_d_rising_while_the_clock_is_high():
+    flop = offline(FLOP, {"Q": "IQ", "Q_N": "!IQ"}, ("CLK", "D", "RESET_B"))
+    width = 0.3e-9
+    trial = flop.pulse("clock_low", width, sequence=((1,), (0,), (1,)))
+    events = trial.waves["CLK"].events
+    assert [level for _, level in events] == [1, 0, 1, 0, 1]
+    assert events[4][0] - events[3][0] == pytest.approx(width)
+    (_, fall), (rise_time, rise) = trial.waves["D"].events
+    assert (fall, rise) == (0, 1) and events[2][0] < rise_time < events[3][0]
+
+
+def test_a_sequence_whose_last_edge_leaves_the_output_is_refused():
+    flop = offline(FLOP, {"Q": "IQ", "Q_N": "!IQ"}, ("CLK", "D", "RESET_B"))
+    with pytest.raises(InputError, match="does not move Q"):
+        flop.returning(((1,), (1,)), "Q")
+
+
 @pytest.mark.parametrize("storage, functions, inputs", [(SYNC, {"RST_B": "IQ2"}, ("CLK", "RESET_B")),
                                                        (FLOP, {"Q": "IQ"}, ("CLK", "D", "RESET_B"))])
 def test_clear_pulse_with_the_clock_high_holds_the_clock_over_the_pulse(storage, functions, inputs):

@@ -23,9 +23,9 @@ module dicesync_hv_plain (CLK, D, RESET_B, Q);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
     $recrem(posedge RESET_B, posedge CLK, 0.415508, -0.402852);
     // width: min_pulse_width_high of CLK
-    $width(posedge CLK, 0.22487);
+    $width(posedge CLK, 0.24528);
     // width: min_pulse_width_low of CLK
-    $width(negedge CLK, 0.460124);
+    $width(negedge CLK, 0.552507);
     // width: min_pulse_width_low of RESET_B
     $width(negedge RESET_B, 0.502018);
   endspecify

@@ -212,6 +212,9 @@ and 0.490 ns falling, against 0.059 and 0.028 ns (the specify blocks of verilog/
 entries). Its master is written through
 its own loop, so a rising D at slow with 1.6 ns slews needs 1.1 ns of setup (a sweep of the extracted
 netlist), and the slave's high nodes are lifted by pmos of the floor's width through 63 fF of wiring.
+For the same reason a CLK low pulse that stores 1 must be wider than one that stores 0, and the
+least low width of CLK (0.553 ns at typ, 0.903 ns at slow) is that of storing 1, against 0.233 and
+0.360 ns for dfrbp_hv_1 (Characterisation, section Flip-flops).
 RESET_B takes 24.6 fF at typ, six times CLK's 4.4 fF, because it reaches ten gates across all four
 parts.
 

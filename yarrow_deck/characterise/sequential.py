@@ -512,7 +512,33 @@ class Sequential:
         return end > 0.9 * self.vdd if trial.stored else end < 0.1 * self.vdd
 
     # least pulse widths
-    def pulse(self, kind: str, width: float, clock_high: bool = False) -> Trial:
+    def returning(self, base: tuple, port: str):
+        """base and one more data vector whose edge moves port back from base's last edge, or None where
+        the data allow none."""
+        edge = dict(self.model.moves(base, self.outputs)[-1]).get(port)
+        if edge is None:
+            raise InputError(f"{self.where}: the last edge of {base} does not move {port}")
+        for levels in self.model.vectors(1):
+            moved = dict(self.model.moves(base + (levels,), self.outputs)[-1]).get(port)
+            if moved is not None and moved != edge:
+                return base + (levels,)
+        return None
+
+    def pulse_states(self, kind: str) -> list:
+        """The variants of a pulse whose least widths are taken: the clear pulse with the clock held low
+        and high, and a clock pulse that writes the watched output's level and, where the data allow,
+        the other one."""
+        if kind == "clear_low":
+            return [{"clock_high": False}, {"clock_high": True}]
+        port = self.watch if kind == "clock_high" else self.moves[-1][0][0]
+        base = self.setting if kind == "clock_high" else self.sequence
+        states = [{"sequence": base}]
+        back = self.returning(base, port)
+        if back is not None:
+            states.append({"sequence": back})
+        return states
+
+    def pulse(self, kind: str, width: float, clock_high: bool = False, sequence: tuple | None = None) -> Trial:
         slew = self.values["pulse_slew"] * 1e-9
         load = self.values["capacitance_load"] * 1e-12
         gap = self.spacing(load, slew)
@@ -520,29 +546,34 @@ class Sequential:
         first = release + gap
         model = self.model
         if kind == "clock_high":
-            # every high phase of the setting is the pulse
-            rises = [first + (width + gap) * number for number in range(len(self.setting))]
+            # the setting's high phases are all the pulse; a longer sequence ends in the one pulse
+            sequence = sequence or self.setting
+            highs = [width] * len(sequence) if sequence == self.setting else [gap] * (len(sequence) - 1) + [width]
+            rises = [first]
+            for high in highs[:-1]:
+                rises.append(rises[-1] + high + gap)
+            falls = [rise + high for rise, high in zip(rises, highs)]
             waves = {self.clear: Wave(slow, 0, [(release, 1)]),
-                     **self.data_waves(self.setting, [rise + width + gap / 2 for rise in rises[:-1]]),
-                     self.clock: Wave(slew, 0, sorted([(rise, 1) for rise in rises]
-                                                      + [(rise + width, 0) for rise in rises]))}
+                     **self.data_waves(sequence, [fall + gap / 2 for fall in falls[:-1]]),
+                     self.clock: Wave(slew, 0, sorted([(rise, 1) for rise in rises] + [(fall, 0) for fall in falls]))}
             watch = self.watch
-            stored = model.seen(model.run(self.setting)[-1])[watch]
+            stored = model.seen(model.run(sequence)[-1])[watch]
         elif kind == "clock_low":
             # the low phase before the last edge of the sequence is the pulse
-            if len(self.sequence) < 2:
+            sequence = sequence or self.sequence
+            if len(sequence) < 2:
                 raise InputError(f"{self.where}: the clock low pulse needs an edge before the one it watches")
             rises, falls = [first], []
-            for _ in self.sequence[2:]:
+            for _ in sequence[2:]:
                 falls.append(rises[-1] + gap)
                 rises.append(rises[-1] + 2 * gap)
             low = rises[-1] + 2 * gap
             changes = [fall + gap / 2 for fall in falls] + [rises[-1] + gap]
-            waves = {self.clear: Wave(slow, 0, [(release, 1)]), **self.data_waves(self.sequence, changes),
+            waves = {self.clear: Wave(slow, 0, [(release, 1)]), **self.data_waves(sequence, changes),
                      self.clock: Wave(slew, 0, sorted([(rise, 1) for rise in rises] + [(fall, 0) for fall in falls]
                                                       + [(low, 0), (low + width, 1)]))}
             watch = self.moves[-1][0][0]
-            stored = model.seen(model.run(self.sequence)[-1])[watch]
+            stored = model.seen(model.run(sequence)[-1])[watch]
         elif kind == "clear_low":
             # after the pulse, the edges before the last of the setting must show every state cleared; with
             # the clock high, one more edge holding the last data comes before the pulse and the clock falls
@@ -581,15 +612,15 @@ class Sequential:
         sources = self.deck_sources() + nodeset_lines(self.start_state(self.pulse("clock_high", 1e-9)))
         with self.cell.runner.session(self.cell.key, name, self.cell.deck("pulses", sources, [])) as session:
             for kind in PULSES:
-                # the clear pulse is taken with the clock held low and held high, and the wider one is written
+                # the widest of the pulse's states is written
                 least = []
-                for clock_high in (False, True) if kind == "clear_low" else (False,):
+                for state in self.pulse_states(kind):
 
-                    def passes(width, kind=kind, clock_high=clock_high):
+                    def passes(width, kind=kind, state=state):
                         # a pulse narrower than its own ramps never reaches the rail
                         if width < slew / RAMP:
                             return False
-                        trial = self.pulse(kind, width, clock_high)
+                        trial = self.pulse(kind, width, **state)
                         with self.lock:
                             self.result.trials += 1
                         control = trial.control("t", self.vdd, measure_names(trial.measures), self.outputs)
@@ -597,7 +628,9 @@ class Sequential:
                         return self.judge_end(trial, end)
 
                     low = slew / RAMP
-                    where = f"{self.where}: {kind} pulse" + (" with the clock high" if clock_high else "")
+                    where = f"{self.where}: {kind} pulse" + (" with the clock high" if state.get("clock_high") else "")
+                    if "sequence" in state:
+                        where += f" after the data {state['sequence']}"
                     least.append(bisect(passes, low, low + self.values["first_bracket"][1] * 1e-9 * 2,
                                         self.values["resolution"] * 1e-12, self.values["widenings"],
                                         self.values["trials_per_point"], where))
