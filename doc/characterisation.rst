@@ -135,7 +135,8 @@ the clear tables, which start from the stored state (see below).
 A constraint is the least value at which the capture still succeeds: Q must be past 50% of its new
 level at the check, 10% past its settled clock-to-Q (taken with the constraint 2 ns wide of the edge,
 where Q must also end within 10% of its rail). The transient ends one time step after the check. Removal succeeds when Q stays within 10% of ground after
-the reset is released late. A pulse succeeds when Q ends at the level the pulse sets. The RESET_B
+the reset is released late. Recovery starts from one clock edge during the reset, the state that a
+running clock leaves, and removal from a clock held low through the reset. A pulse succeeds when Q ends at the level the pulse sets. The RESET_B
 pulse is taken with CLK held low and again with CLK held high over it, and the wider is kept, because
 with CLK high the master is cleared only through its keeper: a short pulse then drops Q, which returns
 high when RESET_B rises. A CLK pulse is taken storing 1 and again storing 0, and the wider is kept,
@@ -298,12 +299,14 @@ The characteriser is the package ``yarrow_deck/characterise``.
 
 No module imports one that imports it back, which tests/test_characterise.py checks.
 
-IQ1 has until the second edge to settle, so the boundaries of recovery and removal of rstsync_hv
-meet: the first edge counts when RESET_B rises up to 0.56 ns after it (typ, both slews 0.4 ns),
-while CLK is still high, and does not count when RESET_B rises later. The pushout of the flip-flop's
-recovery never reaches RST_B, so each entry of both tables is moved from its boundary to the safe
-side by the edge margin of cells/characterisation.toml (10% of its distance from the edge), which
-leaves a window between the two. The Verilog model does not show the early count, because there an
+IQ1 has until the second edge to settle, so the first edge of rstsync_hv counts even when RESET_B
+rises after it, while CLK is still high. At typ with both slews 0.4 ns it counts when RESET_B rises
+up to 0.52 ns after the edge if the clock ran through the reset, and up to 0.59 ns after it if the
+clock was stopped low (the committed Liberty's middle entries of recovery and removal, less the edge
+margin). Recovery is taken from the running clock and removal from the stopped one, the worse start
+of each. The pushout of the flip-flop's recovery never reaches RST_B, so each entry of both tables is
+moved from its boundary to the safe side by the edge margin of cells/characterisation.toml (10% of
+its distance from the edge), which leaves a window between the two. The Verilog model does not show the early count, because there an
 edge taken during the reset never counts.
 
 Checks of the figures
@@ -368,10 +371,10 @@ disturbed at 0.7 times its value and a negative one at 1.3 times. A value whose 
    * - recovery of RESET_B, rstsync_hv
      - the release before the first edge (after it, for a negative value) lets that edge count,
        so RST_B rises on the second
-     - one, at the slews of the table's middle point
+     - CLK stopped and running during the reset, at the slews of the table's middle point
    * - removal of RESET_B, rstsync_hv
      - the release after the first edge keeps that edge from counting, so RST_B rises on the third
-     - one, at the slews of the table's middle point
+     - CLK stopped and running during the reset, at the slews of the table's middle point
 
 With CLK held low over the clear pulse only the slaves are cleared, in about half the time, so at the
 disturbed width only the state with CLK high fails. The rise_power entry of RST_B at the fifth slew

@@ -324,3 +324,8 @@ Faults found in the cells
      - high
      - Each clock pulse is taken storing 1 and storing 0, and the wider is written.
      - tests/test_second_simulation.py, both states, typ and slow.
+   * - F3
+     - A release at the Liberty's recovery after a clock edge during the reset missed the edge.
+     - medium
+     - Recovery is taken after a clock edge during the reset.
+     - Spec rows dfrbp_recovery_running_clock and rstsync_recovery_running_clock.

@@ -324,13 +324,15 @@ BENCHES = {"dfrbp_hv_1": "flop", "rstsync_hv": "synchroniser", "dicesync_hv_plai
 WIDTHS = list(PULSES)
 
 
-def release(bench: Bench, name: str, after: float, reset_slew: float, clock_slew: float) -> int:
-    """The rising CLK edge on which RST_B rises, counted from the first, with RESET_B released after that
-    first edge (before it when negative)."""
+def release(bench: Bench, name: str, after: float, reset_slew: float, clock_slew: float, running: bool) -> int:
+    """The rising CLK edge on which RST_B rises, counted from the first after 5 ns, with RESET_B released
+    after that edge (before it when negative). A running clock also rises and falls once during the reset."""
     vdd = bench.vdd
-    edges = [3 * NS, 8 * NS, 13 * NS]
+    edges = [8 * NS, 13 * NS, 18 * NS]
     stop = edges[-1] + 2 * NS
     clock = sorted([(edge, 1) for edge in edges] + [(edge + 2.5 * NS, 0) for edge in edges[:-1]])
+    if running:
+        clock = [(3 * NS, 1), (5.5 * NS, 0)] + clock
     sources = [ramps("RESET_B", 0, [(edges[0] + after, 1)], reset_slew, vdd),
                ramps("CLK", 0, clock, clock_slew, vdd), *bench.outputs()]
     samples = {"second": edges[1] - 0.4 * NS, "third": edges[2] - 0.4 * NS, "end": stop}
@@ -399,17 +401,20 @@ def test_least_pulse_width(request, corner, cell, pin, level):
 
 @pytest.mark.parametrize("kind", ["recovery_rising", "removal_rising"], ids=["recovery", "removal"])
 def test_release_against_the_clock(synchroniser, corner, kind):
-    """RST_B rises on the second edge when the first one counts, and on the third when it does not.
-    Recovery is the least time from the release to the edge, removal from the edge to the release."""
+    """RST_B rises on the second edge when the first one counts, and on the third when it does not, with the
+    clock stopped and running during the reset. Recovery is the least time from the release to the edge,
+    removal from the edge to the release."""
     table = constraint(corner, kind)
     value = table.values[1][1] * NS
     slews = table.index_1[1] * NS, table.index_2[1] * NS
     works = 2 if kind == "recovery_rising" else 3
     sign = -1 if kind == "recovery_rising" else 1
-    found = release(synchroniser, f"{kind}_value", sign * value, *slews)
-    short = release(synchroniser, f"{kind}_short", sign * disturbed(value), *slews)
-    judge(f"rstsync_hv {kind} at {corner} ({value / NS:.4g} ns)", {"edge": found == works},
-          {"edge": short == works})
+    states = {"stopped": False, "running": True}
+    at_value = {state: release(synchroniser, f"{kind}_{state}_value", sign * value, *slews, running) == works
+                for state, running in states.items()}
+    short = {state: release(synchroniser, f"{kind}_{state}_short", sign * disturbed(value), *slews, running) == works
+             for state, running in states.items()}
+    judge(f"rstsync_hv {kind} at {corner} ({value / NS:.4g} ns)", at_value, short)
 
 
 # internal energy of RST_B

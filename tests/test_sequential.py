@@ -266,9 +266,12 @@ def test_recovery_and_removal_time_the_first_edge_and_watch_the_second():
     sync = offline(SYNC, {"RST_B": "IQ2"})
     value = 0.3e-9
     recovery = sync.constraint("recovery", value, 0.05e-9, 0.05e-9)
-    first, second = clock_rises(recovery.waves["CLK"])
+    during, first, second = clock_rises(recovery.waves["CLK"])
     (release, _), = recovery.waves["RESET_B"].events
     assert first - release == pytest.approx(value)
+    # one edge of a running clock comes and goes during the reset
+    (_, up), (fall, down) = recovery.waves["CLK"].events[:2]
+    assert (up, down) == (1, 0) and during < fall < release - 0.05e-9 / stimulus.RAMP
     assert recovery.times["edge"] == second and recovery.stored == 1
     assert "rise=1" in recovery.measures[0]
     removal = sync.constraint("removal", value, 0.05e-9, 0.05e-9)
@@ -280,6 +283,23 @@ def test_recovery_and_removal_time_the_first_edge_and_watch_the_second():
     assert removal.stop > second
     with pytest.raises(InputError, match="setup_rise needs a data pin"):
         sync.constraint("setup_rise", value, 0.05e-9, 0.05e-9)
+
+
+@pytest.mark.parametrize("value", [-0.3e-9, 0.3e-9, 1.5e-9])
+@pytest.mark.parametrize("storage, functions, inputs", [(SYNC, {"RST_B": "IQ2"}, ("CLK", "RESET_B")),
+                                                       (FLOP, {"Q": "IQ", "Q_N": "!IQ"}, ("CLK", "D", "RESET_B"))])
+def test_recovery_alone_starts_from_a_clock_edge_during_the_reset(storage, functions, inputs, value):
+    cell = offline(storage, functions, inputs)
+    slew = 0.05e-9
+    ramp = slew / stimulus.RAMP
+    recovery = cell.constraint("recovery", value, slew, slew)
+    (release, _), = recovery.waves["RESET_B"].events
+    events = recovery.waves["CLK"].events
+    assert [level for _, level in events[:2]] == [1, 0]
+    assert events[1][0] + ramp < release - ramp
+    assert len(clock_rises(recovery.waves["CLK"])) == len(cell.setting) + 1
+    removal = cell.constraint("removal", abs(value), slew, slew)
+    assert len(clock_rises(removal.waves["CLK"])) == len(cell.setting)
 
 
 def test_pulses_of_the_synchroniser():

@@ -27,7 +27,7 @@ module dfrbp_hv_1 (CLK, D, RESET_B, Q, Q_N);
     // setup: fall_constraint values[1][1] of setup_rising CLK to D; hold: fall_constraint values[1][1] of hold_rising CLK to D (index_1 0.4 ns, index_2 0.4 ns)
     $setuphold(posedge CLK, negedge D, 0.0282422, 0.0936328);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
-    $recrem(posedge RESET_B, posedge CLK, -0.294648, 0.582617);
+    $recrem(posedge RESET_B, posedge CLK, -0.285469, 0.582617);
     // width: min_pulse_width_high of CLK
     $width(posedge CLK, 0.235612);
     // width: min_pulse_width_low of CLK

@@ -21,7 +21,7 @@ module dicesync_hv_plain (CLK, D, RESET_B, Q);
     // setup: fall_constraint values[1][1] of setup_rising CLK to D; hold: fall_constraint values[1][1] of hold_rising CLK to D (index_1 0.4 ns, index_2 0.4 ns)
     $setuphold(posedge CLK, negedge D, 0.490234, -0.370156);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
-    $recrem(posedge RESET_B, posedge CLK, 0.415508, -0.402852);
+    $recrem(posedge RESET_B, posedge CLK, 0.415859, -0.402852);
     // width: min_pulse_width_high of CLK
     $width(posedge CLK, 0.24528);
     // width: min_pulse_width_low of CLK

@@ -21,7 +21,7 @@ module rstsync_hv (CLK, RESET_B, RST_B);
     // RST_B rise: repeats fall, no cell_rise in the clear arc; RST_B fall: cell_fall values[2][2] of RESET_B to RST_B (index_1 0.1 ns, index_2 0.04384 pF)
     (RESET_B => RST_B) = (0.377983, 0.377983);
     // recovery: rise_constraint values[1][1] of recovery_rising CLK to RESET_B; removal: rise_constraint values[1][1] of removal_rising CLK to RESET_B (index_1 0.4 ns, index_2 0.4 ns)
-    $recrem(posedge RESET_B, posedge CLK, -0.526746, 0.644188);
+    $recrem(posedge RESET_B, posedge CLK, -0.46691, 0.644188);
     // width: min_pulse_width_high of CLK
     $width(posedge CLK, 0.239909);
     // width: min_pulse_width_low of CLK

@@ -426,15 +426,22 @@ class Sequential:
             stored = 1
         elif kind in ("recovery", "removal"):
             # the release is timed against the first edge, and the last edge of the setting shows whether
-            # the first one counted
+            # the first one counted. Recovery starts from the state that a clock running through the reset
+            # leaves, with one edge ahead of the release, which needs the earlier release; removal keeps the
+            # stopped clock, which needs the later one
             counted = release + gap + (ahead if kind == "recovery" else behind)
+            during = []
+            if kind == "recovery":
+                counted += 2 * gap
+                during = [counted - max(value, 0.0) - 2 * gap]
             rises = [counted + 2 * gap * number for number in range(len(self.setting))]
             falls = [rise + gap for rise in rises[:-1]]
             edge = rises[-1]
             waves = {self.clear: Wave(pin_slew, 0, [(counted - value if kind == "recovery" else counted + value, 1)]),
                      **self.data_waves(self.setting, [fall + gap / 2 for fall in falls]),
-                     self.clock: Wave(clock_slew, 0, sorted([(time, 1) for time in rises]
-                                                            + [(time, 0) for time in falls]))}
+                     self.clock: Wave(clock_slew, 0, sorted([(time, 1) for time in during + rises]
+                                                            + [(time, 0) for time in falls]
+                                                            + [(time + gap, 0) for time in during]))}
             stored = self.model.seen(self.model.run(self.setting)[-1])[self.watch] if kind == "recovery" else None
         else:
             raise InputError(f"unknown constraint {kind}")
