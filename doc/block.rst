@@ -75,8 +75,8 @@ clocked by ``CLK``. Its output ``RST_B`` (net ``rst_b``) is the reset net of the
 and of ``dice0``.
 ``RST_B`` falls as soon as ``RESET_B`` falls, with no clock, and every Q falls with it. ``RST_B``
 rises on the second rising edge of ``CLK`` after ``RESET_B`` rises, so the counter leaves 0000 on the
-third. It then steps through eight states and repeats them, so each port is a square wave of eight
-clock periods.
+third, for a release away from a CLK edge. It then steps through eight states and repeats them, so
+each port is a square wave of eight clock periods.
 
 .. list-table::
    :header-rows: 1

@@ -59,7 +59,7 @@ build/verilog made by `make views`, and signoff's rebuilt check holds them equal
 | tap_hv | ntap to VDD, ptap to VSS (doc/cells/tap_hv.rst) | 0.96 |
 | fill_hv_1, fill_hv_2, fill_hv_4 | wells and rails (doc/cells/fill_hv.rst) | 0.48, 0.96, 1.92 |
 | dfrbp_hv_1 | rising-edge D flip-flop, asynchronous active-low reset (doc/cells/dfrbp_hv_1.rst) | 15.84 |
-| rstsync_hv | reset synchroniser: RST_B low while RESET_B is low, high on the second rising CLK edge after release; two dfrbp_hv_1 and a tap_hv (doc/cells/rstsync_hv.rst) | 32.64 |
+| rstsync_hv | reset synchroniser: RST_B low while RESET_B is low, high on the second rising CLK edge after release (the first when the release closely follows an edge, see Function); two dfrbp_hv_1 and a tap_hv (doc/cells/rstsync_hv.rst) | 32.64 |
 | dicesync_hv_plain | rising-edge D flip-flop of two DICE latches, asynchronous active-low reset; four parts and three tap_hv (doc/cells/dicesync_hv.rst) | 38.88 |
 
 All cells are 6.72 um high on the site `yarrow_hv_site` (0.48 um). The rest of the library, and each
