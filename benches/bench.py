@@ -1,7 +1,9 @@
+import argparse
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from yarrow_deck.errors import InputError
@@ -9,6 +11,7 @@ from yarrow_deck.errors import InputError
 MEASURED = re.compile(r"^measured (\w+) (\S+)$", re.M)
 FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 TIMEOUT = 600
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class SimulationFailed(Exception):
@@ -55,3 +58,35 @@ def time_unit(library) -> float:
     if not match:
         raise InputError(f"{library.where}: time_unit {text!r} is not read")
     return int(match.group(1)) * {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}[match.group(2)]
+
+
+def command(name: str, description: str, measure, argv=None) -> int:
+    """A bench as signoff starts it. measure(liberty, vdd, header, netlist, folder) gives the figures as
+    (name, value) pairs and notes for the log; exit 2 for a missing or garbled input, 1 for a failed
+    simulation."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--liberty", default="lib/yarrow_hv_{corner}.lib",
+                        help="Liberty file, {corner} standing for the corner's name (default %(default)s)")
+    args = parser.parse_args(argv)
+    try:
+        corner, vdd, header, netlist, folder = environment()
+    except (KeyError, ValueError) as error:
+        print(f"{name} bench: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise InputError(f"no file {path}")
+        figures, notes = measure(ROOT / args.liberty.replace("{corner}", corner), vdd, header, netlist, folder)
+    except InputError as error:
+        print(f"{name} bench: {error}", file=sys.stderr)
+        return 2
+    except SimulationFailed as error:
+        print(f"{name} bench: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in figures:
+        print(f"{figure} = {value:.6g}")
+    for note in notes:
+        print(f"{name} bench: {note}", file=sys.stderr)
+    return 0

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.bench import FLOAT, MEASURED, SimulationFailed, environment, simulate as run_deck, time_unit  # noqa: E402
+from benches.bench import FLOAT, MEASURED, SimulationFailed, command, simulate as run_deck, time_unit  # noqa: E402
 from yarrow_deck import fo4, liberty  # noqa: E402
 from yarrow_deck.errors import InputError  # noqa: E402
 
@@ -170,37 +169,20 @@ def error(delay: float, entry: float) -> float:
     return 100 * (delay - entry) / entry
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=f"{CELL} bench of Q_N's delay under a load on Q")
-    parser.add_argument("--liberty", default="lib/yarrow_hv_{corner}.lib",
-                        help="Liberty file, {corner} standing for the corner's name (default %(default)s)")
-    args = parser.parse_args(argv)
-    try:
-        corner, vdd, header, netlist, folder = environment()
-    except (KeyError, ValueError) as error_:
-        print(f"{CELL} bench: signoff's environment is incomplete ({error_})", file=sys.stderr)
-        return 2
-    try:
-        for path in (header, netlist):
-            if not Path(path).is_file():
-                raise InputError(f"no file {path}")
-        found = entries(ROOT / args.liberty.replace("{corner}", corner))
-        delays = {q_load: simulate(q_load, found, vdd, header, netlist, folder) for q_load in Q_LOADS}
-    except InputError as error_:
-        print(f"{CELL} bench: {error_}", file=sys.stderr)
-        return 2
-    except SimulationFailed as error_:
-        print(f"{CELL} bench: {error_}", file=sys.stderr)
-        return 1
-
+def measure(library, vdd: float, header, netlist, folder: Path) -> tuple:
+    found = entries(library)
+    figures, notes = [], []
     for q_load in Q_LOADS:
+        delays = simulate(q_load, found, vdd, header, netlist, folder)
         for edge, _ in EDGE_TABLES:
             entry = getattr(found, edge)
-            delay = delays[q_load][edge]
-            print(f"{CELL} bench: Q {q_load}, Q_N {edge} {delay / NS:.4f} ns, Liberty {entry / NS:.4f} ns",
-                  file=sys.stderr)
-            print(f"qn_delay_error = {error(delay, entry):.6g}")
-    return 0
+            notes.append(f"Q {q_load}, Q_N {edge} {delays[edge] / NS:.4f} ns, Liberty {entry / NS:.4f} ns")
+            figures.append(("qn_delay_error", error(delays[edge], entry)))
+    return figures, notes
+
+
+def main(argv=None) -> int:
+    return command(CELL, f"{CELL} bench of Q_N's delay under a load on Q", measure, argv)
 
 
 if __name__ == "__main__":

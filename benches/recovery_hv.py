@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 import tomllib
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.bench import SimulationFailed, environment, measures, simulate, time_unit  # noqa: E402
+from benches.bench import SimulationFailed, command, measures, simulate, time_unit  # noqa: E402
 from yarrow_deck import liberty  # noqa: E402
 from yarrow_deck.errors import InputError  # noqa: E402
 
@@ -185,39 +184,20 @@ def run_synchroniser(value, reset_slew, clock_slew, vdd, header, netlist, folder
     return edge_of_rise([found["before_second"], found["before_third"]], vdd)
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="recovery of RESET_B after a clock edge during the reset")
-    parser.add_argument("--liberty", default="lib/yarrow_hv_{corner}.lib",
-                        help="Liberty file, {corner} standing for the corner's name (default %(default)s)")
-    args = parser.parse_args(argv)
-    try:
-        corner, vdd, header, netlist, folder = environment()
-    except (KeyError, ValueError) as error:
-        print(f"recovery bench: signoff's environment is incomplete ({error})", file=sys.stderr)
-        return 2
-    try:
-        for path in (header, netlist):
-            if not Path(path).is_file():
-                raise InputError(f"no file {path}")
-        library = ROOT / args.liberty.replace("{corner}", corner)
-        share = pushout(ROOT / "cells/characterisation.toml")
-        flop = recovery(library, FLOP)
-        synchroniser = recovery(library, SYNCHRONISER)
-        level = run_flop(*flop, share, vdd, header, netlist, folder)
-        edge = run_synchroniser(*synchroniser, vdd, header, netlist, folder)
-    except InputError as error:
-        print(f"recovery bench: {error}", file=sys.stderr)
-        return 2
-    except SimulationFailed as error:
-        print(f"recovery bench: {error}", file=sys.stderr)
-        return 1
+def measure(library, vdd: float, header, netlist, folder: Path) -> tuple:
+    share = pushout(ROOT / "cells/characterisation.toml")
+    flop = recovery(library, FLOP)
+    synchroniser = recovery(library, SYNCHRONISER)
+    level = run_flop(*flop, share, vdd, header, netlist, folder)
+    edge = run_synchroniser(*synchroniser, vdd, header, netlist, folder)
+    notes = [f"{cell} released {value / NS:.4g} ns ahead of the edge, slews {reset_slew / NS:g} / "
+             f"{clock_slew / NS:g} ns" for cell, (value, reset_slew, clock_slew) in ((FLOP, flop),
+                                                                                 (SYNCHRONISER, synchroniser))]
+    return [("flop_q_at_check", level), ("synchroniser_edge", edge)], notes
 
-    for cell, (value, reset_slew, clock_slew) in ((FLOP, flop), (SYNCHRONISER, synchroniser)):
-        print(f"recovery bench: {cell} released {value / NS:.4g} ns ahead of the edge, slews "
-              f"{reset_slew / NS:g} / {clock_slew / NS:g} ns", file=sys.stderr)
-    print(f"flop_q_at_check = {level:.6g}")
-    print(f"synchroniser_edge = {edge}")
-    return 0
+
+def main(argv=None) -> int:
+    return command("recovery", "recovery of RESET_B after a clock edge during the reset", measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.bench import FLOAT, MEASURED, SimulationFailed, environment, simulate as run_deck, time_unit  # noqa: E402
+from benches.bench import FLOAT, MEASURED, SimulationFailed, command, simulate as run_deck, time_unit  # noqa: E402
 from yarrow_deck import liberty  # noqa: E402
 from yarrow_deck.errors import InputError  # noqa: E402
 
@@ -239,38 +238,17 @@ def run(level: str, width: float, slew_of_pulse: float, vdd: float, header, netl
     return figures(plan, simulate(plan, vdd, header, netlist, folder), vdd)
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="rstsync_hv testbench for signoff's spec rows")
-    parser.add_argument("--liberty", default="lib/yarrow_hv_{corner}.lib",
-                        help="Liberty file, {corner} standing for the corner's name (default %(default)s)")
-    args = parser.parse_args(argv)
-    try:
-        corner, vdd, header, netlist, folder = environment()
-    except (KeyError, ValueError) as error:
-        print(f"rstsync_hv bench: signoff's environment is incomplete ({error})", file=sys.stderr)
-        return 2
-    try:
-        for path in (header, netlist):
-            if not Path(path).is_file():
-                raise InputError(f"no file {path}")
-        width = least_reset_pulse(ROOT / args.liberty.replace("{corner}", corner))
-        slew_of_pulse = pulse_slew(ROOT / "cells/characterisation.toml")
-        results = [run(level, width, slew_of_pulse, vdd, header, netlist, folder) for level in LEVELS]
-    except InputError as error:
-        print(f"rstsync_hv bench: {error}", file=sys.stderr)
-        return 2
-    except SimulationFailed as error:
-        print(f"rstsync_hv bench: {error}", file=sys.stderr)
-        return 1
-
+def measure(library, vdd: float, header, netlist, folder: Path) -> tuple:
+    width = least_reset_pulse(library)
+    slew_of_pulse = pulse_slew(ROOT / "cells/characterisation.toml")
+    results = [run(level, width, slew_of_pulse, vdd, header, netlist, folder) for level in LEVELS]
     # each figure is printed once, so one that is missing leaves its row unmeasured, which fails it
-    print(f"pulse_width = {width / NS:.6g}")
-    for result in results:
-        for name, value in result.figures:
-            print(f"{name} = {value:.6g}")
-        for note in result.unmeasured:
-            print(f"rstsync_hv bench: {note}", file=sys.stderr)
-    return 0
+    figures = [("pulse_width", width / NS)] + [item for result in results for item in result.figures]
+    return figures, [note for result in results for note in result.unmeasured]
+
+
+def main(argv=None) -> int:
+    return command(CELL, "rstsync_hv testbench for signoff's spec rows", measure, argv)
 
 
 if __name__ == "__main__":
