@@ -11,6 +11,8 @@ from yarrow_deck.errors import InputError
 MEASURED = re.compile(r"^measured (\w+) (\S+)$", re.M)
 FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 TIMEOUT = 600
+# share of a straight ramp that lies between 20% and 80%
+RAMP = 0.6
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -45,6 +47,22 @@ def simulate(name: str, text: str, folder: Path) -> str:
         raise SimulationFailed(f"ngspice exited with {run.returncode} on {folder / name}.sp")
     return run.stdout
 
+
+def pwl(events, vdd: float, start: int = 0) -> str:
+    """The points of a PWL source from a level through straight ramps, each (time of its 50% point, new
+    level, 20% to 80% slew)."""
+    points = [(0.0, start * vdd)]
+    level = start
+    for time, new, slew in events:
+        ramp = slew / RAMP
+        first, last = time - ramp / 2, time + ramp / 2
+        if first <= points[-1][0]:
+            raise InputError(f"the edge at {time * 1e9:g} ns overlaps the one before it")
+        if new == level:
+            raise InputError(f"the edge at {time * 1e9:g} ns does not change the level")
+        points += [(first, level * vdd), (last, new * vdd)]
+        level = new
+    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 def measures(text: str) -> dict:
     """Every measure that the deck echoed as a number, by name."""

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.bench import FLOAT, MEASURED, SimulationFailed, command, simulate as run_deck, time_unit  # noqa: E402
+from benches.bench import FLOAT, MEASURED, SimulationFailed, command, pwl, simulate as run_deck, time_unit  # noqa: E402
 from yarrow_deck import fo4, liberty  # noqa: E402
 from yarrow_deck.errors import InputError  # noqa: E402
 
@@ -14,8 +14,6 @@ NS = 1e-9
 CELL = "dfrbp_hv_1"
 LOAD_CELL = "inv_hv_1"
 SLEW = 0.1 * NS
-# share of a straight ramp that lies between 20% and 80%
-RAMP = 0.6
 RELEASE = 1 * NS
 EDGES = (3 * NS, 13 * NS)
 D_FALL = 8 * NS
@@ -80,22 +78,6 @@ def entries(path) -> Entries:
 
 # stimulus and deck
 
-def pwl(events, vdd: float, start: int = 0) -> str:
-    """A PWL source from a level through straight ramps centred on each (time, level) event."""
-    points = [(0.0, start * vdd)]
-    level = start
-    for time, new in events:
-        ramp = SLEW / RAMP
-        first, last = time - ramp / 2, time + ramp / 2
-        if first <= points[-1][0]:
-            raise InputError(f"the edge at {time / NS:g} ns overlaps the one before it")
-        if new == level:
-            raise InputError(f"the edge at {time / NS:g} ns does not change the level")
-        points += [(first, level * vdd), (last, new * vdd)]
-        level = new
-    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
-
-
 def deck(q_load: str, entries_: Entries, vdd: float, header, netlist) -> str:
     """Out of reset, the first CLK edge stores 1 and the second 0; Q_N drives one inv_hv_1, Q a
     capacitor of its max_capacitance or nothing."""
@@ -124,9 +106,9 @@ def deck(q_load: str, entries_: Entries, vdd: float, header, netlist) -> str:
         *capacitor,
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
-        f"vclk clk 0 pwl({pwl([(EDGES[0], 1), (D_FALL, 0), (EDGES[1], 1)], vdd)})",
-        f"vd d 0 pwl({pwl([(D_FALL, 0)], vdd, start=1)})",
-        f"vreset reset_b 0 pwl({pwl([(RELEASE, 1)], vdd)})",
+        f"vclk clk 0 pwl({pwl([(EDGES[0], 1, SLEW), (D_FALL, 0, SLEW), (EDGES[1], 1, SLEW)], vdd)})",
+        f"vd d 0 pwl({pwl([(D_FALL, 0, SLEW)], vdd, start=1)})",
+        f"vreset reset_b 0 pwl({pwl([(RELEASE, 1, SLEW)], vdd)})",
         ".control",
         "set num_threads=1",
         f"tran 1p {STOP:.6g} 0 {STEP:.6g}",

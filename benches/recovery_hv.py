@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.bench import SimulationFailed, command, measures, simulate, time_unit  # noqa: E402
+from benches.bench import SimulationFailed, command, measures, pwl, simulate, time_unit  # noqa: E402
 from yarrow_deck import liberty  # noqa: E402
 from yarrow_deck.errors import InputError  # noqa: E402
 
@@ -21,8 +21,6 @@ STOP = EDGES[-1] + 5 * NS
 LOAD = 20e-15
 # the release that sets the flop's settled clock-to-Q, as far ahead of the edge as the characteriser's
 GENEROUS = 2 * NS
-# share of a straight ramp that lies between 20% and 80%
-RAMP = 0.6
 # 9.7 ps divides no whole number of nanoseconds below 97 ns, past STOP
 STEP = 9.7e-12
 PORTS = {FLOP: "clk d reset_b q q_n vdd vss", SYNCHRONISER: "clk reset_b rst_b vdd vss"}
@@ -66,22 +64,6 @@ def pushout(settings) -> float:
 
 # stimulus and decks
 
-def pwl(events, slew: float, vdd: float) -> str:
-    """A PWL source from low through straight ramps centred on each (time, level) event."""
-    ramp = slew / RAMP
-    points = [(0.0, 0.0)]
-    level = 0
-    for time, new in events:
-        first, last = time - ramp / 2, time + ramp / 2
-        if first <= points[-1][0]:
-            raise InputError(f"the edge at {time / NS:g} ns overlaps the one before it")
-        if new == level:
-            raise InputError(f"the edge at {time / NS:g} ns does not change the level")
-        points += [(first, level * vdd), (last, new * vdd)]
-        level = new
-    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
-
-
 def clock_events() -> list:
     return sorted([(edge, 1) for edge in EDGES] + [(edge + PERIOD / 2, 0) for edge in EDGES[:-1]])
 
@@ -119,8 +101,8 @@ def deck(cell: str, release: float, reset_slew: float, clock_slew: float, vdd: f
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
         *data,
-        f"vclk clk 0 pwl({pwl(clock_events(), clock_slew, vdd)})",
-        f"vreset reset_b 0 pwl({pwl([(release, 1)], reset_slew, vdd)})",
+        f"vclk clk 0 pwl({pwl([(time, level, clock_slew) for time, level in clock_events()], vdd)})",
+        f"vreset reset_b 0 pwl({pwl([(release, 1, reset_slew)], vdd)})",
         ".control",
         "set num_threads=1",
         f"tran 1p {STOP:.6g} 0 {STEP:.6g}",

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.bench import FLOAT, MEASURED, SimulationFailed, command, simulate as run_deck, time_unit  # noqa: E402
+from benches.bench import FLOAT, MEASURED, SimulationFailed, command, pwl, simulate as run_deck, time_unit  # noqa: E402
 from yarrow_deck import liberty  # noqa: E402
 from yarrow_deck.errors import InputError  # noqa: E402
 
@@ -15,8 +15,6 @@ NS = 1e-9
 CELL = "rstsync_hv"
 PERIOD = 10 * NS
 SLEW = 0.1 * NS
-# share of a straight ramp that lies between 20% and 80%
-RAMP = 0.6
 # RST_B must be at its level this long after the second edge, about three slow clock-to-Q delays
 SETTLE = PERIOD / 4
 # ngspice stops with 'timestep too small' when steps of the largest size, taken from one ramp's corner,
@@ -117,22 +115,6 @@ def schedule(level: str, width: float, slew_of_pulse: float) -> Schedule:
                 Release(RELEASE_AFTER_ASSERT, CLOCK_GROUPS[1], PULSE, "release"),
                 Release(PULSE + width, CLOCK_GROUPS[2], STOP, "pulse")]
     return Schedule(level, sorted(clock), reset, releases)
-
-
-def pwl(events, vdd: float) -> str:
-    """A PWL source from a low start through straight ramps centred on each event."""
-    points = [(0.0, 0.0)]
-    level = 0
-    for time, new, slew in events:
-        ramp = slew / RAMP
-        start, end = time - ramp / 2, time + ramp / 2
-        if start <= points[-1][0]:
-            raise InputError(f"the edge at {time / NS:g} ns overlaps the one before it")
-        if new == level:
-            raise InputError(f"the edge at {time / NS:g} ns does not change the level")
-        points += [(start, level * vdd), (end, new * vdd)]
-        level = new
-    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 
 # deck

@@ -149,11 +149,11 @@ def test_q_is_open_or_at_its_max_capacitance_and_q_n_drives_one_inverter():
 
 
 def test_ramps_are_the_slew_wide_and_refuse_to_overlap():
-    assert bench.pwl([(1e-9, 1)], 3.0) == "0 0 9.16666666667e-10 0 1.08333333333e-09 3"
+    assert bench.pwl([(1e-9, 1, bench.SLEW)], 3.0) == "0 0 9.16666666667e-10 0 1.08333333333e-09 3"
     with pytest.raises(InputError, match="overlaps"):
-        bench.pwl([(1e-9, 1), (1.1e-9, 0)], 3.0)
+        bench.pwl([(1e-9, 1, bench.SLEW), (1.1e-9, 0, bench.SLEW)], 3.0)
     with pytest.raises(InputError, match="does not change"):
-        bench.pwl([(1e-9, 0)], 3.0)
+        bench.pwl([(1e-9, 0, bench.SLEW)], 3.0)
 
 
 def test_largest_step_divides_no_whole_nanosecond_of_the_run():

@@ -148,7 +148,7 @@ def test_an_unknown_cell_and_overlapping_ramps_are_refused():
     with pytest.raises(InputError, match="no bench"):
         bench.deck("nokit_flop", 15e-9, 0.05e-9, 0.05e-9, 3.3, "h.spice", "n.spice")
     with pytest.raises(InputError, match="overlaps"):
-        bench.pwl([(1e-9, 1), (1.05e-9, 0)], 0.05e-9, 3.3)
+        bench.pwl([(1e-9, 1, 0.05e-9), (1.05e-9, 0, 0.05e-9)], 3.3)
 
 
 def test_largest_step_divides_no_whole_nanosecond_of_the_run():

@@ -2,6 +2,7 @@ import importlib.util
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -23,6 +24,7 @@ def load_bench():
 
 
 bench = load_bench()
+RAMP = sys.modules["benches.bench"].RAMP
 
 
 # second simulation: a free-running clock, its edges counted sample by sample
@@ -184,7 +186,7 @@ def test_schedule_stops_the_clock_at_its_level_and_keeps_nine_rising_edges(level
 
 
 def test_a_pulse_narrower_than_its_ramps_is_refused():
-    ramp = 0.05 * NS / bench.RAMP
+    ramp = 0.05 * NS / RAMP
     bench.pwl(bench.schedule("low", ramp * 1.01, 0.05 * NS).reset, 3.3)
     with pytest.raises(InputError, match="overlaps"):
         bench.pwl(bench.schedule("low", ramp * 0.99, 0.05 * NS).reset, 3.3)
