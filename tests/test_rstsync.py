@@ -227,34 +227,19 @@ def test_pulse_slew_comes_from_the_characterisation_settings(tmp_path):
 
 # the command as signoff starts it
 
-def signoff_environment(tmp_path, **changes):
-    header = tmp_path / "header.spice"
-    header.write_text("* case\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* case\n")
-    env = {"SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "3.3", "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run")}
-    env.update(changes)
-    return {key: value for key, value in env.items() if value is not None}
-
-
-def test_the_command_fails_without_its_netlist_liberty_or_environment(tmp_path, monkeypatch, capsys):
+def test_the_command_fails_without_its_netlist_liberty_or_environment(tmp_path, signoff_environment, capsys):
     for changes, argv, message in [
         ({"SIGNOFF_NETLIST": str(tmp_path / "missing.spice")}, [], "no file"),
         ({}, ["--liberty", "tests/cases/rstsync/no_figure.lib"], "min_pulse_width_low"),
         ({"SIGNOFF_VDD": None}, [], "environment"),
     ]:
-        for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            monkeypatch.delenv(key, raising=False)
-        for key, value in signoff_environment(tmp_path, **changes).items():
-            monkeypatch.setenv(key, value)
+        signoff_environment(**changes)
         assert bench.main(argv) == 2
         assert message in capsys.readouterr().err
 
 
-def test_the_command_fails_without_ngspice(tmp_path, monkeypatch, capsys):
-    for key, value in signoff_environment(tmp_path).items():
-        monkeypatch.setenv(key, value)
+def test_the_command_fails_without_ngspice(tmp_path, monkeypatch, signoff_environment, capsys):
+    signoff_environment()
     monkeypatch.setenv("PATH", str(tmp_path))
     assert bench.main(["--liberty", "tests/cases/rstsync/good.lib"]) == 1
     assert "ngspice is not on the PATH" in capsys.readouterr().err
